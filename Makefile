@@ -1,0 +1,101 @@
+# ----------------------------------------------------------------------------
+# Makefile
+# Build and sign-off of the decimator cell library
+# ----------------------------------------------------------------------------
+
+export PDK      := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+# Keep pip away from HOME, which CI leaves empty
+export PIP_CACHE_DIR                 ?= $(CURDIR)/build/pip
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+ifeq ($(wildcard $(PYTHON312)),)
+PYTHON312 := $(shell command -v python3.12)
+endif
+
+VENV        := .venv
+VENV_PYTHON := $(VENV)/bin/python
+VENV_STAMP  := $(VENV)/.requirements
+
+CELLS     := tspc_dff_1 tspc_div2_1
+GENERATOR := $(wildcard generator/*.py)
+GDS       := $(CELLS:%=build/gds/%.gds)
+BUILT_LEF := $(CELLS:%=build/lef/%.lef)
+VIEWS     := $(CELLS:%=lef/%.lef)
+
+.PHONY: all venv gds lef views test signoff check clean distclean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: venv gds lef views
+
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): requirements.txt
+	@test -n "$(PYTHON312)" || { echo "no Python 3.12 found; set PYTHON312" >&2; exit 1; }
+	$(PYTHON312) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+
+# ----------------------------------------------------------------------------
+# Layout and abstract
+# ----------------------------------------------------------------------------
+
+gds: $(GDS)
+
+lef: $(BUILT_LEF)
+
+# One generator run writes both files
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.mtx $(GENERATOR) $(VENV_STAMP)
+	@mkdir -p build/gds build/lef
+	$(VENV_PYTHON) -m generator build $< --gds build/gds/$*.gds --lef build/lef/$*.lef
+
+views: $(VIEWS)
+
+lef/%.lef: build/lef/%.lef
+	cp $< $@
+
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: $(VENV_STAMP)
+	$(VENV_PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/cells.toml
+
+# stage TITLE, COMMAND: run COMMAND under a heading and print its time
+define stage
+( start=$$(date +%s); echo; echo "== $(1)"; $(2); status=$$?; \
+  echo "== $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status )
+endef
+
+# Check builds into build/ only, so the rebuilt check compares lef/ with a
+# fresh abstract rather than with a copy of itself.
+check: $(VENV_STAMP)
+	@$(call stage,unit tests,$(MAKE) --no-print-directory test)
+	@$(call stage,GDS and LEF,$(MAKE) --no-print-directory gds lef)
+	@status=0; $(call stage,sign-off,signoff run signoff/cells.toml) || status=$$?; \
+	 echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+
+# ----------------------------------------------------------------------------
+# Cleaning
+# ----------------------------------------------------------------------------
+
+clean:
+	rm -rf build .pytest_cache
+	find generator tests -name __pycache__ -type d -prune -exec rm -rf {} +
+
+distclean: clean
+	rm -rf $(VENV)

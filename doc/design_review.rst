@@ -1,0 +1,288 @@
+=============
+Design review
+=============
+
+1. Scope
+--------
+
+This table carries every finding of "decimator-cells: design review of the
+plan" with the project's own status. Each finding names the case that fails,
+its severity, the change made, and the test or run that must show the change
+holds. Section 6 adds the cases of the second review, which are not built yet.
+
+Severity follows the scale below.
+
+========  =================================================================
+Severity  Meaning
+========  =================================================================
+high      a cell or the block would fail in use, or a specification row
+          could pass a cell that does not work
+medium    a check, constraint or budget would be wrong or unjudgeable, and
+          nothing in the run would say so
+low       the run fails loudly, and the change only makes it pass
+========  =================================================================
+
+2. Summary
+----------
+
+The table lists the findings and whether their test exists at the time of
+issue 2.
+
+=======  ==========================================  ========  ===============
+Finding  Subject                                     Severity  Test exists
+=======  ==========================================  ========  ===============
+L1       presc23_1 Liberty warning                   low       not yet, later
+L2       fixed-seed Monte Carlo fault                medium    not yet, later
+L3       dynamic cells on slow clocks                high      not yet, later
+L4       divide by 1 on slow CLK edges               high      not yet, issue 4
+L5       voided spread row, stale rate               medium    not yet, later
+B1       characterisation run count                  medium    not yet, issue 4
+B2       area limits against the bounding box        high      being written
+B3       lowest-rate row too loose                   high      not yet, later
+B4       block margin on fmin                        high      not yet, later
+O1       merged flip-flop function                   high      not yet, later
+O2       MC constraints in the wrong state           medium    not yet, later
+O3       CLK slew index past the working range       medium    not yet, issue 4
+=======  ==========================================  ========  ===============
+
+"Later" means an issue that is not filed yet. Every finding without a test also
+stands as a row of signoff/pending under the part that will hold its test.
+
+3. Limits, errors and mode changes
+----------------------------------
+
+3.1 L1, presc23_1 Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: When the first ff group of presc23_1 refers in its next_state to the
+   variable of the second group, OpenSTA 3.1.0 warns that the port is unknown
+   (Warning 1130), and signoff's liberty check fails on the warning.
+:Severity: low
+:Fix: The first group reaches S2 through pin Q, whose function is the second
+   group's variable, and the second group names the first group's variable
+   directly ("decimator-cells: architecture", section 7).
+:Test: ``signoff run --only liberty,logic,arcs`` on presc23_1 at its first
+   characterisation.
+:Status: not yet. presc23_1 is not drawn.
+
+3.2 L2, fixed-seed Monte Carlo fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: A ``.option seed=1`` written into a plain deck lands after the seed that
+   signoff's header sets, and the earlier one is used, so every sample still
+   differs and the fault goes uncaught. A bench that really fixes the seed makes
+   the row unjudgeable, which signoff does not count as a catch.
+:Severity: medium
+:Fix: The Monte Carlo bench is a command, benches/mc.py, that builds its deck
+   around $SIGNOFF_HEADER. The fault patch replaces the header's seed, and its
+   [[fault]] entry runs tools/mc_spread.py, which prints "zero spread".
+:Test: the [[fault]] entry, and unit tests of tools/mc_spread.py.
+:Status: not yet. Neither the bench nor the tool exists.
+
+3.3 L3, dynamic cells on slow clocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: The first block clocked tspc_div2_2 at FIN/511 and tspc_dffr_1 from the
+   program word. At a FIN of 2 GHz that clock runs near 3.9 MHz with a phase of
+   two thirds of its period, longer than the 0.3 us in which a TSPC stored node
+   leaks away at ff, 1.32 V, 125 C.
+:Severity: high
+:Fix: Static kit cells hold the program register, output polarity and output
+   select. Every dynamic cell runs on FIN, FIN/2 or a chain stage, and the lowest
+   FIN follows from each dynamic cell's longest phase against its own fmin.
+:Test: a unit test of the lowest-FIN rule over block/divider8.v and
+   block/model.py, with unequal rates in both orders.
+:Status: not yet. The block is not built.
+
+3.4 L4, divide by 1 on slow CLK edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: With the first TSPC sizes (p 0.84 um, n 0.64 um) and a 0.8 ns CLK ramp at
+   ff, 1.32 V, 125 C, tspc_div2_1 gave a Q rising edge on every CLK rising edge.
+   A characterisation grid copied from the kit's slew index, which reaches
+   2.5 ns, or a slow clock tree in the block would drive the cell there.
+:Severity: high
+:Fix: A slope bench for each clocked cell and a locked row of at least 250 ps
+   at every corner and at -40 C and 125 C. The CLK pin's max_transition stays
+   below the measured slew, and the CLK slew index ends at it.
+:Test: the slope rows, and transients at 0.9 and 1.1 times the reported slew.
+:Status: not yet. Issue 4 builds the slope bench for the two central cells.
+
+3.5 L5, voided spread row and stale rate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: A Monte Carlo sample that never toggles prints no tcq_ps, and the
+   missing value voids the spread row. The sample rate was also read from a
+   committed file that nothing in CI compared with a measurement.
+:Severity: medium
+:Fix: Each sample prints divides and tcq_ps, with tcq_ps set to the window
+   length when Q never moves. The bench prints its rate_ghz, and a test after
+   ``signoff run`` holds it to 0.8 times that run's typical fmax within 2 %.
+   tools/mc_failures.py lists the seeds of failing samples.
+:Test: the post-run rate test, and a unit test of tools/mc_failures.py on a run
+   folder with one failing sample.
+:Status: not yet. The Monte Carlo bench does not exist.
+
+4. Budgets
+----------
+
+4.1 B1, characterisation run count
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: A 5 by 5 delay grid and 3 by 3 constraint grids with 12 bisection steps,
+   each step its own ngspice process, come to about 11,400 transients for nine
+   cells at three corners. Model loading alone then takes 37 to 40 minutes on
+   two cores, where 15 were allowed.
+:Severity: medium
+:Fix: Each search runs in one ngspice process, bisection takes 7 steps from a
+   128 ps window, the run count is planned before any run with a cap of 6,000
+   transients, and CI prints each stage's time.
+:Test: a unit test of ``python -m characterise plan`` with a plan just over
+   the cap.
+:Status: not yet. Issue 4 builds it. CI stage times exist from issue 2.
+
+4.2 B2, area limits against the bounding box
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: Sign-off measures area as the bounding box of every drawn layer, which
+   on this template is (W + 0.48) x 4.39 um, not W x 3.78 um. The kit's
+   sg13g2_xor2_1 measures 18.96 um2 that way, so an area limit of 14.5 um2 for
+   tgxor2_1 could never be met.
+:Severity: high
+:Fix: Each area limit comes from a site budget on the bounding box. The budgets
+   are listed in doc/template.rst, and the generator fails a cell that exceeds
+   its budget.
+:Test: the area rows, and a generator unit test of a cell one site over its
+   budget.
+:Status: in progress in issue 2. The area rows of tspc_dff_1 and tspc_div2_1
+   run in its sign-off run, and the unit test exists once
+   tests/test_generator.py holds the one-site-over case.
+
+4.3 B3, lowest-rate row too loose
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: The first fmin rows allowed 100 MHz and ran only at the three corners.
+   The worst fmin is at the fast process and 125 C, which no corner reaches,
+   and the first TSPC sizes needed between 1 and 2 MHz there, so the bound let
+   through a cell 50 times worse than needed.
+:Severity: high
+:Fix: fmin rows of at most 2 MHz, run at 125 C on every corner, and the block's
+   lowest FIN taken from the measured fmin.
+:Test: the fmin rows, and the C dV / I comparison from extracted capacitance
+   and a DC leakage run.
+:Status: not yet. No fmin bench exists.
+
+4.4 B4, block margin on fmin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: This is L3 seen from the budget. A margin of 2 on the slow corner's fmin
+   left the fast hot corner uncovered, whose fmin is about 40 times higher.
+:Severity: high
+:Fix: as L3.
+:Test: as L3.
+:Status: not yet. The block is not built.
+
+5. Ordinary operation
+---------------------
+
+5.1 O1, merged flip-flop function
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: Merging the NAND2 of tspc_nanddff_1 into the first stage inverts the data
+   once more, so a single output inverter gives Q+ = A & B. Taking Q from the
+   stage-3 node instead loads a dynamic node, which glitched by 0.50 V at the
+   typical corner and 0.44 V at the slow one in a first transient.
+:Severity: high
+:Fix: Merged flip-flops drive Q from the stage-3 node through two inverters, one
+   column more, inside their 16-site budget.
+:Test: signoff's logic check of tspc_nanddff_1 and tspc_nordff_1 against their
+   Verilog models, in the issue that draws them.
+:Status: not yet. Neither cell is drawn.
+
+5.2 O2, MC constraints in the wrong state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: MC affects presc23_1's next state only while Q = 1. A setup or hold
+   search run with Q = 0 finds no failing edge, and either writes a
+   meaningless constraint or fails to bracket.
+:Severity: medium
+:Fix: MC setup and hold are measured with Q = 1 and written with
+   ``when : "Q"`` and a matching sdf_cond. ``signoff run --only liberty,arcs``
+   shows whether the arcs check honours the condition before the first full
+   run.
+:Test: the arcs check on presc23_1, and a characterisation unit test that
+   refuses a search in the state Q = 0.
+:Status: not yet. presc23_1 is not drawn.
+
+5.3 O3, CLK slew index past the working range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: The first TSPC sizes divided correctly at the fast corner and -40 C up to
+   a 0.55 ns CLK slew, failed from 0.60 ns and divided by 1 from 1.0 ns, while
+   the typical corner held to 1.26 ns. A CLK index copied from the kit, ending
+   at 2.5 ns, would tabulate arcs the cell cannot produce.
+:Severity: medium
+:Fix: The CLK slew index of every clocked cell ends at its max_transition,
+   which stays below the slope bench's worst-corner figure.
+:Test: the slope rows at -40 C and 125 C, and a characterisation unit test that
+   refuses a CLK index point above max_transition.
+:Status: not yet. Issue 4 builds both.
+
+6. Second review
+----------------
+
+The cases below came from reading the plan and the specification, without
+simulation. None is built yet. Each puts a rule on the part that will hold it,
+and each stands as a scope:review row of signoff/pending.
+
+=====  ===================================  ==================  ==============
+Case   Subject                              Part                Status
+=====  ===================================  ==================  ==============
+1      pulse on a held Q                    fmax, slope, mc     not built yet
+2      presc23_1 modulus in the benches     presc23_1 benches   not built yet
+3      minimum CLK period                   Liberty, Verilog    not built yet
+4      reset within one CLK phase           tspc_dffr_1 bench   not built yet
+=====  ===================================  ==================  ==============
+
+6.1 Case 1, pulse on a held Q
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: A TSPC flip-flop that captures 0 twice has its stage-3 node precharged
+   high when CLK rises, and both stage-3 nMOS conduct until Y discharges. The
+   node dips and Q pulses although it should hold 0. Toggle loops and dividers
+   never capture one value twice, so no bench sees it.
+:Rule: The fmax, slope and Monte Carlo benches also capture the sequence
+   0, 0, 1, 1, with MC = 1 for presc23_1, and a run fails when a held Q moves by
+   more than 20 % of VDD.
+
+6.2 Case 2, presc23_1 modulus in the benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: With MC tied to 0, presc23_1 toggles S1 alone and can meet every fmax
+   row, while the divide-by-3 path through S2's inverter and the series MC and
+   S2 devices is slower and depends on the load on Q.
+:Rule: Every presc23_1 bench runs with MC = 0 and MC = 1 over a whole number of
+   output periods, with Q loaded by at least one presc23_1 CLK pin, and prints
+   the worse figure.
+
+6.3 Case 3, minimum CLK period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: The feedback loops of tspc_div2_1 and presc23_1 lie inside the cell, so
+   no setup arc covers them. Pulse widths measured with the other phase long
+   leave out the loop's delay, and timing analysis can accept a clock faster
+   than the cell counts.
+:Rule: The Liberty file gives each divider and prescaler a minimum CLK period
+   per corner, measured at the largest Liberty load on Q and, for presc23_1, in
+   both moduli. The Verilog model carries the same limit.
+
+6.4 Case 4, reset within one CLK phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: In a tspc_dffr_1 whose reset clears stage 1 and the stage-3 node but not
+   Y, a reset pulse that starts and ends while CLK is high after a captured 1
+   leaves Y high, and stage 3 restores Q = 1 on release. Recovery and removal
+   miss it because reset is already low at the edge there.
+:Rule: A tspc_dffr_1 bench pulses RESET_B low and high within one CLK phase,
+   once with CLK high and once with CLK low, after capturing 1. Q must stay 0
+   until the next rising edge at every corner.

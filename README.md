@@ -1,0 +1,58 @@
+# decimator-cells
+
+Divider and prescaler cells for IHP SG13G2, drawn on the row template of the kit's sg13g2_stdcell library so that both sit in the same rows.
+
+## 1. Overview
+
+Each cell is written as a layout matrix in the notation of CMOS Logic Building Blocks, section 5.5. The project's generator, written in Python 3.12 on KLayout's Python module, compiles the matrix into GDS and a LEF abstract. A hand-written CDL schematic beside each matrix is the LVS reference. The command `signoff` judges the result against the specification's limits in signoff/cells.limits.toml.
+
+The library today holds tspc_dff_1 and tspc_div2_1. Every other part of the plan is a row of signoff/pending.
+
+## 2. Commands
+
+Both commands run from the checkout's root and set PDK=ihp-sg13g2 themselves, whatever the environment holds.
+
+| command | does |
+|---|---|
+| `make` | makes the Python 3.12 venv in .venv, builds build/gds/NAME.gds and build/lef/NAME.lef for every cell, then copies the built LEF into lef/ |
+| `make check` | runs the unit tests, builds GDS and LEF into build/, runs `signoff run signoff/cells.toml` and prints signoff/pending |
+
+`make check` never writes lef/. signoff's rebuilt check then compares the committed abstracts with freshly built ones, so a matrix change needs `make` and a commit of lef/ before it passes. Each stage of `make check` prints its time. `make -j` is safe.
+
+CI runs .ci/run, which installs missing tools, makes the venv and calls `make check`. It keeps pip's cache under build/ and passes with an empty HOME.
+
+## 3. Sign-off
+
+Only a run whose last line is SIGNOFF PASS is signed off. A run ending in SIGNOFF OPEN has failed only where signoff/pending has a row, and a release is cut only from an empty list. The report of the last run is build/signoff/cells/report.json.
+
+## 4. Required tools
+
+The tools below are not part of the project and must be on the machine.
+
+| tool | role | where |
+|---|---|---|
+| signoff | every sign-off check, `signoff run` and `signoff extract` | on PATH; the project does not ship it |
+| Python 3.12 | the venv | /root/.pyenv/versions/3.12.1/bin/python, else python3.12 on PATH, or PYTHON312 |
+| klayout (PyPI) | the generator's geometry and GDS writer | in the venv, pinned in requirements.txt |
+| pytest (PyPI) | unit tests | in the venv, pinned in requirements.txt |
+| ngspice | simulation | on PATH |
+| KLayout | the kit's DRC deck, run by signoff | on PATH |
+| Magic, Netgen | extraction and LVS, run by signoff | on PATH |
+| IHP SG13G2 kit | models, layer map, reference cells | $PDK_ROOT/ihp-sg13g2, with PDK_ROOT defaulting to /opt/pdk |
+
+## 5. Layer numbers
+
+ihp-gdsfactory is not used. The generator draws its shared-diffusion strips itself and needs nothing from gdsfactory except layer numbers. Those are kept in the project's own table, generator/layers.py, which a unit test compares with the kit's KLayout layer properties file.
+
+## 6. Repository
+
+The folders follow the pipeline from matrix to sign-off.
+
+| folder | holds |
+|---|---|
+| cells/NAME/ | NAME.mtx and NAME.cdl |
+| generator/ | notation parser, rules, layers, layout and LEF writer |
+| lef/ | committed LEF abstracts |
+| signoff/ | cells.toml, the locked cells.limits.toml and pending |
+| tests/ | unit tests, cases/, fixtures/ and faults/ |
+| doc/ | template.rst, design_review.rst and datasheets |
