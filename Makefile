@@ -61,6 +61,7 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.mtx $(GENERATOR) $(VENV_STAMP)
 views: $(VIEWS)
 
 lef/%.lef: build/lef/%.lef
+	@mkdir -p lef
 	cp $< $@
 
 

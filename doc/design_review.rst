@@ -25,8 +25,7 @@ low       the run fails loudly, and the change only makes it pass
 2. Summary
 ----------
 
-The table lists the findings and whether their test exists at the time of
-issue 2.
+The table lists the findings and whether their test exists after issue 2.
 
 =======  ==========================================  ========  ===============
 Finding  Subject                                     Severity  Test exists
@@ -37,7 +36,7 @@ L3       dynamic cells on slow clocks                high      not yet, later
 L4       divide by 1 on slow CLK edges               high      not yet, issue 4
 L5       voided spread row, stale rate               medium    not yet, later
 B1       characterisation run count                  medium    not yet, issue 4
-B2       area limits against the bounding box        high      being written
+B2       area limits against the bounding box        high      yes
 B3       lowest-rate row too loose                   high      not yet, later
 B4       block margin on fmin                        high      not yet, later
 O1       merged flip-flop function                   high      not yet, later
@@ -154,9 +153,10 @@ stands as a row of signoff/pending under the part that will hold its test.
    its budget.
 :Test: the area rows, and a generator unit test of a cell one site over its
    budget.
-:Status: in progress in issue 2. The area rows of tspc_dff_1 and tspc_div2_1
-   run in its sign-off run, and the unit test exists once
-   tests/test_generator.py holds the one-site-over case.
+:Status: done. The area rows of tspc_dff_1 and tspc_div2_1 pass in the
+   sign-off run of CI, and tests/test_budget.py builds a NAND2 case at its
+   width of 4 sites and fails it at a budget of 3. The same test holds every
+   budget in generator/budgets.py to its area limit.
 
 4.3 B3, lowest-rate row too loose
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -232,13 +232,14 @@ stands as a row of signoff/pending under the part that will hold its test.
 ----------------
 
 The cases below came from reading the plan and the specification, without
-simulation. None is built yet. Each puts a rule on the part that will hold it,
-and each stands as a scope:review row of signoff/pending.
+simulation. Case 1 was run and did not reach Q, and its bench stays as a
+row of the project's configuration. The others put a rule on a part that is not built yet, and each of
+those stands as a scope:review row of signoff/pending.
 
 =====  ===================================  ==================  ==============
 Case   Subject                              Part                Status
 =====  ===================================  ==================  ==============
-1      pulse on a held Q                    fmax, slope, mc     not built yet
+1      pulse on a held Q                    tspc_dff_1 bench    row added
 2      presc23_1 modulus in the benches     presc23_1 benches   not built yet
 3      minimum CLK period                   Liberty, Verilog    not built yet
 4      reset within one CLK phase           tspc_dffr_1 bench   not built yet
@@ -251,9 +252,24 @@ Case   Subject                              Part                Status
    high when CLK rises, and both stage-3 nMOS conduct until Y discharges. The
    node dips and Q pulses although it should hold 0. Toggle loops and dividers
    never capture one value twice, so no bench sees it.
-:Rule: The fmax, slope and Monte Carlo benches also capture the sequence
-   0, 0, 1, 1, with MC = 1 for presc23_1, and a run fails when a held Q moves by
-   more than 20 % of VDD.
+:Shown: The project's bench held_q_tspc_dff_1 captures 0, 0, 1, 1 at
+   2 GHz with CLK slews of 50 ps and 250 ps. On the extracted tspc_dff_1 at
+   the drawn widths, Q moved at most 3.9 % of VDD, at the fast corner with the
+   slow edge (``signoff sim signoff/cells.toml held_q_tspc_dff_1 --corner``
+   for each corner). The stage-3 node does dip, by 0.57 V at the fast corner
+   in a schematic run of the same deck, but the output inverter holds Q. The
+   case as written, a Q pulse of more than 20 % of VDD, does not occur with
+   these widths.
+:Fix: none in the circuit. A conditional precharge of Y through a second
+   pMOS gated by X removes the race, and was drawn and tried, but it cost two
+   sites and about 0.15 GHz of toggle rate at the typical corner in a
+   schematic run, for a margin the cell already has.
+:Test: the project's own row held_q_tspc_dff_1 in signoff/cells.toml, at
+   every corner, with a limit of 20 % of VDD. It guards any later change of
+   widths.
+:Rule: The fmax, slope and Monte Carlo benches of every flip-flop also capture
+   0, 0, 1, 1, with MC = 1 for presc23_1, and a run fails when a held Q moves
+   by more than 20 % of VDD.
 
 6.2 Case 2, presc23_1 modulus in the benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

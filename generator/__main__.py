@@ -16,7 +16,7 @@ from generator.budgets import BUDGETS
 
 def build(arguments):
     cell = parse(arguments.matrix)
-    budget = arguments.budget or BUDGETS.get(cell.name)
+    budget = arguments.budget if arguments.budget is not None else BUDGETS.get(cell.name)
     drawing = draw(cell, budget)
     Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(arguments.gds)

@@ -89,7 +89,7 @@ def row_elements(cell, kind):
     return elements
 
 
-def place(cell, budget_sites=None, pitch=None):
+def place(cell, budget_sites=None, pitch=None, offset=0):
     rows = {kind: row_elements(cell, kind) for kind in "pn"}
     total = sum(matrix.columns for matrix in cell.matrices)
     columns = [None] * total
@@ -100,7 +100,7 @@ def place(cell, budget_sites=None, pitch=None):
     for kind, elements in rows.items():
         first = next(index for index, element in enumerate(elements) if element[0] == "device")
         gaps = sum(1 for element in elements[:first] if element[0] == "gap")
-        ready[kind] = EDGE_CLEARANCE + HALF_ACTIVE + gaps * GAP_PITCH + CONTACT_TO_GATE
+        ready[kind] = offset + EDGE_CLEARANCE + HALF_ACTIVE + gaps * GAP_PITCH + CONTACT_TO_GATE
         position[kind] = first
     by_column = {kind: {element[1].column: index for index, element in enumerate(rows[kind])
                         if element[0] == "device"} for kind in "pn"}
@@ -420,6 +420,12 @@ def sound(candidate, active, fixed_metal, width):
         return False
     if not candidate.metal2.space_check(rule("M2.b")).is_empty():
         return False
+    vias = candidate.vias.merged()
+    if not vias.space_check(rule("V1.b")).is_empty():
+        return False
+    if any(polygon.bbox().width() != rule("V1.a") or polygon.bbox().height() != rule("V1.a")
+           for polygon in vias.each()):
+        return False
     inside = db.Region(box(PAD_MARGIN, -RAIL_HALF, width - PAD_MARGIN, ROW_HEIGHT + RAIL_HALF))
     for region in (metal, poly, candidate.metal2):
         if not (region - inside).is_empty():
@@ -499,11 +505,11 @@ def shift_contacts(gates, sites):
             gate.shift = CONTACT_SHIFT
 
 
-def spread(cell, budget_sites=None):
+def spread(cell, budget_sites=None, offset=0):
     """Place, then widen the pitch beside every poly contact moved off its line."""
     pitch = {}
     for _ in range(4):
-        placement = place(cell, budget_sites, pitch)
+        placement = place(cell, budget_sites, pitch, offset)
         gates = gate_pieces(placement)
         shift_contacts(gates, placement.sites)
         columns = sorted(set(placement.columns))
@@ -605,9 +611,28 @@ def frame(width):
     return shapes
 
 
+# Pin pads sit on the 0.48 um grid, so a cell that does not route is tried
+# again with every column moved right by a quarter site, up to three times.
+OFFSETS = (0, 120, 240, 360)
+
+
 def draw(cell, budget_sites=None):
-    placement, gates = spread(cell, budget_sites)
-    fixed_metal, wiring = route(cell, placement, gates)
+    first_error = None
+    for offset in OFFSETS:
+        try:
+            placement, gates = spread(cell, budget_sites, offset)
+        except LayoutError as error:
+            if offset == 0:
+                raise
+            first_error = first_error or error
+            continue
+        try:
+            fixed_metal, wiring = route(cell, placement, gates)
+            break
+        except LayoutError as error:
+            first_error = first_error or error
+    else:
+        raise first_error
     width = placement.width
 
     layout = db.Layout()

@@ -270,7 +270,13 @@ def assign_gates(path, prow, nrow, rows, first_column):
 def parse(path, text=None):
     path = str(path)
     if text is None:
-        text = Path(path).read_text()
+        data = Path(path).read_bytes()
+        try:
+            text = data.decode("utf-8")
+        except UnicodeDecodeError as error:
+            line = data[:error.start].count(b"\n") + 1
+            column = error.start - (data.rfind(b"\n", 0, error.start) + 1) + 1
+            raise MatrixError(path, line, column, "not UTF-8 text") from None
     cell = None
     block = None
     column = 0

@@ -23,6 +23,7 @@ RULES = {
     "M1.c1":   50,    # Metal1 endcap enclosure of Cont
     "M1.d":   90000,  # Metal1 area, nm2
     "V1.a":   190,    # Via1 width
+    "V1.b":   220,    # Via1 space
     "V1.c":    10,    # Metal1 enclosure of Via1
     "V1.c1":   50,    # Metal1 endcap enclosure of Via1
     "M2.a":   200,    # Metal2 width

@@ -1,0 +1,131 @@
+# ----------------------------------------------------------------------------
+# test_count.py
+# Drawn contact sites and devices against the matrix
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from generator.notation import parse
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+COUNT_LINE = re.compile(r"(pMOS sites|nMOS sites|poly contacts|devices) (\d+)")
+
+# Node names of each diffusion row and gate signals, counted by hand from
+# the case files. Each gate signal here is one poly line with one contact.
+CASE_COUNTS = [
+    # case                                 pMOS   nMOS   poly   devices
+    ("inverter",                              2,     2,     1,     2),
+    ("nand2",                                 3,     2,     2,     4),
+    ("nor2_gap",                              2,     4,     2,     4),
+    ("inverter_plain",                        2,     2,     1,     2),
+    ("buffer_gap",                            4,     4,     2,     4),
+]
+
+
+def generator(*arguments):
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    return subprocess.run([sys.executable, "-m", "generator", *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=300)
+
+
+def read_counts(stdout):
+    counts = {}
+    for line in stdout.splitlines():
+        match = COUNT_LINE.fullmatch(line.strip())
+        assert match, f"unparsed count line: {line!r}"
+        assert match.group(1) not in counts, f"count given twice: {line!r}"
+        counts[match.group(1)] = int(match.group(2))
+    assert set(counts) == {"pMOS sites", "nMOS sites", "poly contacts", "devices"}, stdout
+    return counts
+
+
+def count(path):
+    result = generator("count", str(path))
+    assert result.returncode == 0, result.stderr
+    return read_counts(result.stdout)
+
+
+# ----------------------------------------------------------------------------
+# Counts of small cases
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, psites, nsites, poly, devices", CASE_COUNTS)
+def test_matrix_counts(case, psites, nsites, poly, devices):
+    path = CASES / f"{case}.mtx"
+    cell = parse(path)
+    assert (len(cell.sites("p")), len(cell.sites("n")), len(cell.devices)) == (psites, nsites, devices)
+
+    counts = count(path)
+
+    assert counts["pMOS sites"] == psites
+    assert counts["nMOS sites"] == nsites
+    assert counts["poly contacts"] == poly
+    assert counts["devices"] == devices
+
+
+@pytest.mark.parametrize("case, psites, nsites, poly, devices", CASE_COUNTS)
+def test_gds_counts(tmp_path, case, psites, nsites, poly, devices):
+    gds = tmp_path / f"{case}.gds"
+    built = generator("build", str(CASES / f"{case}.mtx"), "--gds", str(gds))
+    assert built.returncode == 0, built.stderr
+
+    counts = count(gds)
+
+    assert (counts["pMOS sites"], counts["nMOS sites"], counts["poly contacts"], counts["devices"]) == (
+        psites, nsites, poly, devices)
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+
+def write_empty_layout(path):
+    db.Layout().write(str(path))
+
+
+def write_two_top_cells(path):
+    layout = db.Layout()
+    layout.create_cell("first")
+    layout.create_cell("second")
+    layout.write(str(path))
+
+
+BAD_GDS = {
+    "missing":       None,
+    "text":          lambda path: path.write_text("cell nand2\n"),
+    "empty":         lambda path: path.write_bytes(b""),
+    "truncated":     lambda path: path.write_bytes(b"\x00\x06\x00\x02\x02\x58\x00\x1c\x01\x02"),
+    "no cell":       write_empty_layout,
+    "two top cells": write_two_top_cells,
+}
+
+
+@pytest.mark.parametrize("kind", BAD_GDS)
+def test_bad_gds_fails(tmp_path, kind):
+    path = tmp_path / "cell.gds"
+    if BAD_GDS[kind]:
+        BAD_GDS[kind](path)
+
+    result = generator("count", str(path))
+
+    assert result.returncode != 0
+    assert "sites" not in result.stdout
+
+
+def test_garbled_matrix_fails():
+    path = CASES / "garble" / "gap_twice.mtx"
+
+    result = generator("count", str(path))
+
+    assert result.returncode != 0
+    assert f"{path}:6:16:" in result.stderr
+    assert "sites" not in result.stdout

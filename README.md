@@ -8,6 +8,15 @@ Each cell is written as a layout matrix in the notation of CMOS Logic Building B
 
 The library today holds tspc_dff_1 and tspc_div2_1. Every other part of the plan is a row of signoff/pending.
 
+The cells drawn so far are listed below, with the width the generator gave them on the 0.48 um site.
+
+| cell | pins | function | width | area figure |
+|---|---|---|---|---|
+| tspc_dff_1 | CLK, D, Q | Q+ = D | 11 sites, 5.28 um | 19.958 um2 |
+| tspc_div2_1 | CLK, Q | Q+ = !Q, starts with Q = 0 in sign-off | 11 sites, 5.28 um | 19.958 um2 |
+
+The area figures are those of signoff's lvs check in the run of `make check`.
+
 ## 2. Commands
 
 Both commands run from the checkout's root and set PDK=ihp-sg13g2 themselves, whatever the environment holds.
