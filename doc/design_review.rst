@@ -261,9 +261,11 @@ Case   Subject                              Part                Status
    case as written, a Q pulse of more than 20 % of VDD, does not occur with
    these widths.
 :Fix: none in the circuit. A conditional precharge of Y through a second
-   pMOS gated by X removes the race, and was drawn and tried, but it cost two
-   sites and about 0.15 GHz of toggle rate at the typical corner in a
-   schematic run, for a margin the cell already has.
+   pMOS gated by X removes the race, and was drawn and tried. It cost two
+   sites, and its toggle loop with a kit inverter reached 3.34 GHz against
+   4.69 GHz for the plain core at the typical corner, in a schematic run with
+   1.5 fF on each inner node. That is below the specification's 3.5 GHz, for
+   a margin on Q that the plain core already has.
 :Test: the project's own row held_q_tspc_dff_1 in signoff/cells.toml, at
    every corner, with a limit of 20 % of VDD. It guards any later change of
    widths.
