@@ -254,14 +254,13 @@ Case   Subject                              Part                Status
    never capture one value twice, so no bench sees it.
 :Shown: The project's bench held_q_tspc_dff_1 captures 0, 0, 1, 1 at
    2 GHz with CLK slews of 50 ps and 250 ps. On the extracted tspc_dff_1 at
-   the drawn widths, Q moved at most 3.9 % of VDD, at the fast corner with the
-   slow edge (``signoff sim signoff/cells.toml held_q_tspc_dff_1 --corner``
+   the drawn widths, Q moved at most 2.9 % of VDD, at the fast corner (``signoff sim signoff/cells.toml held_q_tspc_dff_1 --corner``
    for each corner). The stage-3 node does dip, by 0.57 V at the fast corner
    in a schematic run of the same deck, but the output inverter holds Q. The
    case as written, a Q pulse of more than 20 % of VDD, does not occur with
    these widths.
 :Fix: none in the circuit. A conditional precharge of Y through a second
-   pMOS gated by X removes the race, and was drawn and tried. It cost two
+   pMOS gated by X removes the race, and was drawn and tried. It cost three
    sites, and its toggle loop with a kit inverter reached 3.34 GHz against
    4.69 GHz for the plain core at the typical corner, in a schematic run with
    1.5 fF on each inner node. That is below the specification's 3.5 GHz, for

@@ -11,7 +11,7 @@ MACRO tspc_div2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN tspc_div2_1 0 0 ;
-  SIZE 5.28 BY 3.78 ;
+  SIZE 4.8 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN CLK
@@ -19,9 +19,9 @@ MACRO tspc_div2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.88 2.11 1.04 2.37 ;
-        RECT 0.815 2.415 1.105 2.625 ;
-        RECT 0.88 2.24 1.04 2.52 ;
+        RECT 1.84 2.145 2 2.405 ;
+        RECT 1.775 1.995 2.065 2.205 ;
+        RECT 1.84 2.1 2 2.275 ;
     END
   END CLK
   PIN Q
@@ -29,10 +29,10 @@ MACRO tspc_div2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.82 0.76 4.98 3.18 ;
-        RECT 4.82 0.65 4.98 0.92 ;
-        RECT 4.655 0.735 4.945 0.945 ;
-        RECT 4.655 0.76 4.98 0.92 ;
+        RECT 4.335 0.76 4.495 3.18 ;
+        RECT 4.335 0.65 4.495 0.92 ;
+        RECT 4.175 0.735 4.465 0.945 ;
+        RECT 4.175 0.76 4.495 0.92 ;
     END
   END Q
   PIN VDD
@@ -41,10 +41,10 @@ MACRO tspc_div2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 5.28 4 ;
+        RECT 0 3.56 4.8 4 ;
         RECT 0.18 2.58 0.34 3.78 ;
-        RECT 3.01 2.58 3.17 3.78 ;
-        RECT 4.31 2.58 4.47 3.78 ;
+        RECT 2.79 2.58 2.95 3.78 ;
+        RECT 3.825 2.58 3.985 3.78 ;
     END
   END VDD
   PIN VSS
@@ -53,29 +53,30 @@ MACRO tspc_div2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 5.28 0.22 ;
-        RECT 0.69 0 0.85 0.91 ;
-        RECT 2.74 0 2.9 0.91 ;
-        RECT 4.31 0 4.47 0.91 ;
+        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0.7 0 0.86 0.91 ;
+        RECT 2.27 0 2.43 0.91 ;
+        RECT 3.825 0 3.985 0.91 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 3.8 1.25 3.96 3.18 ;
-        RECT 3.775 1.185 3.985 1.475 ;
-        RECT 3.8 0.65 3.96 1.41 ;
-        RECT 3.775 1.185 3.985 1.475 ;
+        RECT 3.315 1.25 3.475 3.18 ;
+        RECT 3.29 1.185 3.5 1.475 ;
+        RECT 3.315 0.65 3.475 1.41 ;
+        RECT 3.29 1.185 3.5 1.475 ;
         RECT 0.53 1.15 0.78 1.51 ;
-        RECT 4.38 1.15 4.63 1.51 ;
-        RECT 1.71 1.705 1.87 3.18 ;
+        RECT 3.895 1.15 4.145 1.51 ;
+        RECT 1.225 1.705 1.385 3.18 ;
         RECT 0.18 0.65 0.34 1.865 ;
-        RECT 0.18 1.705 1.87 1.865 ;
-        RECT 2.22 1.25 2.38 3.18 ;
-        RECT 1.2 0.65 1.36 1.41 ;
-        RECT 1.2 1.25 3.565 1.41 ;
-        RECT 3.405 1.2 3.565 1.46 ;
+        RECT 0.18 1.705 1.525 1.865 ;
+        RECT 1.365 1.655 1.525 1.915 ;
+        RECT 2.27 1.25 2.43 3.18 ;
+        RECT 1.76 0.65 1.92 1.41 ;
+        RECT 1.76 1.25 3.08 1.41 ;
+        RECT 2.92 1.2 3.08 1.46 ;
       LAYER Metal2 ;
-        RECT 0.51 1.23 4.65 1.43 ;
+        RECT 0.51 1.23 4.165 1.43 ;
   END
 END tspc_div2_1
 

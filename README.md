@@ -12,8 +12,8 @@ The cells drawn so far are listed below, with the width the generator gave them 
 
 | cell | pins | function | width | area figure |
 |---|---|---|---|---|
-| tspc_dff_1 | CLK, D, Q | Q+ = D | 11 sites, 5.28 um | 19.958 um2 |
-| tspc_div2_1 | CLK, Q | Q+ = !Q, starts with Q = 0 in sign-off | 11 sites, 5.28 um | 19.958 um2 |
+| tspc_dff_1 | CLK, D, Q | Q+ = D | 10 sites, 4.80 um | 18.144 um2 |
+| tspc_div2_1 | CLK, Q | Q+ = !Q, starts with Q = 0 in sign-off | 10 sites, 4.80 um | 18.144 um2 |
 
 The area figures are those of signoff's lvs check in the run of `make check`.
 
