@@ -232,14 +232,14 @@ stands as a row of signoff/pending under the part that will hold its test.
 ----------------
 
 The cases below came from reading the plan and the specification, without
-simulation. Case 1 was run and did not reach Q, and its bench stays as a
-row of the project's configuration. The others put a rule on a part that is not built yet, and each of
+simulation. Case 1 was shown by the slope bench and is fixed in the
+widths of tspc_dff_1. The others put a rule on a part that is not built yet, and each of
 those stands as a scope:review row of signoff/pending.
 
 =====  ===================================  ==================  ==============
 Case   Subject                              Part                Status
 =====  ===================================  ==================  ==============
-1      pulse on a held Q                    tspc_dff_1 bench    row added
+1      pulse on a held Q                    tspc_dff_1 sizes    fixed
 2      presc23_1 modulus in the benches     presc23_1 benches   not built yet
 3      minimum CLK period                   Liberty, Verilog    not built yet
 4      reset within one CLK phase           tspc_dffr_1 bench   not built yet
@@ -252,22 +252,25 @@ Case   Subject                              Part                Status
    high when CLK rises, and both stage-3 nMOS conduct until Y discharges. The
    node dips and Q pulses although it should hold 0. Toggle loops and dividers
    never capture one value twice, so no bench sees it.
-:Shown: The project's bench held_q_tspc_dff_1 captures 0, 0, 1, 1 at
-   2 GHz with CLK slews of 50 ps and 250 ps. On the extracted tspc_dff_1 at
-   the drawn widths, Q moved at most 2.9 % of VDD, at the fast corner (``signoff sim signoff/cells.toml held_q_tspc_dff_1 --corner``
-   for each corner). The stage-3 node does dip, by 0.57 V at the fast corner
-   in a schematic run of the same deck, but the output inverter holds Q. The
-   case as written, a Q pulse of more than 20 % of VDD, does not occur with
-   these widths.
-:Fix: none in the circuit. A conditional precharge of Y through a second
-   pMOS gated by X removes the race, and was drawn and tried. It cost three
-   sites, and its toggle loop with a kit inverter reached 3.34 GHz against
-   4.69 GHz for the plain core at the typical corner, in a schematic run with
-   1.5 fF on each inner node. That is below the specification's 3.5 GHz, for
-   a margin on Q that the plain core already has.
-:Test: the project's own row held_q_tspc_dff_1 in signoff/cells.toml, at
-   every corner, with a limit of 20 % of VDD. It guards any later change of
-   widths.
+:Shown: The slope bench of tspc_dff_1 captures 0, 0, 1, 1 beside its toggle
+   loop, at 100 MHz. With every nMOS at 0.60 um, the held Q moved by 25 % to
+   62 % of VDD on CLK slews from 202 to 294 ps at the fast corner and 125 C,
+   while the toggle loop still worked, and the row fell to 194.7 ps against
+   the specification's 250 ps. The project's 2 GHz bench held_q_tspc_dff_1,
+   with slews of 50 and 250 ps, had not shown it.
+:Fix: n4 and n5, the stage-3 pull-down, are drawn at 0.30 um, so Y falls
+   before the stage-3 node can follow. With that change the slope bench gave
+   385 ps at the fast corner and 125 C on the extracted cell, and
+   held_q_tspc_dff_1 gave 1.0 % of VDD at the fast corner (``signoff sim``
+   of each bench with ``--corner fast_1p32V_m40C``). The toggle loop with a
+   kit inverter fell from 4.69 to 4.00 GHz at the typical corner and to
+   2.53 GHz at the slow one, in a schematic run with 1.5 fF on each inner
+   node. A conditional precharge of Y through a pMOS gated by X also removes
+   the race. It was drawn and tried, but cost three sites and brought the
+   typical toggle rate down to 3.34 GHz, below the specification's 3.5 GHz.
+:Test: the slope rows of tspc_dff_1, whose bench fails a run when a held Q
+   moves by more than 20 % of VDD, and the project's own row
+   held_q_tspc_dff_1 at 2 GHz, both at every corner.
 :Rule: The fmax, slope and Monte Carlo benches of every flip-flop also capture
    0, 0, 1, 1, with MC = 1 for presc23_1, and a run fails when a held Q moves
    by more than 20 % of VDD.

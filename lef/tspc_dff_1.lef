@@ -19,9 +19,9 @@ MACRO tspc_dff_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.84 1.795 2 2.055 ;
-        RECT 1.775 1.995 2.065 2.205 ;
-        RECT 1.84 1.925 2 2.1 ;
+        RECT 1.84 1.725 2 1.985 ;
+        RECT 1.775 1.575 2.065 1.785 ;
+        RECT 1.84 1.68 2 1.855 ;
     END
   END CLK
   PIN D
@@ -65,24 +65,24 @@ MACRO tspc_dff_1
       LAYER Metal1 ;
         RECT 0 -0.22 4.8 0.22 ;
         RECT 0.7 0 0.86 0.91 ;
-        RECT 2.27 0 2.43 0.91 ;
+        RECT 2.27 0 2.43 0.76 ;
         RECT 3.825 0 3.985 0.91 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
         RECT 3.315 1.25 3.475 3.18 ;
-        RECT 3.315 0.65 3.475 1.41 ;
+        RECT 3.315 0.5 3.475 1.41 ;
         RECT 3.315 1.25 4.1 1.41 ;
         RECT 3.94 1.2 4.1 1.46 ;
         RECT 1.225 1.25 1.385 3.18 ;
         RECT 0.18 0.65 0.34 1.41 ;
         RECT 0.18 1.25 1.525 1.41 ;
         RECT 1.365 1.2 1.525 1.46 ;
-        RECT 2.27 1.25 2.43 3.18 ;
-        RECT 1.76 0.65 1.92 1.41 ;
-        RECT 1.76 1.25 3.08 1.41 ;
-        RECT 2.92 1.2 3.08 1.46 ;
+        RECT 2.27 0.97 2.43 3.18 ;
+        RECT 1.76 0.65 1.92 1.13 ;
+        RECT 1.76 0.97 3.08 1.13 ;
+        RECT 2.92 0.92 3.08 1.18 ;
   END
 END tspc_dff_1
 

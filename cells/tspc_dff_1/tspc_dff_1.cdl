@@ -11,8 +11,8 @@ Xp3 Y CLK VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
 Xn2 Y X sc VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 Xn3 sc CLK VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 Xp4 QB Y VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
-Xn5 QB Y sd VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-Xn4 sd CLK VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+Xn5 QB Y sd VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+Xn4 sd CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 Xp6 Q QB VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
 Xn6 Q QB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 .ENDS
