@@ -256,8 +256,8 @@ Case   Subject                              Part                Status
    loop, at 100 MHz. With every nMOS at 0.60 um, the held Q moved by 25 % to
    62 % of VDD on CLK slews from 202 to 294 ps at the fast corner and 125 C,
    while the toggle loop still worked, and the row fell to 194.7 ps against
-   the specification's 250 ps. The project's 2 GHz bench held_q_tspc_dff_1,
-   with slews of 50 and 250 ps, had not shown it.
+   the specification's 250 ps. The project's bench held_q_tspc_dff_1, with a
+   50 ps slew at 2 GHz and a 250 ps slew at 1 GHz, had not shown it.
 :Fix: n4 and n5, the stage-3 pull-down, are drawn at 0.30 um, so Y falls
    before the stage-3 node can follow. With that change the slope bench gave
    385 ps at the fast corner and 125 C on the extracted cell, and
@@ -270,7 +270,7 @@ Case   Subject                              Part                Status
    typical toggle rate down to 3.34 GHz, below the specification's 3.5 GHz.
 :Test: the slope rows of tspc_dff_1, whose bench fails a run when a held Q
    moves by more than 20 % of VDD, and the project's own row
-   held_q_tspc_dff_1 at 2 GHz, both at every corner.
+   held_q_tspc_dff_1, both at every corner.
 :Rule: The fmax, slope and Monte Carlo benches of every flip-flop also capture
    0, 0, 1, 1, with MC = 1 for presc23_1, and a run fails when a held Q moves
    by more than 20 % of VDD.
