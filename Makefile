@@ -25,11 +25,19 @@ GDS       := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 VIEWS     := $(CELLS:%=lef/%.lef)
 
-.PHONY: all venv gds lef views test signoff check clean distclean
+CORNERS      := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+CHARACTERISE := $(wildcard characterise/*.py)
+EXTRACTED    := $(CELLS:%=build/extracted/%.spice)
+BUILT_LIB    := $(CORNERS:%=build/lib/decimator_%.lib)
+BUILT_MODELS := $(CELLS:%=build/verilog/%.v)
+CHAR_STAMP   := build/char/.done
+CHAR_JOBS    ?= 2
+
+.PHONY: all venv gds lef views extract characterise lib test signoff check clean distclean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: venv gds lef views
+all: venv gds lef views lib
 
 
 # ----------------------------------------------------------------------------
@@ -66,6 +74,30 @@ lef/%.lef: build/lef/%.lef
 
 
 # ----------------------------------------------------------------------------
+# Extraction and characterisation
+# ----------------------------------------------------------------------------
+
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds signoff/cells.toml
+	signoff extract signoff/cells.toml $*
+
+# The characteriser writes build/lib and build/verilog in one run
+characterise: $(CHAR_STAMP)
+
+$(CHAR_STAMP): $(EXTRACTED) $(CHARACTERISE) $(BUILT_LEF) $(VENV_STAMP) signoff/cells.limits.toml $(wildcard benches/slope_figures.csv)
+	$(VENV_PYTHON) -m characterise plan
+	$(VENV_PYTHON) -m characterise build --jobs $(CHAR_JOBS) --lib build/lib --verilog build/verilog
+	touch $@
+
+# Committed views, copied from a fresh characterisation
+lib: $(CHAR_STAMP)
+	@mkdir -p lib verilog
+	cp $(BUILT_LIB) lib/
+	cp $(BUILT_MODELS) verilog/
+
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -81,11 +113,13 @@ define stage
   echo "== $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status )
 endef
 
-# Check builds into build/ only, so the rebuilt check compares lef/ with a
-# fresh abstract rather than with a copy of itself.
+# Check builds into build/ only, so the rebuilt check compares lef/, lib/ and
+# verilog/ with fresh views rather than with copies of themselves. Build the
+# GDS before the unit tests, because the slope test extracts a drawn cell.
 check: $(VENV_STAMP)
-	@$(call stage,unit tests,$(MAKE) --no-print-directory test)
 	@$(call stage,GDS and LEF,$(MAKE) --no-print-directory gds lef)
+	@$(call stage,unit tests,$(MAKE) --no-print-directory test)
+	@$(call stage,characterisation,$(MAKE) --no-print-directory characterise)
 	@status=0; $(call stage,sign-off,signoff run signoff/cells.toml) || status=$$?; \
 	 echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -96,7 +130,7 @@ check: $(VENV_STAMP)
 
 clean:
 	rm -rf build .pytest_cache
-	find generator tests -name __pycache__ -type d -prune -exec rm -rf {} +
+	find generator characterise tests -name __pycache__ -type d -prune -exec rm -rf {} +
 
 distclean: clean
 	rm -rf $(VENV)

@@ -37,12 +37,16 @@ XLOAD LOAD Q VDD 0 sg13g2_inv_1
 * The top of the window is tried first and then the bottom, so that a cell
 * that works at 2 ns prints 2000 and one that fails at 50 ps prints 50. Only
 * then does the bisection of 8 steps run, about 8 ps apart at its end.
+* The judgement reads the solver's own points, with the step capped at
+* 10 ps, because the pulse on a held Q is narrow. At the typical corner and
+* 125 C this gave the flip-flop the figure of a 5 ps cap, 431 ps, where a
+* 50 ps cap read on 10 ps samples gave 538 ps.
 
 .control
 let bottom   = 50e-12
 let top      = 2e-9
 let period   = 10e-9
-let sample   = 10e-12
+let longest  = 10e-12
 let settle   = 8
 let judged   = 16
 let steps    = 8
@@ -57,17 +61,18 @@ let figure   = -1
 while attempt lt steps + 2
   alterparam slew = $&slew
   reset
-  tran $&sample $&stop_time
-  linearize v(q) v(vdd)
+  tran $&longest $&stop_time 0 $&longest
 
   * Judged cycles
-  let rail  = v(vdd)[0]
+  let rail   = v(vdd)[0]
+  let points = length(time)
   let bad   = 0
   let k     = settle
   while k lt settle + judged
-    let first = (k + 1) * period / sample
-    let final = first + period / sample
-    let w     = v(q)[$&first, $&final]
+    let opening = (k + 1) * period
+    let first   = mean(time lt opening) * points
+    let final   = mean(time le opening + period) * points - 1
+    let w       = v(q)[$&first, $&final]
     let inner = length(w) - 1
     let prior = inner - 1
     let start  = w[0]

@@ -25,7 +25,7 @@ low       the run fails loudly, and the change only makes it pass
 2. Summary
 ----------
 
-The table lists the findings and whether their test exists after issue 2.
+The table lists the findings and whether their test exists after issue 4.
 
 =======  ==========================================  ========  ===============
 Finding  Subject                                     Severity  Test exists
@@ -33,15 +33,15 @@ Finding  Subject                                     Severity  Test exists
 L1       presc23_1 Liberty warning                   low       not yet, later
 L2       fixed-seed Monte Carlo fault                medium    not yet, later
 L3       dynamic cells on slow clocks                high      not yet, later
-L4       divide by 1 on slow CLK edges               high      not yet, issue 4
+L4       divide by 1 on slow CLK edges               high      yes
 L5       voided spread row, stale rate               medium    not yet, later
-B1       characterisation run count                  medium    not yet, issue 4
+B1       characterisation run count                  medium    yes
 B2       area limits against the bounding box        high      yes
 B3       lowest-rate row too loose                   high      not yet, later
 B4       block margin on fmin                        high      not yet, later
 O1       merged flip-flop function                   high      not yet, later
 O2       MC constraints in the wrong state           medium    not yet, later
-O3       CLK slew index past the working range       medium    not yet, issue 4
+O3       CLK slew index past the working range       medium    yes
 =======  ==========================================  ========  ===============
 
 "Later" means an issue that is not filed yet. Every finding without a test also
@@ -105,7 +105,11 @@ stands as a row of signoff/pending under the part that will hold its test.
    at every corner and at -40 C and 125 C. The CLK pin's max_transition stays
    below the measured slew, and the CLK slew index ends at it.
 :Test: the slope rows, and transients at 0.9 and 1.1 times the reported slew.
-:Status: not yet. Issue 4 builds the slope bench for the two central cells.
+:Status: done for the central cells. benches/slope_tspc_dff_1.sp and
+   benches/slope_tspc_div2_1.sp print the slope rows, and tests/test_slope.py
+   runs tspc_div2_1 at 0.9 and 1.1 times its worst reported slew, from a
+   committed fixture that names the run that made it. The other cells get
+   their decks as they are drawn.
 
 3.5 L5, voided spread row and stale rate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -138,7 +142,8 @@ stands as a row of signoff/pending under the part that will hold its test.
    transients, and CI prints each stage's time.
 :Test: a unit test of ``python -m characterise plan`` with a plan just over
    the cap.
-:Status: not yet. Issue 4 builds it. CI stage times exist from issue 2.
+:Status: done. tests/test_characterise.py holds a plan at the cap, one just
+   over it, and the library's own plan. CI prints the time of each stage.
 
 4.2 B2, area limits against the bounding box
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -226,7 +231,11 @@ stands as a row of signoff/pending under the part that will hold its test.
    which stays below the slope bench's worst-corner figure.
 :Test: the slope rows at -40 C and 125 C, and a characterisation unit test that
    refuses a CLK index point above max_transition.
-:Status: not yet. Issue 4 builds both.
+:Status: done for the central cells. CLK carries a max_transition of
+   0.264 ns, 0.9 of the least slope figure, 293.75 ps for tspc_div2_1 at the
+   fast corner and 125 C in ``signoff run signoff/cells.toml --only spec``,
+   and the CLK slew index ends there. tests/test_characterise.py refuses a
+   CLK index point above max_transition.
 
 6. Second review
 ----------------
@@ -241,7 +250,7 @@ Case   Subject                              Part                Status
 =====  ===================================  ==================  ==============
 1      pulse on a held Q                    tspc_dff_1 sizes    fixed
 2      presc23_1 modulus in the benches     presc23_1 benches   not built yet
-3      minimum CLK period                   Liberty, Verilog    not built yet
+3      minimum CLK period                   Liberty, Verilog    tspc_div2_1
 4      reset within one CLK phase           tspc_dffr_1 bench   not built yet
 =====  ===================================  ==================  ==============
 
@@ -295,6 +304,10 @@ Case   Subject                              Part                Status
 :Rule: The Liberty file gives each divider and prescaler a minimum CLK period
    per corner, measured at the largest Liberty load on Q and, for presc23_1, in
    both moduli. The Verilog model carries the same limit.
+:Status: done for tspc_div2_1. The characteriser measures the shortest
+   period at which the cell still divides with the largest load of the Q
+   table, and writes it as min_period on CLK in each corner's Liberty file
+   and as a $period check in verilog/tspc_div2_1.v. presc23_1 is not drawn.
 
 6.4 Case 4, reset within one CLK phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

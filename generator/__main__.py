@@ -12,6 +12,7 @@ from generator.layout import draw, LayoutError
 from generator.lef import write_lef
 from generator.count import count_file
 from generator.budgets import BUDGETS
+from generator.walk import walk, WalkError
 
 
 def build(arguments):
@@ -24,6 +25,18 @@ def build(arguments):
         Path(arguments.lef).parent.mkdir(parents=True, exist_ok=True)
         write_lef(drawing, cell, arguments.lef)
     print(f"{cell.name}: {drawing.width / 480:.0f} sites, {drawing.width / 1000:.2f} um wide")
+
+
+def walk_command(arguments):
+    result = walk(arguments.netlist, arguments.cell, arguments.paired)
+    if not arguments.output:
+        sys.stdout.write(result.text)
+        return
+    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.output).write_text(result.text)
+    rows = "one gate row" if result.paired else "two gate rows"
+    print(f"{result.cell}: {len(result.columns)} columns, {rows}, {result.gaps} gaps, "
+          f"{result.contacts} contact sites, {result.steps} search steps")
 
 
 def main():
@@ -39,13 +52,21 @@ def main():
     command = commands.add_parser("count", help="contact sites, poly contacts and devices drawn")
     command.add_argument("file", help="a .mtx file, compiled first, or a .gds file")
 
+    command = commands.add_parser("walk", help="transistor netlist to matrix by Euler walk")
+    command.add_argument("netlist", help="a CDL file")
+    command.add_argument("--paired", action="store_true", help="one gate row, or fail")
+    command.add_argument("--cell", help="the .SUBCKT to walk")
+    command.add_argument("-o", "--output", help="matrix file to write instead of printing it")
+
     arguments = parser.parse_args()
     try:
         if arguments.command == "build":
             build(arguments)
+        elif arguments.command == "walk":
+            walk_command(arguments)
         else:
             print(count_file(arguments.file))
-    except (MatrixError, LayoutError) as error:
+    except (MatrixError, LayoutError, WalkError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,280 @@
+# ----------------------------------------------------------------------------
+# build.py
+# Plan, run and collect the characterisation
+# ----------------------------------------------------------------------------
+
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from characterise import bench, liberty, ngspice, verilog
+from characterise.library import (CELLS, CLOCK_SLEW_SHARES, DATA_SLEWS_NS, LOADS_PF, ROOT, STEPS,
+                                  TRANSIENT_CAP, check_clk_index, clk_index, read_corners,
+                                  read_max_transition)
+
+# Transients of one search: reference, both window ends and the steps
+SEARCH_RUNS = 1 + 2 + STEPS
+PERIOD_RUNS = 2 + STEPS
+
+# First estimates in ps; later points of a chain start from their neighbour
+ESTIMATES = {
+    ("setup", "rise"): 40, ("setup", "fall"): 40,
+    ("hold", "rise"): 0, ("hold", "fall"): -60,
+    ("pulse_high", "rise"): 90, ("pulse_low", "fall"): 90,
+}
+REFERENCE_PS = {"setup": 1000, "hold": 1000, "pulse_high": 2000, "pulse_low": 2000}
+
+
+class PlanError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Plan
+# ----------------------------------------------------------------------------
+
+@dataclass
+class PlanRow:
+    cell:    str
+    corner:  str
+    delays:  int
+    searches: int
+    widths:  int
+    period:  int
+    leakage: int = 1
+
+    @property
+    def total(self):
+        return self.delays + self.searches + self.widths + self.period + self.leakage
+
+
+def chains(cell):
+    """Searches of a cell, each a chain over its slew grid."""
+    found = []
+    for pin in cell.data:
+        for kind in ("setup", "hold"):
+            for sense in ("rise", "fall"):
+                found.append((kind, sense, None))
+    values = (None,) if cell.divider else (0, 1)
+    for data in values:
+        found.append(("pulse_high", "rise", data))
+        found.append(("pulse_low", "fall", data))
+    return found
+
+
+def plan_rows(cells, corners):
+    rows = []
+    for corner in corners:
+        for cell in cells:
+            constraints = sum(1 for kind, _, _ in chains(cell) if kind in ("setup", "hold"))
+            widths = sum(1 for kind, _, _ in chains(cell) if kind.startswith("pulse"))
+            rows.append(PlanRow(
+                cell=cell.name, corner=corner.name,
+                delays=len(CLOCK_SLEW_SHARES_DELAY()) * len(LOADS_PF),
+                searches=constraints * len(DATA_SLEWS_NS) * len(CLOCK_SLEW_SHARES) * SEARCH_RUNS,
+                widths=widths * len(CLOCK_SLEW_SHARES) * SEARCH_RUNS,
+                period=PERIOD_RUNS if cell.divider else 0))
+    return rows
+
+
+def CLOCK_SLEW_SHARES_DELAY():
+    from characterise.library import CLK_SLEW_SHARES
+    return CLK_SLEW_SHARES
+
+
+def check_cap(rows, cap=TRANSIENT_CAP):
+    total = sum(row.total for row in rows)
+    if total > cap:
+        raise PlanError(f"the plan needs {total} transients, over the cap of {cap}")
+    return total
+
+
+def format_plan(rows):
+    lines = [f"{'cell':<14}{'corner':<18}{'delays':>8}{'searches':>10}{'widths':>8}"
+             f"{'period':>8}{'leakage':>9}{'total':>8}"]
+    for row in rows:
+        lines.append(f"{row.cell:<14}{row.corner:<18}{row.delays:>8}{row.searches:>10}{row.widths:>8}"
+                     f"{row.period:>8}{row.leakage:>9}{row.total:>8}")
+    total = sum(row.total for row in rows)
+    lines.append(f"{'library':<32}{'':>43}{total:>8}")
+    lines.append(f"cap {TRANSIENT_CAP}")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------------
+
+def cell_area(cell):
+    # Size of the abstract that the generator draws from the layout
+    path = ROOT / "build" / "lef" / f"{cell}.lef"
+    if not path.exists():
+        raise PlanError(f"{path} is missing: run make gds lef first")
+    match = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", path.read_text())
+    if not match:
+        raise PlanError(f"{path} has no SIZE")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def count_transients(folder):
+    count = 0
+    for log in Path(folder).glob("*.sp"):
+        count += sum(1 for line in log.read_text().splitlines() if line.strip().startswith("tran "))
+    return count
+
+
+def run_delays(cell, corner, slew, folder):
+    deck, names = bench.delay_deck(cell, corner, slew, LOADS_PF, DATA_SLEWS_NS[0])
+    log = ngspice.run(folder, deck, "delay")
+    return bench.read_points(ngspice.parse(log, folder), LOADS_PF, names, corner.vdd, folder), len(LOADS_PF)
+
+
+def run_leakage(cell, corner, folder):
+    states = bench.leakage_states(cell)
+    log = ngspice.run(folder, bench.leakage_decks(cell, corner, states), "states")
+    ngspice.check_log(log, folder)
+    nodes = Path(folder, "states.nodes")
+    if not nodes.exists():
+        raise ngspice.RunError(f"{folder}: no states.nodes written")
+    log = ngspice.run(folder, bench.operating_deck(cell, corner, states, nodes.read_text()), "leakage")
+    values = bench.read_leakage(ngspice.parse(log, folder), len(states), folder)
+    for value in values:
+        if not 0 < value < 1e-3:
+            raise ngspice.RunError(f"{folder}: leakage {value} W is out of range")
+    return [(bench.when(cell, state), value) for state, value in zip(states, values)], 1
+
+
+def run_chain(cell, corner, kind, sense, data, clock_index, folder):
+    """One search per grid point, each estimate taken from the last result."""
+    estimate = ESTIMATES[(kind, sense)]
+    results, runs = {}, 0
+    data_slews = DATA_SLEWS_NS if kind in ("setup", "hold") else (DATA_SLEWS_NS[0],)
+    for data_slew in data_slews:
+        for clk_slew in clock_index:
+            search = bench.Search(kind, sense, clk_slew, data_slew, data if data is not None else 1)
+            where = Path(folder, f"d{data_slew:g}_c{clk_slew:g}")
+            deck, expected = bench.search_deck(cell, corner, search, estimate, REFERENCE_PS[kind])
+            log = ngspice.run(where, deck, "search")
+            value, _, widened = bench.read_search(ngspice.parse(log, where), corner.vdd, expected, where)
+            runs += count_runs(log)
+            results[(data_slew, clk_slew)] = value
+            estimate = value
+    return results, runs
+
+
+def count_runs(log):
+    return log.count("Doing analysis at TEMP") if "Doing analysis at TEMP" in log else 0
+
+
+def run_period(cell, corner, clk_slew, load, estimate, folder):
+    deck = bench.period_deck(cell, corner, clk_slew, load, estimate)
+    log = ngspice.run(folder, deck, "period")
+    value, widened = bench.read_period(ngspice.parse(log, folder), corner.vdd, folder)
+    return value, count_runs(log)
+
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Outcome:
+    results:  dict = field(default_factory=dict)
+    runs:     dict = field(default_factory=dict)
+    seconds:  float = 0.0
+
+
+def characterise(cell_names, jobs, out_lib, out_verilog, log=print):
+    corners = read_corners()
+    cells = [CELLS[name] for name in cell_names]
+    rows = plan_rows(cells, corners)
+    planned = check_cap(rows)
+    max_transition, note = read_max_transition()
+    delay_index = clk_index(max_transition)
+    constraint_index = clk_index(max_transition, CLOCK_SLEW_SHARES)
+    check_clk_index(delay_index, max_transition)
+    check_clk_index(constraint_index, max_transition)
+    log(f"characterise: {planned} transients planned, max_transition {max_transition} ns ({note}), {jobs} workers")
+
+    started = time.monotonic()
+    base = ROOT / "build" / "char"
+    outcome = Outcome()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        first = {}
+        for corner in corners:
+            for cell in cells:
+                where = base / cell.name / corner.name
+                for slew in delay_index:
+                    first[(cell.name, corner.name, "delay", slew)] = pool.submit(
+                        run_delays, cell, corner, slew, where / f"delay_{slew:g}")
+                first[(cell.name, corner.name, "leakage")] = pool.submit(
+                    run_leakage, cell, corner, where / "leakage")
+                for kind, sense, data in chains(cell):
+                    tag = f"{kind}_{sense}" + ("" if data is None else f"_d{data}")
+                    first[(cell.name, corner.name, "chain", kind, sense, data)] = pool.submit(
+                        run_chain, cell, corner, kind, sense, data, constraint_index, where / tag)
+        done = {key: future.result() for key, future in first.items()}
+
+        second = {}
+        for corner in corners:
+            for cell in cells:
+                if not cell.divider:
+                    continue
+                points = done[(cell.name, corner.name, "delay", delay_index[0])][0]
+                slowest = max(points[-1].delay_rise, points[-1].delay_fall)
+                estimate = round(1.2 * slowest * 1e12 + 0.3 * max(points[-1].slew_rise, points[-1].slew_fall) * 1e12)
+                second[(cell.name, corner.name)] = pool.submit(
+                    run_period, cell, corner, delay_index[0], LOADS_PF[-1], estimate,
+                    base / cell.name / corner.name / "period")
+        periods = {key: future.result() for key, future in second.items()}
+
+    runs = 0
+    for corner in corners:
+        for cell in cells:
+            key = (cell.name, corner.name)
+            rows_of_points = []
+            for slew in delay_index:
+                points, count = done[(cell.name, corner.name, "delay", slew)]
+                rows_of_points.append(points)
+                runs += count
+            leakage, count = done[(cell.name, corner.name, "leakage")]
+            runs += count
+            all_points = [p for row in rows_of_points for p in row]
+            clk_cap = sum(abs(c) for p in all_points for c in p.clk_charge) / (2 * len(all_points)) / corner.vdd
+            result = {"cell": cell, "points": rows_of_points, "leakage": leakage,
+                      "area": cell_area(cell.name), "clk_cap": clk_cap}
+            if cell.data:
+                result["data_cap"] = sum(abs(c) for p in all_points for c in p.data_charge) / (2 * len(all_points)) / corner.vdd
+                for kind in ("setup", "hold"):
+                    result[kind] = {}
+                    for sense in ("rise", "fall"):
+                        values, count = done[(cell.name, corner.name, "chain", kind, sense, None)]
+                        runs += count
+                        result[kind][sense] = [[values[(d, c)] for c in constraint_index] for d in DATA_SLEWS_NS]
+            for kind, sense in (("pulse_high", "rise"), ("pulse_low", "fall")):
+                per_data = []
+                for data in ((None,) if cell.divider else (0, 1)):
+                    values, count = done[(cell.name, corner.name, "chain", kind, sense, data)]
+                    runs += count
+                    per_data.append([values[(DATA_SLEWS_NS[0], c)] for c in constraint_index])
+                # Worst of both captured values at each CLK slew
+                result[kind] = [max(column) for column in zip(*per_data)]
+            if key in periods:
+                result["min_period"], count = periods[key]
+                runs += count
+            outcome.results.setdefault(corner.name, {})[cell.name] = result
+    outcome.seconds = time.monotonic() - started
+    outcome.runs = {"planned": planned, "measured": runs}
+
+    for corner in corners:
+        path = Path(out_lib) / f"decimator_{corner.name}.lib"
+        liberty.write(path, corner, outcome.results[corner.name], delay_index, constraint_index,
+                      max_transition, note)
+    typical = Path(out_lib) / f"decimator_{corners[0].name}.lib"
+    text = typical.read_text()
+    for cell in cells:
+        verilog.write(Path(out_verilog) / f"{cell.name}.v", cell, f"lib/{typical.name}", text)
+    log(f"characterise: {runs} transients run in {outcome.seconds:.0f} s on {jobs} workers")
+    return outcome

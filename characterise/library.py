@@ -1,0 +1,190 @@
+# ----------------------------------------------------------------------------
+# library.py
+# Cells, corners and grids of the characterisation
+# ----------------------------------------------------------------------------
+
+import csv
+import tomllib
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LIMITS_FILE  = ROOT / "signoff" / "cells.limits.toml"
+SLOPE_FILE   = ROOT / "benches" / "slope_figures.csv"
+
+# Used until the slope bench has written its figures
+
+# max_transition sits this far below the worst slope figure
+SLOPE_MARGIN = 0.9
+
+
+class LibraryError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Grids
+# ----------------------------------------------------------------------------
+
+# CLK slews of the delay tables, as shares of max_transition
+CLK_SLEW_SHARES   = (0.08, 0.25, 0.5, 0.75, 1.0)
+
+# CLK slews of the constraint and pulse-width tables, as shares
+CLOCK_SLEW_SHARES = (0.08, 0.5, 1.0)
+
+LOADS_PF          = (0.001, 0.003, 0.008, 0.016, 0.03)
+DATA_SLEWS_NS     = (0.02, 0.1, 0.3)
+
+# Search window and steps of the plan, section 8
+WINDOW_PS         = 128
+STEPS             = 7
+WIDEN             = 4
+
+# Cap on the planned transients of the whole library
+TRANSIENT_CAP     = 6000
+
+
+def clk_index(max_transition, shares=CLK_SLEW_SHARES):
+    return tuple(round(max_transition * share, 4) for share in shares)
+
+
+def check_clk_index(index, max_transition):
+    """Refuse a CLK slew point that the cell is not specified for."""
+    for point in index:
+        if point > max_transition + 1e-12:
+            raise LibraryError(
+                f"CLK slew index point {point} ns is above max_transition {max_transition} ns")
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    vdd:     float
+    temp:    float
+
+    @property
+    def corner_lines(self):
+        return corner_model_lines(self.process)
+
+
+DIODE_CORNERS = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}
+
+
+def corner_model_lines(process):
+    # Same libraries and sections as the decks of signoff's models checks
+    models = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+    return [
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        f".lib {models}/cornerHBT.lib hbt_typ",
+        f".lib {models}/cornerDIO.lib {DIODE_CORNERS[process]}",
+        f".include {models}/sg13g2_bondpad.lib",
+    ]
+
+
+def read_corners(path=LIMITS_FILE):
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    corners = []
+    for row in limits.get("corner", []):
+        corners.append(Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"])))
+    if not corners:
+        raise LibraryError(f"{path}: no [[corner]] rows")
+    return corners
+
+
+# ----------------------------------------------------------------------------
+# Clock slope
+# ----------------------------------------------------------------------------
+
+def worst_slope(figures):
+    """Least CLK slew in ps over cells and corners, with where it was seen."""
+    worst = None
+    for key, value in figures.items():
+        if not isinstance(value, (int, float)) or value <= 0:
+            raise LibraryError(f"slope figure {key} is not a positive number: {value!r}")
+        if worst is None or value < worst[1]:
+            worst = (key, float(value))
+    if worst is None:
+        raise LibraryError("no slope figures")
+    return worst
+
+
+def max_transition_from(figures):
+    """max_transition in ns below the worst slope figure, in ps."""
+    key, slew_ps = worst_slope(figures)
+    return round(slew_ps * SLOPE_MARGIN / 1000.0, 3), key
+
+
+def read_max_transition(path=SLOPE_FILE):
+    """max_transition in ns, and a note on where it came from.
+
+    The file is the CSV of tools/slope_figures.py: cell, clk_slew_ps, where.
+    """
+    if not Path(path).exists():
+        raise LibraryError(f"{path}: no slope figures, so no max_transition for CLK")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    if not rows:
+        raise LibraryError(f"{path}: no slope figures")
+    figures = {}
+    for line, row in enumerate(rows, start=2):
+        try:
+            figures[f"{row['cell']} at {row['where']}"] = float(row["clk_slew_ps"])
+        except (KeyError, TypeError, ValueError):
+            raise LibraryError(f"{path}:{line}: garbled slope figure {row}") from None
+    value, key = max_transition_from(figures)
+    return value, f"{SLOPE_MARGIN} of the least slope figure, {key}"
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Cell:
+    name:        str
+    ports:       tuple            # in the order of the extracted subcircuit
+    data:        tuple            # data pins with setup and hold
+    next_state:  str
+    start:       dict = field(default_factory=dict)
+    divider:     bool = False
+    function:    str = ""
+
+
+CELLS = {
+    "tspc_dff_1": Cell(
+        name="tspc_dff_1",
+        ports=("CLK", "D", "Q", "VDD", "VSS"),
+        data=("D",),
+        next_state="D",
+        function="Q+ = D"),
+    "tspc_div2_1": Cell(
+        name="tspc_div2_1",
+        ports=("CLK", "Q", "VDD", "VSS"),
+        data=(),
+        next_state="IQN",
+        divider=True,
+        function="Q+ = !Q"),
+}
+
+
+def read_starts(path=ROOT / "signoff" / "cells.toml"):
+    """Power-up states of the sign-off configuration, by cell."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    return {row["name"]: dict(row["start"]) for row in config.get("cell", []) if "start" in row}
+
+
+# The divider starts as signoff's logic check starts it
+for _name, _start in read_starts().items():
+    if _name in CELLS:
+        CELLS[_name] = replace(CELLS[_name], start=_start)

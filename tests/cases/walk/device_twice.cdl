@@ -1,0 +1,10 @@
+* ----------------------------------------------------------------------------
+* device_twice.cdl
+* Inverter with the instance Xn1 written twice
+* ----------------------------------------------------------------------------
+
+.SUBCKT device_twice A Y VDD VSS
+Xp1 Y A VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
+Xn1 Y A VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+Xn1 Y A VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+.ENDS

@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------------
+* empty.cdl
+* A subcircuit without devices
+* ----------------------------------------------------------------------------
+
+.SUBCKT empty A Y VDD VSS
+.ENDS

@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------------
+* long_channel.cdl
+* Inverter with a 0.14 um pMOS, one step past the drawn length
+* ----------------------------------------------------------------------------
+
+.SUBCKT long_channel A Y VDD VSS
+Xp1 Y A VDD VDD sg13_lv_pmos w=0.84u l=0.14u ng=1
+Xn1 Y A VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+.ENDS

@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------------
+* three_terminals.cdl
+* Inverter whose nMOS lacks its bulk terminal
+* ----------------------------------------------------------------------------
+
+.SUBCKT three_terminals A Y VDD VSS
+Xp1 Y A VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
+Xn1 Y A VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+.ENDS

@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------------
+# test_chapter.py
+# Reference chapter's matrices drawn and counted
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from generator.notation import parse
+
+ROOT    = Path(__file__).resolve().parent.parent
+CHAPTER = ROOT / "tests" / "cases" / "chapter"
+
+# Wide enough for every case, so that only placement and routing can fail
+BUDGET_SITES = 40
+
+COUNT_LINE = re.compile(r"(pMOS sites|nMOS sites|poly contacts|devices) (\d+)")
+
+# CMOS Logic Building Blocks, section 5.7: the stick diagram of the AOI
+# holds 4 p-diffusion and 3 n-diffusion contacts.
+AOI21_CHAPTER_CONTACTS = (4, 3)
+
+
+def miss(reason):
+    return pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason)
+
+
+# Listed misses, each with the generator's error at --budget 40
+AOI21_MISS = miss("aoi21: net y can't be routed; it conflicts with d")
+
+# Each case is the matrix of the chapter named in its file.
+CASES = [
+    pytest.param("nor2",  id="nor2"),
+    pytest.param("nand3", id="nand3",
+                 marks=miss("nand3: net a can't be routed; it conflicts with b, c, y")),
+    pytest.param("aoi21", id="aoi21", marks=AOI21_MISS),
+    pytest.param("tgate", id="tgate",
+                 marks=miss("tgate: net D can't be routed; it conflicts with s, s_N")),
+    pytest.param("xor2",  id="xor2",
+                 marks=miss("xor2: net f can't be routed; it conflicts with c, d")),
+]
+
+
+def generator(*arguments):
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    return subprocess.run([sys.executable, "-m", "generator", *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def read_counts(stdout):
+    counts = {}
+    for line in stdout.splitlines():
+        match = COUNT_LINE.fullmatch(line.strip())
+        assert match, f"unparsed count line: {line!r}"
+        assert match.group(1) not in counts, f"count given twice: {line!r}"
+        counts[match.group(1)] = int(match.group(2))
+    assert set(counts) == {"pMOS sites", "nMOS sites", "poly contacts", "devices"}, stdout
+    return counts
+
+
+def notation_counts(cell):
+    """Node names of each diffusion row and devices, by the rule of section 5.7."""
+    sites = {"p": 0, "n": 0}
+    devices = 0
+    for matrix in cell.matrices:
+        for row in (matrix.prow, matrix.nrow):
+            sites[row.kind] += sum(1 for what, _ in row.elements if what == "node")
+            devices += sum(1 for what, _ in row.elements if what == "device")
+    return sites["p"], sites["n"], devices
+
+
+# ----------------------------------------------------------------------------
+# Build once per case
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("chapter")
+    results = {}
+
+    def build_and_count(case):
+        if case not in results:
+            gds = folder / f"{case}.gds"
+            built = generator("build", str(CHAPTER / f"{case}.mtx"), "--gds", str(gds),
+                              "--budget", str(BUDGET_SITES))
+            counted = generator("count", str(gds)) if built.returncode == 0 else None
+            results[case] = (built, counted)
+        built, counted = results[case]
+        assert built.returncode == 0, built.stderr
+        assert counted.returncode == 0, counted.stderr
+        return read_counts(counted.stdout)
+
+    return build_and_count
+
+
+# ----------------------------------------------------------------------------
+# Counts
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", CASES)
+def test_drawn_counts_follow_the_notation(drawn, case):
+    psites, nsites, devices = notation_counts(parse(CHAPTER / f"{case}.mtx"))
+
+    counts = drawn(case)
+
+    assert (counts["pMOS sites"], counts["nMOS sites"]) == (psites, nsites)
+    assert counts["devices"] == devices
+
+
+def test_aoi21_notation_gives_chapter_contacts():
+    psites, nsites, _ = notation_counts(parse(CHAPTER / "aoi21.mtx"))
+
+    assert (psites, nsites) == AOI21_CHAPTER_CONTACTS
+
+
+@AOI21_MISS
+def test_aoi21_drawn_contacts_match_chapter(drawn):
+    counts = drawn("aoi21")
+
+    assert (counts["pMOS sites"], counts["nMOS sites"]) == AOI21_CHAPTER_CONTACTS

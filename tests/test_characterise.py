@@ -1,0 +1,246 @@
+# ----------------------------------------------------------------------------
+# test_characterise.py
+# Characteriser limits, parsing and searches
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from characterise import bench, build, liberty, ngspice
+from characterise.library import (CELLS, LibraryError, STEPS, check_clk_index, clk_index,
+                                  max_transition_from, read_corners, read_max_transition,
+                                  worst_slope)
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "fixtures" / "characterise"
+
+
+# ----------------------------------------------------------------------------
+# max_transition from the slope figures
+# ----------------------------------------------------------------------------
+
+def test_worst_slope_first():
+    figures = {"tspc_dff_1/fast_1p32V_m40C": 310.0, "tspc_div2_1/slow_1p08V_125C": 420.0}
+    assert worst_slope(figures) == ("tspc_dff_1/fast_1p32V_m40C", 310.0)
+    assert max_transition_from(figures)[0] == pytest.approx(0.279)
+
+
+def test_worst_slope_last():
+    figures = {"tspc_div2_1/slow_1p08V_125C": 420.0, "tspc_dff_1/fast_1p32V_m40C": 310.0}
+    assert worst_slope(figures) == ("tspc_dff_1/fast_1p32V_m40C", 310.0)
+    assert max_transition_from(figures)[0] == pytest.approx(0.279)
+
+
+def test_slope_figure_garbled():
+    with pytest.raises(LibraryError):
+        worst_slope({"tspc_dff_1/typ_1p20V_25C": "fast"})
+
+
+# ----------------------------------------------------------------------------
+# CLK index against max_transition
+# ----------------------------------------------------------------------------
+
+def test_clk_index_ends_at_max_transition():
+    index = clk_index(0.25)
+    assert index[-1] == 0.25
+    check_clk_index(index, 0.25)
+
+
+def test_clk_index_point_above_max_transition():
+    with pytest.raises(LibraryError):
+        check_clk_index((0.02, 0.125, 0.251), 0.25)
+
+
+def test_liberty_refuses_index_above_max_transition(tmp_path):
+    corner = read_corners()[0]
+    with pytest.raises(LibraryError):
+        liberty.write(tmp_path / "x.lib", corner, {}, (0.02, 0.1, 0.2, 0.3, 0.4),
+                      (0.02, 0.1, 0.2), 0.3, "test")
+
+
+# ----------------------------------------------------------------------------
+# Plan
+# ----------------------------------------------------------------------------
+
+def rows_totalling(total):
+    return [build.PlanRow("tspc_dff_1", "typ_1p20V_25C", delays=25, searches=total - 25 - 1,
+                          widths=0, period=0)]
+
+
+def test_plan_at_cap():
+    assert build.check_cap(rows_totalling(6000)) == 6000
+
+
+def test_plan_just_over_cap():
+    with pytest.raises(build.PlanError):
+        build.check_cap(rows_totalling(6001))
+
+
+def test_library_plan_under_cap():
+    rows = build.plan_rows(list(CELLS.values()), read_corners())
+    assert build.check_cap(rows) == sum(row.total for row in rows)
+
+
+# ----------------------------------------------------------------------------
+# Measurement lines
+# ----------------------------------------------------------------------------
+
+NAMES = ["d_rise", "s_rise"]
+
+
+def test_missing_measurement():
+    log = "char: point 0.001 1e-10\n"
+    with pytest.raises(ngspice.RunError):
+        bench.read_points(ngspice.parse(log, "case"), (0.001,), NAMES, 1.2, "case")
+
+
+def test_failed_measure_in_log():
+    log = " meas tran d_rise when v(q)=0.6 rise=1 failed!\nchar: point 0.001 1e-10 2e-11\n"
+    with pytest.raises(ngspice.RunError):
+        ngspice.parse(log, "case")
+
+
+def test_garbled_measurement():
+    with pytest.raises(ngspice.RunError):
+        ngspice.parse("char: point 0.001 1e-10 2e-1x1\n", "case")
+
+
+def test_non_convergence_names_folder():
+    with pytest.raises(ngspice.RunError, match="build/char/x"):
+        ngspice.parse("doAnalyses: TRAN:  Timestep too small\n", "build/char/x")
+
+
+# ----------------------------------------------------------------------------
+# Searches
+# ----------------------------------------------------------------------------
+
+def trial(tag, value, passed):
+    q = 1.2 if passed else 0.0
+    return (tag, [value, q, q, q, 1.0 if passed else 0.0])
+
+
+def steps_records(count):
+    records = [("reference", [1e-9, 1e-10]), trial("low", 0.0, False), trial("high", 128e-12, True)]
+    low, high = 0.0, 128e-12
+    for _ in range(count):
+        middle = (low + high) / 2
+        passed = middle >= 37e-12
+        records.append(trial("step", middle, passed))
+        if passed:
+            high = middle
+        else:
+            low = middle
+    records.append(("result", [low, high]))
+    return records
+
+
+def test_search_of_seven_steps():
+    value, _, widened = bench.read_search(steps_records(STEPS), 1.2, "rise", "case")
+    assert value == pytest.approx(37.0) and widened == 0
+
+
+def test_search_past_its_step_count():
+    with pytest.raises(ngspice.RunError):
+        bench.read_search(steps_records(STEPS + 1), 1.2, "rise", "case")
+
+
+@pytest.fixture
+def fixture_netlist(monkeypatch):
+    monkeypatch.setattr(ngspice, "netlist", lambda cell: CASES / f"{cell}.spice")
+
+
+def test_window_never_holds_the_edge(tmp_path, fixture_netlist):
+    corner = read_corners()[0]
+    search = bench.Search("setup", "rise", 0.02, 0.02)
+    # Both ends of the window and of its widening capture: no edge inside
+    deck, expected = bench.search_deck(CELLS["tspc_dff_1"], corner, search, 3000, 1000)
+    log = ngspice.run(tmp_path, deck, "search")
+    records = ngspice.parse(log, tmp_path)
+    assert [key for key, _ in records].count("widen") == 1
+    with pytest.raises(ngspice.RunError, match="widened"):
+        bench.read_search(records, corner.vdd, expected, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Clock-to-Q of the Liberty file against a plain transient
+# ----------------------------------------------------------------------------
+
+PLAIN_DECK = """* plain clock-to-Q transient
+{models}
+.temp {temp}
+.include "{netlist}"
+xdut clk d q vdd vss tspc_dff_1
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vclk clk 0 pwl({clock})
+vd d 0 pwl(0 0 3n 0 3.02n {vdd} 6n {vdd} 6.02n 0)
+cload q 0 {load}p
+.control
+tran 1p 10n 0 5p
+meas tran t_rise when v(q)={half} rise=1 td=4.5n
+meas tran t_fall when v(q)={half} fall=1 td=7.5n
+let d_rise = t_rise - 5n
+let d_fall = t_fall - 8n
+echo "char: plain $&d_rise $&d_fall"
+quit
+.endc
+.end
+"""
+
+
+def index_of(text, name):
+    template = text.split("lu_table_template (delay_5x5)")[1]
+    return [float(v) for v in template.split(f'{name} ("')[1].split('"')[0].split(",")]
+
+
+def test_liberty_clock_to_q_against_plain_transient(tmp_path):
+    corner = read_corners()[0]
+    text = (ROOT / "lib" / f"decimator_{corner.name}.lib").read_text()
+    slew, load = index_of(text, "index_1")[2], index_of(text, "index_2")[2]
+    rise = liberty.read_table(text, "tspc_dff_1", "timing_type : rising_edge", "cell_rise")[2][2]
+    fall = liberty.read_table(text, "tspc_dff_1", "timing_type : rising_edge", "cell_fall")[2][2]
+
+    # CLK rises at 1, 5 and 8 ns as straight ramps of the middle slew; D is
+    # 1 at the edge at 5 ns and 0 at the edge at 8 ns
+    ramp, vdd = slew / 0.6, corner.vdd
+    points = [(0, 0)]
+    for rise_at, fall_at in ((1, 2.5), (5, 6.5), (8, None)):
+        points += [(rise_at - ramp / 2, 0), (rise_at + ramp / 2, vdd)]
+        if fall_at is not None:
+            points += [(fall_at - ramp / 2, vdd), (fall_at + ramp / 2, 0)]
+    clock = " ".join(f"{time:.6g}n {value:g}" for time, value in points)
+    models = "\n".join(corner.corner_lines).replace("$PDK_ROOT", str(ngspice.environment()["PDK_ROOT"]))
+    deck = PLAIN_DECK.format(models=models, temp=corner.temp, vdd=vdd, half=vdd / 2, clock=clock,
+                             netlist=CASES / "tspc_dff_1.spice", load=load)
+    records = ngspice.parse(ngspice.run(tmp_path, deck, "plain"), tmp_path)
+    plain_rise, plain_fall = ngspice.single(records, "plain", 2, tmp_path)
+    assert plain_rise * 1e9 == pytest.approx(rise, rel=0.05, abs=0.002)
+    assert plain_fall * 1e9 == pytest.approx(fall, rel=0.05, abs=0.002)
+
+
+def test_slope_file_worst_row(tmp_path):
+    path = tmp_path / "slope_figures.csv"
+    path.write_text("cell,clk_slew_ps,where\ntspc_dff_1,520.0,fast_1p32V_m40C\ntspc_div2_1,480.0,fast_1p32V_m40C\n")
+    value, note = read_max_transition(path)
+    assert value == pytest.approx(0.432) and "tspc_div2_1" in note
+
+
+def test_slope_file_garbled(tmp_path):
+    path = tmp_path / "slope_figures.csv"
+    path.write_text("cell,clk_slew_ps,where\ntspc_dff_1,fast,fast_1p32V_m40C\n")
+    with pytest.raises(LibraryError):
+        read_max_transition(path)
+
+
+def test_slope_file_missing(tmp_path):
+    with pytest.raises(LibraryError):
+        read_max_transition(tmp_path / "slope_figures.csv")
+
+
+def test_slope_file_with_generator_line(tmp_path):
+    path = tmp_path / "slope_figures.csv"
+    path.write_text("# Written by tools/slope_figures.py from report.json\n"
+                    "cell,clk_slew_ps,where\ntspc_div2_1,300.0,fast_1p32V_m40C temp=125\n")
+    value, _ = read_max_transition(path)
+    assert value == pytest.approx(0.27)

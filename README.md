@@ -23,10 +23,10 @@ Both commands run from the checkout's root and set PDK=ihp-sg13g2 themselves, wh
 
 | command | does |
 |---|---|
-| `make` | makes the Python 3.12 venv in .venv, builds build/gds/NAME.gds and build/lef/NAME.lef for every cell, then copies the built LEF into lef/ |
-| `make check` | runs the unit tests, builds GDS and LEF into build/, runs `signoff run signoff/cells.toml` and prints signoff/pending |
+| `make` | makes the Python 3.12 venv in .venv, builds build/gds/NAME.gds and build/lef/NAME.lef for every cell, extracts and characterises them at the three corners, then copies the LEF, Liberty and Verilog views into lef/, lib/ and verilog/ |
+| `make check` | runs the unit tests, builds GDS and LEF, extracts and characterises into build/, runs `signoff run signoff/cells.toml` and prints signoff/pending |
 
-`make check` never writes lef/. signoff's rebuilt check then compares the committed abstracts with freshly built ones, so a matrix change needs `make` and a commit of lef/ before it passes. Each stage of `make check` prints its time. `make -j` is safe.
+`make check` never writes lef/, lib/ or verilog/. signoff's rebuilt check then compares the committed views with freshly built ones, so a matrix change needs `make` and a commit of those folders before it passes. Each stage of `make check` prints its time. `make -j` is safe.
 
 CI runs .ci/run, which installs missing tools, makes the venv and calls `make check`. It keeps pip's cache under build/ and passes with an empty HOME.
 
@@ -60,7 +60,11 @@ The folders follow the pipeline from matrix to sign-off.
 | folder | holds |
 |---|---|
 | cells/NAME/ | NAME.mtx and NAME.cdl |
-| generator/ | notation parser, rules, layers, layout and LEF writer |
+| generator/ | notation parser, Euler walk (`python -m generator walk NAME.cdl`), rules, layers, layout and LEF writer |
+| characterise/ | ngspice runs, Liberty and Verilog writers (`python -m characterise plan`) |
+| benches/ | the project's ngspice decks for the specification's rows and its own |
+| tools/ | slope_figures.py, the worst slope figure of a sign-off report |
+| lib/, verilog/ | committed Liberty per corner and Verilog models |
 | lef/ | committed LEF abstracts |
 | signoff/ | cells.toml, the locked cells.limits.toml and pending |
 | tests/ | unit tests, cases/, fixtures/ and faults/ |
