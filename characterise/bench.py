@@ -349,6 +349,38 @@ def judge(values, vdd, expected):
     return passed
 
 
+def replay_bisection(records, passes, fail, target, fields=None):
+    """Follow a search's printed window and steps, and return its last pass."""
+    widened = [key for key, _ in records].count("widen")
+    if widened > 1:
+        fail("window widened more than once")
+    ends = [values for key, values in records if key in ("low", "high")]
+    if len(ends) != 2 * (1 + widened):
+        fail(f"{len(ends)} window ends printed, expected {2 * (1 + widened)}")
+    for values in ends:
+        if fields is not None and len(values) != fields:
+            fail(f"garbled window end {values}")
+    low, high = ends[-2], ends[-1]
+    if passes(low) or not passes(high):
+        fail(f"the window does not hold {target}")
+    lo, hi = low[0], high[0]
+
+    steps = [values for key, values in records if key == "step"]
+    if len(steps) != STEPS:
+        fail(f"{len(steps)} search steps printed, expected {STEPS}")
+    for values in steps:
+        if fields is not None and len(values) != fields:
+            fail(f"garbled search step {values}")
+        mid = values[0]
+        if abs(mid - (lo + hi) / 2) > 1e-15:
+            fail(f"step at {mid} s is not the middle of {lo} and {hi}")
+        if passes(values):
+            hi = mid
+        else:
+            lo = mid
+    return hi, widened
+
+
 def read_search(records, vdd, expected, folder):
     """The least passing value in ps, after checking every step."""
     def fail(reason):
@@ -369,33 +401,8 @@ def read_search(records, vdd, expected, folder):
     if not 0 < reference < 5e-9:
         fail(f"reference clock-to-Q {reference} s is out of range")
 
-    widened = keys.count("widen")
-    if widened > 1:
-        fail("window widened more than once")
-    ends = [values for key, values in records if key in ("low", "high")]
-    if len(ends) != 2 * (1 + widened):
-        fail(f"{len(ends)} window ends printed, expected {2 * (1 + widened)}")
-    for values in ends:
-        if len(values) != 5:
-            fail(f"garbled window end {values}")
-    low, high = ends[-2], ends[-1]
-    if judge(low, vdd, expected) or not judge(high, vdd, expected):
-        fail("the window does not hold the edge")
-    lo, hi = low[0], high[0]
-
-    steps = [values for key, values in records if key == "step"]
-    if len(steps) != STEPS:
-        fail(f"{len(steps)} search steps printed, expected {STEPS}")
-    for values in steps:
-        if len(values) != 5:
-            fail(f"garbled search step {values}")
-        mid = values[0]
-        if abs(mid - (lo + hi) / 2) > 1e-15:
-            fail(f"step at {mid} s is not the middle of {lo} and {hi}")
-        if judge(values, vdd, expected):
-            hi = mid
-        else:
-            lo = mid
+    hi, widened = replay_bisection(records, lambda values: judge(values, vdd, expected),
+                                   fail, "the edge", fields=5)
     result = [values for key, values in records if key == "result"]
     if len(result) != 1 or len(result[0]) != 2 or abs(result[0][1] - hi) > 1e-15:
         fail("the search's result line is missing or disagrees with its steps")
@@ -473,24 +480,8 @@ def read_period(records, vdd, folder):
     keys = [key for key, _ in records]
     if "nowindow" in keys:
         fail("the window does not hold the least period, even widened 4 times")
-    widened = keys.count("widen")
-    ends = [values for key, values in records if key in ("low", "high")]
-    if widened > 1 or len(ends) != 2 * (1 + widened):
-        fail("window ends missing or repeated")
-    low, high = ends[-2], ends[-1]
-    if judge_period(low, vdd) or not judge_period(high, vdd):
-        fail("the window does not hold the least period")
-    lo, hi = low[0], high[0]
-    steps = [values for key, values in records if key == "step"]
-    if len(steps) != STEPS:
-        fail(f"{len(steps)} search steps printed, expected {STEPS}")
-    for values in steps:
-        if abs(values[0] - (lo + hi) / 2) > 1e-15:
-            fail(f"step at {values[0]} s is not the middle of {lo} and {hi}")
-        if judge_period(values, vdd):
-            hi = values[0]
-        else:
-            lo = values[0]
+    hi, widened = replay_bisection(records, lambda values: judge_period(values, vdd),
+                                   fail, "the least period")
     return hi * 1e12, widened
 
 

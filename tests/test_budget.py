@@ -3,9 +3,6 @@
 # Site budgets against widths and area limits
 # ----------------------------------------------------------------------------
 
-import os
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -15,6 +12,7 @@ import pytest
 from generator.budgets import BUDGETS
 from generator.layout import draw, LayoutError
 from generator.notation import parse
+from generator_command import generator
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASE   = ROOT / "tests" / "cases" / "nand2.mtx"
@@ -26,12 +24,6 @@ NAND2_SITES = 4
 SITE_NM       = 480
 BOX_MARGIN_NM = 480        # NWell overhang on both sides
 BOX_HEIGHT_NM = 4390       # rail bottom to NWell top
-
-
-def generator(*arguments):
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    return subprocess.run([sys.executable, "-m", "generator", *arguments], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=300)
 
 
 def box_area_nm2(sites):

@@ -3,15 +3,12 @@
 # Reference chapter's matrices drawn and counted
 # ----------------------------------------------------------------------------
 
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from generator.notation import parse
+from generator_command import generator, read_counts
 
 ROOT    = Path(__file__).resolve().parent.parent
 CHAPTER = ROOT / "tests" / "cases" / "chapter"
@@ -19,7 +16,6 @@ CHAPTER = ROOT / "tests" / "cases" / "chapter"
 # Wide enough for every case, so that only placement and routing can fail
 BUDGET_SITES = 40
 
-COUNT_LINE = re.compile(r"(pMOS sites|nMOS sites|poly contacts|devices) (\d+)")
 
 # CMOS Logic Building Blocks, section 5.7: the stick diagram of the AOI
 # holds 4 p-diffusion and 3 n-diffusion contacts.
@@ -46,23 +42,6 @@ CASES = [
 ]
 
 
-def generator(*arguments):
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    return subprocess.run([sys.executable, "-m", "generator", *arguments], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
-def read_counts(stdout):
-    counts = {}
-    for line in stdout.splitlines():
-        match = COUNT_LINE.fullmatch(line.strip())
-        assert match, f"unparsed count line: {line!r}"
-        assert match.group(1) not in counts, f"count given twice: {line!r}"
-        counts[match.group(1)] = int(match.group(2))
-    assert set(counts) == {"pMOS sites", "nMOS sites", "poly contacts", "devices"}, stdout
-    return counts
-
-
 def notation_counts(cell):
     """Node names of each diffusion row and devices, by the rule of section 5.7."""
     sites = {"p": 0, "n": 0}
@@ -87,8 +66,8 @@ def drawn(tmp_path_factory):
         if case not in results:
             gds = folder / f"{case}.gds"
             built = generator("build", str(CHAPTER / f"{case}.mtx"), "--gds", str(gds),
-                              "--budget", str(BUDGET_SITES))
-            counted = generator("count", str(gds)) if built.returncode == 0 else None
+                              "--budget", str(BUDGET_SITES), timeout=None)
+            counted = generator("count", str(gds), timeout=None) if built.returncode == 0 else None
             results[case] = (built, counted)
         built, counted = results[case]
         assert built.returncode == 0, built.stderr

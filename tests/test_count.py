@@ -3,21 +3,17 @@
 # Drawn contact sites and devices against the matrix
 # ----------------------------------------------------------------------------
 
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from generator.notation import parse
+from generator_command import generator, read_counts
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
-COUNT_LINE = re.compile(r"(pMOS sites|nMOS sites|poly contacts|devices) (\d+)")
 
 # Node names of each diffusion row and gate signals, counted by hand from
 # the case files. Each gate signal here is one poly line with one contact.
@@ -29,23 +25,6 @@ CASE_COUNTS = [
     ("inverter_plain",                        2,     2,     1,     2),
     ("buffer_gap",                            4,     4,     2,     4),
 ]
-
-
-def generator(*arguments):
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    return subprocess.run([sys.executable, "-m", "generator", *arguments], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=300)
-
-
-def read_counts(stdout):
-    counts = {}
-    for line in stdout.splitlines():
-        match = COUNT_LINE.fullmatch(line.strip())
-        assert match, f"unparsed count line: {line!r}"
-        assert match.group(1) not in counts, f"count given twice: {line!r}"
-        counts[match.group(1)] = int(match.group(2))
-    assert set(counts) == {"pMOS sites", "nMOS sites", "poly contacts", "devices"}, stdout
-    return counts
 
 
 def count(path):

@@ -4,15 +4,13 @@
 # ----------------------------------------------------------------------------
 
 import itertools
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from generator.notation import parse, supply
 from generator.walk import walk, align, read_netlist, WalkError, StepLimitError
+from generator_command import generator
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases" / "walk"
@@ -296,12 +294,6 @@ def test_align_fewest_columns_then_matches(upper, lower, expected):
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-
-def generator(*arguments):
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    return subprocess.run([sys.executable, "-m", "generator", *arguments], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=300)
-
 
 def test_command_writes_matrix(tmp_path):
     output = tmp_path / "aoi21.mtx"
