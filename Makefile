@@ -85,7 +85,7 @@ build/extracted/%.spice: build/gds/%.gds signoff/cells.toml
 # The characteriser writes build/lib and build/verilog in one run
 characterise: $(CHAR_STAMP)
 
-$(CHAR_STAMP): $(EXTRACTED) $(CHARACTERISE) $(BUILT_LEF) $(VENV_STAMP) signoff/cells.limits.toml $(wildcard benches/slope_figures.csv)
+$(CHAR_STAMP): $(EXTRACTED) $(CHARACTERISE) $(BUILT_LEF) $(VENV_STAMP) signoff/cells.limits.toml benches/slope_figures.csv
 	$(VENV_PYTHON) -m characterise plan
 	$(VENV_PYTHON) -m characterise build --jobs $(CHAR_JOBS) --lib build/lib --verilog build/verilog
 	touch $@
