@@ -4,11 +4,10 @@
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
-from itertools import count
 
 import klayout.db as db
 
-from generator import layers
+from generator import layers, router
 from generator.rules import (
     rule, SITE, ROW_HEIGHT, TRACK, RAIL_HALF, TIE_HALF, TIE_PSD_HALF, TIE_PITCH,
     TIE_CONTACT_X, WELL_BOTTOM, WELL_OVERHANG, PSD_BOTTOM, PSD_TOP, PSD_OVERHANG,
@@ -25,18 +24,12 @@ HALF_GATE   = rule("Gat.a") // 2
 HALF_WIRE   = rule("M1.a") // 2
 HALF_PAD    = POLY_PAD // 2
 ENDCAP      = rule("M1.c1")
-VIA_PAD_X   = rule("V1.a") // 2 + rule("V1.c1")
-VIA_PAD_Y   = rule("V1.a") // 2 + rule("V1.c")
-HALF_VIA    = rule("V1.a") // 2
-HALF_M2     = rule("M2.a") // 2
-HALF_TRUNK  = 65
-CONTACT_SHIFT = 140
-STACKED_PAD = (125, 180)   # a lone Cont and Via1 stack meets M1.d by itself
-SHIFTED_PITCH = 535
-CHANNEL_MIDDLE = WELL_BOTTOM
-WIRE_LOW    = 560
-WIRE_HIGH   = 3220
-WIRE_STEP   = 35
+PIN_HALF_X  = router.PIN_HALF
+
+# Grid rows every half track, so that every pin-grid point is a node
+ROW_STEP       = TRACK // 2
+MERGE_DISTANCE = 60                         # a midpoint this near another column adds nothing
+METAL2_MARGIN  = rule("M2.b") // 2
 
 
 class LayoutError(Exception):
@@ -89,7 +82,7 @@ def row_elements(cell, kind):
     return elements
 
 
-def place(cell, budget_sites=None, pitch=None, offset=0):
+def place(cell, budget_sites=None):
     rows = {kind: row_elements(cell, kind) for kind in "pn"}
     total = sum(matrix.columns for matrix in cell.matrices)
     columns = [None] * total
@@ -100,7 +93,7 @@ def place(cell, budget_sites=None, pitch=None, offset=0):
     for kind, elements in rows.items():
         first = next(index for index, element in enumerate(elements) if element[0] == "device")
         gaps = sum(1 for element in elements[:first] if element[0] == "gap")
-        ready[kind] = offset + EDGE_CLEARANCE + HALF_ACTIVE + gaps * GAP_PITCH + CONTACT_TO_GATE
+        ready[kind] = EDGE_CLEARANCE + HALF_ACTIVE + gaps * GAP_PITCH + CONTACT_TO_GATE
         position[kind] = first
     by_column = {kind: {element[1].column: index for index, element in enumerate(rows[kind])
                         if element[0] == "device"} for kind in "pn"}
@@ -112,7 +105,7 @@ def place(cell, budget_sites=None, pitch=None, offset=0):
             if column in by_column[kind]:
                 x = max(x, ready[kind])
         if previous is not None:
-            x = max(x, previous + (pitch or {}).get(column, GATE_TO_GATE))
+            x = max(x, previous + GATE_TO_GATE)
         x = snap(x)
         columns[column] = x
         previous = x
@@ -234,28 +227,34 @@ class Gate:
     net:  str
     x:    int
     kind: str              # "p", "n" or "both"
-    low:  int              # poly extent without a contact pad
+    low:  int              # poly extent, endcaps included
     high: int
-    shift: int = 0         # contact moved off the line, away from a foreign strap
 
 
 @dataclass
 class Candidate:
-    net:   str
-    track: int | None
-    metal: db.Region = field(default_factory=db.Region)
-    poly:  db.Region = field(default_factory=db.Region)
-    cuts:  db.Region = field(default_factory=db.Region)
-    boxes: list = field(default_factory=list)
-    pin:   tuple | None = None
-    layer: str = "metal1"
-    channel: db.Region = field(default_factory=db.Region)
+    """The drawn wiring of one net."""
+    net:     str
+    metal:   db.Region = field(default_factory=db.Region)
+    poly:    db.Region = field(default_factory=db.Region)
+    cuts:    db.Region = field(default_factory=db.Region)
     metal2:  db.Region = field(default_factory=db.Region)
     vias:    db.Region = field(default_factory=db.Region)
+    boxes:   list = field(default_factory=list)
     boxes2:  list = field(default_factory=list)
+    pin:     tuple | None = None
+
+
+def row_below(y):
+    return (y // ROW_STEP) * ROW_STEP
+
+
+def row_above(y):
+    return -(-y // ROW_STEP) * ROW_STEP
 
 
 def gate_pieces(placement):
+    """Gate lines, each split line carried on to the nearest grid row in the channel."""
     pieces = []
     for x in sorted(set(placement.columns)):
         column = {device.kind: device for device in placement.devices
@@ -270,7 +269,13 @@ def gate_pieces(placement):
             continue
         for kind, device in column.items():
             low, high = spans[kind]
-            pieces.append(Gate(device.gate, x, kind, low - rule("Gat.c"), high + rule("Gat.c")))
+            if kind == "p":
+                low = row_below(low - rule("Gat.c")) - HALF_GATE
+                high += rule("Gat.c")
+            else:
+                low -= rule("Gat.c")
+                high = row_above(high + rule("Gat.c")) + HALF_GATE
+            pieces.append(Gate(device.gate, x, kind, low, high))
     return pieces
 
 
@@ -288,294 +293,260 @@ def supply_metal(placement):
     return metal
 
 
-def build_candidate(net, track, sites, gates, pin, width, layer="metal1"):
-    """One way to wire a net: a trunk at y = track on Metal1, GatPoly or Metal2."""
-    candidate = Candidate(net, track, layer=layer)
-    reach = []
+def strap(site):
+    return box(site.x - HALF_WIRE, site.cuts[0] - ENDCAP, site.x + HALF_WIRE, site.cuts[-1] + rule("Cnt.a") + ENDCAP)
 
-    def add_metal(shape):
-        candidate.metal.insert(shape)
-        candidate.boxes.append(shape)
 
-    def add_via(x, y, half_width=VIA_PAD_Y, half_height=VIA_PAD_X):
-        candidate.vias.insert(box(x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA))
-        add_metal(box(x - half_width, y - half_height, x + half_width, y + half_height))
+def grid_columns(placement):
+    """Poly lines, contact columns, the midpoints between them and the pin grid."""
+    lines = sorted(set(placement.columns) | {site.x for site in placement.sites})
+    middles = [(left + right) // 2 for left, right in zip(lines, lines[1:])]
+    pins = [i * SITE for i in range(placement.width // SITE + 1)
+            if PAD_MARGIN + PIN_HALF_X <= i * SITE <= placement.width - PAD_MARGIN - PIN_HALF_X]
+    columns = set(lines) | set(pins)
+    for x in middles:
+        if all(abs(x - other) >= MERGE_DISTANCE for other in columns):
+            columns.add(x)
+    return sorted(snap(x) for x in columns)
 
-    def add_poly_contact(x, y):
-        candidate.poly.insert(box(x - HALF_PAD, y - HALF_PAD, x + HALF_PAD, y + HALF_PAD))
-        candidate.channel.insert(box(x - HALF_PAD, y - HALF_PAD, x + HALF_PAD, y + HALF_PAD))
-        candidate.cuts.insert(box(x - HALF_CUT, y - HALF_CUT, x + HALF_CUT, y + HALF_CUT))
 
-    # diffusion straps
-    for site in sites:
-        top = site.cuts[-1] + rule("Cnt.a") + ENDCAP
-        bottom = site.cuts[0] - ENDCAP
-        if track is not None:
-            top, bottom = max(top, track + HALF_WIRE), min(bottom, track - HALF_WIRE)
-        add_metal(box(site.x - HALF_WIRE, bottom, site.x + HALF_WIRE, top))
-        reach.append((site.x, HALF_WIRE))
-        if layer == "metal2":
-            add_via(site.x, track)
+def wired_nets(cell, placement, gates):
+    nets = sorted({site.net for site in placement.sites} | {gate.net for gate in gates} | set(cell.pins))
+    return [net for net in nets if net not in SUPPLY_NETS]
 
-    # gate lines down or up to the trunk
-    half = HALF_PAD if layer != "poly" else HALF_TRUNK
-    pads = []
-    upright = []
-    for gate in gates:
-        low, high = gate.low, gate.high
-        if gate.kind == "p":
-            low = min(low, track - half)
-        elif gate.kind == "n":
-            high = max(high, track + half)
-        candidate.poly.insert(box(gate.x - HALF_GATE, low, gate.x + HALF_GATE, high))
-        if layer == "poly":
-            continue
-        x = gate.x + gate.shift
-        add_poly_contact(x, track)
-        pads.append(x)
-        if gate.shift:
-            upright.append(x)
-        if layer == "metal2":
-            add_via(x, track, *STACKED_PAD)
-            reach.append((x, VIA_PAD_Y))
-        else:
-            reach.append((x, HALF_WIRE if gate.shift else HALF_CUT + ENDCAP))
 
-    # join pads too close for Gat.b
-    pads.sort()
-    for left, right in zip(pads, pads[1:]):
-        if right - left - POLY_PAD < rule("Gat.b"):
-            joint = box(left, track - HALF_PAD, right, track + HALF_PAD)
-            candidate.poly.insert(joint)
-            candidate.channel.insert(joint)
-
-    # poly trunk
-    if layer == "poly" and gates:
-        xs = [gate.x for gate in gates] + ([pin[0]] if pin else [])
-        trunk = box(min(xs) - HALF_GATE, track - HALF_TRUNK, max(xs) + HALF_GATE, track + HALF_TRUNK)
-        candidate.poly.insert(trunk)
-        candidate.channel.insert(trunk)
-        if pin is not None:
-            add_poly_contact(pin[0], track)
-            add_metal(box(pin[0] - HALF_WIRE, track - HALF_CUT - ENDCAP, pin[0] + HALF_WIRE, track + HALF_CUT + ENDCAP))
-
-    # pin pad with room for a Via1
-    if pin is not None:
-        pin_x, pin_y = pin
-        add_metal(box(pin_x - VIA_PAD_X, pin_y - VIA_PAD_Y, pin_x + VIA_PAD_X, pin_y + VIA_PAD_Y))
-        if pin_y != track:
-            add_metal(box(pin_x - HALF_WIRE, min(pin_y, track), pin_x + HALF_WIRE, max(pin_y, track)))
-        reach.append((pin_x, HALF_WIRE if pin_y != track else VIA_PAD_X))
-        candidate.pin = pin
-
-    # trunk
-    if layer == "metal2" and reach:
-        left = min(x for x, _ in reach) - VIA_PAD_X
-        right = max(x for x, _ in reach) + VIA_PAD_X
-        length = max(right - left, rule("M2.d") // rule("M2.a") + 10)
-        middle = (left + right) // 2
-        candidate.metal2.insert(box(middle - length // 2, track - HALF_M2, middle + length - length // 2, track + HALF_M2))
-        candidate.boxes2.append(candidate.metal2.bbox())
-    elif layer == "metal1" and track is not None and reach:
-        left = min(x - half for x, half in reach)
-        right = max(x + half for x, half in reach)
-        area = candidate.metal.merged().area()
-        if area < rule("M1.d"):
-            grow = snap((rule("M1.d") - area) / (2 * rule("M1.a")) + 5)
-            left, right = left - grow, right + grow
-        add_metal(box(left, track - HALF_WIRE, right, track + HALF_WIRE))
-
-        # a contact at a trunk end needs its endcap across the trunk
-        for x in upright:
-            if min(x - left, right - x) < HALF_CUT + ENDCAP:
-                add_metal(box(x - HALF_WIRE, track - HALF_CUT - ENDCAP, x + HALF_WIRE, track + HALF_CUT + ENDCAP))
-
-    # Metal1 area of lone pieces
-    for polygon in list(candidate.metal.merged().each()):
-        if polygon.area() >= rule("M1.d"):
-            continue
+def problem_for(cell, placement, gates, fixed_metal):
+    width = placement.width
+    fixed = [router.Shape("VSS", router.METAL1, (0, -RAIL_HALF, width, RAIL_HALF)),
+             router.Shape("VDD", router.METAL1, (0, ROW_HEIGHT - RAIL_HALF, width, ROW_HEIGHT + RAIL_HALF))]
+    for polygon in fixed_metal.each():
         shape = polygon.bbox()
-        if shape.height() >= shape.width():
-            # grow away from the channel middle, where the trunks run
-            grow = snap((rule("M1.d") - polygon.area()) / shape.width() + 5)
-            if shape.center().y < CHANNEL_MIDDLE:
-                shape = box(shape.left, shape.bottom - grow, shape.right, shape.top)
+        net = "VSS" if shape.bottom <= 0 else "VDD"
+        fixed.append(router.Shape(net, router.METAL1, (shape.left, shape.bottom, shape.right, shape.top)))
+    for site in placement.sites:
+        if site.net not in SUPPLY_NETS:
+            shape = strap(site)
+            fixed.append(router.Shape(site.net, router.METAL1, (shape.left, shape.bottom, shape.right, shape.top)))
+    for gate in gates:
+        fixed.append(router.Shape(gate.net, router.POLY, (gate.x - HALF_GATE, gate.low, gate.x + HALF_GATE, gate.high)))
+
+    active = []
+    for polygon in (placement.active + db.Region(tie_active(width))).each():
+        for piece in polygon.decompose_trapezoids():
+            shape = piece.bbox()
+            active.append((shape.left, shape.bottom, shape.right, shape.top))
+
+    nets = wired_nets(cell, placement, gates)
+    for net in cell.wires:
+        if net not in nets:
+            raise LayoutError(f"{cell.name}: wire hint on {net}, which is no net of the cell")
+    tracks = {}
+    for net, hints in cell.wires.items():
+        for hint in hints:
+            if hint.track is not None:
+                tracks[net] = hint.track * TRACK
+    metal2 = {net for net, hints in cell.wires.items() if any(hint.metal2 for hint in hints)}
+    for net in metal2 & set(cell.pins):
+        raise LayoutError(f"{cell.name}: pin {net} can't take a Metal2 hint")
+
+    bounds = {
+        router.POLY:   (PAD_MARGIN, NMOS_BOTTOM - rule("Gat.c"), width - PAD_MARGIN, PMOS_TOP + rule("Gat.c")),
+        router.METAL1: (PAD_MARGIN, -RAIL_HALF, width - PAD_MARGIN, ROW_HEIGHT + RAIL_HALF),
+        router.METAL2: (METAL2_MARGIN, METAL2_MARGIN, width - METAL2_MARGIN, ROW_HEIGHT - METAL2_MARGIN),
+    }
+    rows = list(range(ROW_STEP, ROW_HEIGHT, ROW_STEP))
+    pin_points = [(x, j * TRACK) for x in grid_columns(placement) if x % SITE == 0 for j in PIN_TRACKS]
+    return router.Problem(cell.name, grid_columns(placement), rows, bounds, fixed, nets,
+                          pins=[net for net in cell.pins if net in nets], pin_points=pin_points,
+                          active=active, metal2=metal2, tracks=tracks,
+                          metal2_rows=[j * TRACK for j in range(1, ROW_HEIGHT // TRACK)])
+
+
+def node_box(layer, x, y, half=None):
+    half = router.HALF[layer] if half is None else half
+    hx, hy = half if isinstance(half, tuple) else (half, half)
+    return box(x - hx, y - hy, x + hx, y + hy)
+
+
+def connected_edges(net, edges, terminals):
+    """Edges joined to a terminal; a loop left over at the solver's limit is dropped."""
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for first, second, _ in edges:
+        parent[find(first)] = find(second)
+    roots = {find(node) for node in terminals if node in parent}
+    return [edge for edge in edges if find(edge[0]) in roots]
+
+
+def wiring(cell, placement, gates, routing, problem, fixed_metal):
+    pieces = {net: Candidate(net) for net in problem.nets}
+    for site in placement.sites:
+        if site.net in pieces:
+            pieces[site.net].metal.insert(strap(site))
+    for gate in gates:
+        pieces[gate.net].poly.insert(box(gate.x - HALF_GATE, gate.low, gate.x + HALF_GATE, gate.high))
+
+    for net, candidate in pieces.items():
+        terminals = set()
+        for shape in problem.fixed:
+            if shape.net == net:
+                x1, y1, x2, y2 = shape.box
+                terminals.update((shape.layer, x, y) for x in problem.columns for y in problem.rows
+                                 if x1 <= x <= x2 and y1 <= y <= y2)
+        if net in routing.pins:
+            terminals.add((router.METAL1,) + routing.pins[net][:2])
+        regions = {router.POLY: candidate.poly, router.METAL1: candidate.metal, router.METAL2: candidate.metal2}
+        for first, second, kind in connected_edges(net, routing.edges[net], terminals):
+            _, x, y = first
+            if kind in router.PADS:
+                for layer, half in router.PADS[kind].items():
+                    regions[layer].insert(node_box(layer, x, y, half))
+                if kind.startswith("contact"):
+                    candidate.cuts.insert(node_box(router.POLY, x, y, router.CUT_HALF))
+                else:
+                    candidate.vias.insert(node_box(router.METAL1, x, y, router.VIA_HALF))
             else:
-                shape = box(shape.left, shape.bottom, shape.right, shape.top + grow)
-        else:
-            grow = snap((rule("M1.d") - polygon.area()) / shape.height() + 5)
-            shape = box(shape.left - grow // 2, shape.bottom, shape.right + grow - grow // 2, shape.top)
-        add_metal(shape)
-    candidate.metal.merge()
-    candidate.poly.merge()
-    return candidate
+                layer = first[0]
+                regions[layer].insert(node_box(layer, *first[1:]) + node_box(layer, *second[1:]))
+        if net in routing.pins:
+            x, y, kind = routing.pins[net]
+            candidate.metal.insert(node_box(router.METAL1, x, y, router.PADS[kind][router.METAL1]))
+            candidate.pin = (x, y)
 
+        # close notches and slots between pieces of one net
+        candidate.metal = candidate.metal.merged().sized(rule("M1.b") // 2).sized(-(rule("M1.b") // 2))
+        candidate.poly = candidate.poly.merged().sized(rule("Gat.b") // 2).sized(-(rule("Gat.b") // 2))
+        candidate.metal2 = candidate.metal2.merged().sized(rule("M2.b") // 2 + 1).sized(-(rule("M2.b") // 2 + 1))
 
-def sound(candidate, active, fixed_metal, width):
-    """Own design rules of one candidate, before it meets the others."""
-    metal, poly = candidate.metal, candidate.poly
-    if not metal.space_check(rule("M1.b")).is_empty():
-        return False
-    if not poly.space_check(rule("Gat.b")).is_empty():
-        return False
-    if not candidate.metal2.space_check(rule("M2.b")).is_empty():
-        return False
-    vias = candidate.vias.merged()
-    if not vias.space_check(rule("V1.b")).is_empty():
-        return False
-    if any(polygon.bbox().width() != rule("V1.a") or polygon.bbox().height() != rule("V1.a")
-           for polygon in vias.each()):
-        return False
-    inside = db.Region(box(PAD_MARGIN, -RAIL_HALF, width - PAD_MARGIN, ROW_HEIGHT + RAIL_HALF))
-    for region in (metal, poly, candidate.metal2):
-        if not (region - inside).is_empty():
-            return False
-    if not (metal & fixed_metal).is_empty() or not metal.separation_check(fixed_metal, rule("M1.b")).is_empty():
-        return False
-    rails = db.Region(box(0, -RAIL_HALF, width, RAIL_HALF)) + db.Region(box(0, ROW_HEIGHT - RAIL_HALF, width, ROW_HEIGHT + RAIL_HALF))
-    if not (metal & rails).is_empty() or not metal.separation_check(rails, rule("M1.b")).is_empty():
-        return False
-    contacts = candidate.cuts
-    if not (contacts & active).is_empty() or not contacts.separation_check(active, rule("Cnt.e")).is_empty():
-        return False
-    channel = candidate.channel
-    if not (channel & active).is_empty() or not channel.separation_check(active, rule("Gat.d")).is_empty():
-        return False
-    return True
-
-
-def clashes(first, second):
-    for mine, theirs, space in ((first.metal, second.metal, rule("M1.b")),
-                                (first.poly, second.poly, rule("Gat.b")),
-                                (first.metal2, second.metal2, rule("M2.b"))):
-        if not (mine & theirs).is_empty():
-            return True
-        if not mine.separation_check(theirs, space).is_empty():
-            return True
-    return False
-
-
-def candidates_for(cell, placement, net, sites, gates, fixed_metal):
-    hints = cell.wires.get(net, [])
-    kinds = ["metal1"] + (["poly"] if gates and not sites else [])
-    if any(hint.metal2 for hint in hints):
-        if net in cell.pins:
-            raise LayoutError(f"{cell.name}: pin {net} can't take a Metal2 trunk")
-        kinds = ["metal2"]
-    tracks = list(range(WIRE_LOW, WIRE_HIGH + 1, WIRE_STEP))
-    fixed = [hint.track for hint in hints if hint.track is not None]
-    if fixed:
-        tracks = [j * TRACK for j in fixed]
-
-    is_pin = net in cell.pins
-    if len(sites) == 1 and not gates and not is_pin:
-        return [build_candidate(net, None, sites, gates, None, placement.width)]
-
-    xs = [site.x for site in sites] + [gate.x for gate in gates]
-    middle = (min(xs) + max(xs)) / 2
-    grid = [i * SITE for i in range(placement.width // SITE + 1)
-            if PAD_MARGIN + VIA_PAD_X <= i * SITE <= placement.width - PAD_MARGIN - VIA_PAD_X]
-    columns = sorted(grid, key=lambda x: abs(x - middle))
-
-    result = []
-    for layer in kinds:
-        for track in tracks:
-            options = [None]
-            if is_pin:
-                rows = sorted((j * TRACK for j in PIN_TRACKS), key=lambda y: abs(y - track))[:2]
-                options = [(x, y) for y in rows for x in columns]
-            for pin in options:
-                candidate = build_candidate(net, track, sites, gates, pin, placement.width, layer)
-                if sound(candidate, placement.active, fixed_metal, placement.width):
-                    result.append(candidate)
-    result.sort(key=lambda candidate: candidate.metal.area())
+    # minimum areas, grown only into free room
+    result = [pieces[net] for net in problem.nets]
+    frame_metal = rails(placement.width) + fixed_metal
+    inside = {"metal": db.Region(box(PAD_MARGIN, -RAIL_HALF, placement.width - PAD_MARGIN, ROW_HEIGHT + RAIL_HALF)),
+              "metal2": db.Region(box(METAL2_MARGIN, METAL2_MARGIN, placement.width - METAL2_MARGIN,
+                                      ROW_HEIGHT - METAL2_MARGIN))}
+    for layer, area, space in (("metal", rule("M1.d"), rule("M1.b")), ("metal2", rule("M2.d"), rule("M2.b"))):
+        for candidate in result:
+            others = db.Region()
+            for other in result:
+                if other is not candidate:
+                    others += getattr(other, layer)
+            if layer == "metal":
+                others += frame_metal
+            setattr(candidate, layer, grow_to_area(getattr(candidate, layer), area, others, space, inside[layer]))
+    for candidate in result:
+        candidate.boxes = rectangles(candidate.metal)
+        candidate.boxes2 = rectangles(candidate.metal2)
     return result
 
 
-def shift_contacts(gates, sites):
-    """Move a poly contact off its line where a strap of another net stands beside it."""
-    for gate in gates:
-        near = [site.x - gate.x for site in sites
-                if site.net not in (gate.net,) + SUPPLY_NETS and abs(site.x - gate.x) <= CONTACT_TO_GATE]
-        left = any(offset < 0 for offset in near)
-        right = any(offset > 0 for offset in near)
-        if right and not left:
-            gate.shift = -CONTACT_SHIFT
-        elif left and not right:
-            gate.shift = CONTACT_SHIFT
+def rails(width):
+    return (db.Region(box(0, -RAIL_HALF, width, RAIL_HALF))
+            + db.Region(box(0, ROW_HEIGHT - RAIL_HALF, width, ROW_HEIGHT + RAIL_HALF)))
 
 
-def spread(cell, budget_sites=None, offset=0):
-    """Place, then widen the pitch beside every poly contact moved off its line."""
-    pitch = {}
-    for _ in range(4):
-        placement = place(cell, budget_sites, pitch, offset)
-        gates = gate_pieces(placement)
-        shift_contacts(gates, placement.sites)
-        columns = sorted(set(placement.columns))
-        wider = dict(pitch)
-        for gate in gates:
-            index = columns.index(gate.x)
-            if gate.shift < 0 and index > 0 and gate.x - columns[index - 1] < SHIFTED_PITCH:
-                wider[placement.columns.index(gate.x)] = SHIFTED_PITCH
-            if gate.shift > 0 and index + 1 < len(columns) and columns[index + 1] - gate.x < SHIFTED_PITCH:
-                wider[placement.columns.index(columns[index + 1])] = SHIFTED_PITCH
-        if wider == pitch:
-            return placement, gates
-        pitch = wider
-    raise LayoutError(f"{cell.name}: placement did not settle")
+def grow_to_area(region, area, others, space, inside):
+    """Lengthen a piece under the minimum area, on whichever side has room."""
+    result = db.Region()
+    for polygon in region.merged().each():
+        result.insert(polygon)
+        if polygon.area() >= area:
+            continue
+        shape = polygon.bbox()
+        vertical = snap((area - shape.area()) / shape.width() + 5) if shape.area() < area else 0
+        horizontal = snap((area - shape.area()) / shape.height() + 5) if shape.area() < area else 0
+
+        # Grow the whole bounding box, so that no slot opens beside a jog
+        options = [
+            box(shape.left, shape.bottom - vertical, shape.right, shape.top),
+            box(shape.left, shape.bottom, shape.right, shape.top + vertical),
+            box(shape.left - horizontal, shape.bottom, shape.right, shape.top),
+            box(shape.left, shape.bottom, shape.right + horizontal, shape.top),
+        ]
+        for option in options:
+            grown = db.Region(option)
+            if (grown - inside).is_empty() and grown.separation_check(others, space).is_empty() \
+                    and (grown & others).is_empty():
+                result.insert(option)
+                break
+    return result.merged()
+
+
+def rectangles(region):
+    return [piece.bbox() for polygon in region.merged().each() for piece in polygon.decompose_trapezoids()]
+
+
+# ----------------------------------------------------------------------------
+# Result check
+# ----------------------------------------------------------------------------
+
+def check_wiring(name, wiring, fixed_metal, active, width):
+    """Design rules of the routed result, net against net and against the frame."""
+    faults = []
+    supplies = Candidate("supplies", metal=rails(width) + fixed_metal)
+    everything = wiring + [supplies]
+
+    inside = {
+        "metal":  db.Region(box(PAD_MARGIN, -RAIL_HALF, width - PAD_MARGIN, ROW_HEIGHT + RAIL_HALF)),
+        "poly":   db.Region(box(PAD_MARGIN, 0, width - PAD_MARGIN, ROW_HEIGHT)),
+        "metal2": db.Region(box(METAL2_MARGIN, METAL2_MARGIN, width - METAL2_MARGIN, ROW_HEIGHT - METAL2_MARGIN)),
+    }
+    rules = {"metal": ("M1.a", "M1.b", "M1.d"), "poly": ("Gat.a", "Gat.b", None), "metal2": ("M2.a", "M2.b", "M2.d")}
+    for layer, (width_rule, space_rule, area_rule) in rules.items():
+        merged = db.Region()
+        for piece in everything:
+            merged += getattr(piece, layer)
+        if not merged.width_check(rule(width_rule)).is_empty():
+            faults.append(f"{width_rule} on {layer}")
+        if not merged.space_check(rule(space_rule)).is_empty():
+            faults.append(f"{space_rule} on {layer}")
+        if area_rule and any(polygon.area() < rule(area_rule) for polygon in merged.merged().each()):
+            faults.append(f"{area_rule} on {layer}")
+        for piece in wiring:
+            if not (getattr(piece, layer) - inside[layer]).is_empty():
+                faults.append(f"{piece.net} {layer} outside the cell margin")
+        for first in range(len(everything)):
+            for second in range(first + 1, len(everything)):
+                mine, theirs = getattr(everything[first], layer), getattr(everything[second], layer)
+                if mine.is_empty() or theirs.is_empty():
+                    continue
+                if not (mine & theirs).is_empty() or not mine.separation_check(theirs, rule(space_rule)).is_empty():
+                    faults.append(f"{everything[first].net} and {everything[second].net} too close on {layer}")
+
+    cuts = db.Region()
+    vias = db.Region()
+    for piece in wiring:
+        cuts += piece.cuts
+        vias += piece.vias
+        routed_poly = piece.poly - piece.poly.interacting(active)
+        if not routed_poly.separation_check(active, rule("Gat.d")).is_empty():
+            faults.append(f"Gat.d on {piece.net}")
+    if not (cuts & active).is_empty() or not cuts.separation_check(active, rule("Cnt.e")).is_empty():
+        faults.append("Cnt.e")
+    if not cuts.space_check(rule("Cnt.b")).is_empty():
+        faults.append("Cnt.b")
+    if not vias.space_check(rule("V1.b")).is_empty():
+        faults.append("V1.b")
+    if faults:
+        raise LayoutError(f"{name}: routed result breaks " + "; ".join(sorted(set(faults))))
 
 
 def route(cell, placement, gates):
     fixed_metal = supply_metal(placement)
-    nets = sorted({site.net for site in placement.sites} | {gate.net for gate in gates} | set(cell.pins))
-    nets = [net for net in nets if net not in SUPPLY_NETS]
-
-    options = {}
-    for net in nets:
-        sites = [site for site in placement.sites if site.net == net]
-        pieces = [gate for gate in gates if gate.net == net]
-        if not sites and not pieces:
-            raise LayoutError(f"{cell.name}: pin {net} is on no device")
-        options[net] = candidates_for(cell, placement, net, sites, pieces, fixed_metal)
-        if not options[net]:
-            raise LayoutError(f"{cell.name}: net {net} can't be routed on any track by itself")
-
-    order = sorted(nets, key=lambda net: (len(options[net]), net))
-    memo = {}
-
-    def compatible(a, b):
-        key = (id(a), id(b))
-        if key not in memo:
-            memo[key] = memo[(id(b), id(a))] = not clashes(a, b)
-        return memo[key]
-
-    chosen = {}
-    blocked = {net: set() for net in nets}
-    steps = count()
-
-    def search(index):
-        if next(steps) > 200000:
-            raise LayoutError(f"{cell.name}: wiring search passed its step count")
-        if index == len(order):
-            return True
-        net = order[index]
-        for candidate in options[net]:
-            against = [other for other in chosen.values() if not compatible(candidate, other)]
-            if against:
-                blocked[net].update(other.net for other in against)
-                continue
-            chosen[net] = candidate
-            if search(index + 1):
-                return True
-            del chosen[net]
-        return False
-
-    if not search(0):
-        worst = max(order, key=lambda net: len(blocked[net]))
-        raise LayoutError(
-            f"{cell.name}: net {worst} can't be routed; it conflicts with {', '.join(sorted(blocked[worst])) or 'nothing placed'}")
-    return fixed_metal, [chosen[net] for net in nets]
+    problem = problem_for(cell, placement, gates, fixed_metal)
+    try:
+        routing = router.route(problem)
+    except router.RoutingError as error:
+        raise LayoutError(str(error)) from None
+    result = wiring(cell, placement, gates, routing, problem, fixed_metal)
+    check_wiring(cell.name, result, fixed_metal, placement.active, placement.width)
+    return fixed_metal, result
 
 
 # ----------------------------------------------------------------------------
@@ -593,12 +564,15 @@ class Drawing:
     inner2:  list          # Metal2 boxes
 
 
+def tie_active(width):
+    return [box(0, -TIE_HALF, width, TIE_HALF), box(0, ROW_HEIGHT - TIE_HALF, width, ROW_HEIGHT + TIE_HALF)]
+
+
 def frame(width):
     shapes = {
         layers.METAL1:     [box(0, -RAIL_HALF, width, RAIL_HALF),
                             box(0, ROW_HEIGHT - RAIL_HALF, width, ROW_HEIGHT + RAIL_HALF)],
-        layers.ACTIV:      [box(0, -TIE_HALF, width, TIE_HALF),
-                            box(0, ROW_HEIGHT - TIE_HALF, width, ROW_HEIGHT + TIE_HALF)],
+        layers.ACTIV:      tie_active(width),
         layers.PSD:        [box(-PSD_OVERHANG, -TIE_PSD_HALF, width + PSD_OVERHANG, TIE_PSD_HALF),
                             box(-PSD_OVERHANG, PSD_BOTTOM, width + PSD_OVERHANG, PSD_TOP)],
         layers.NWELL:      [box(-WELL_OVERHANG, WELL_BOTTOM, width + WELL_OVERHANG, ROW_HEIGHT + 390)],
@@ -611,28 +585,10 @@ def frame(width):
     return shapes
 
 
-# Pin pads sit on the 0.48 um grid, so a cell that does not route is tried
-# again with every column moved right by a quarter site, up to three times.
-OFFSETS = (0, 120, 240, 360)
-
-
 def draw(cell, budget_sites=None):
-    first_error = None
-    for offset in OFFSETS:
-        try:
-            placement, gates = spread(cell, budget_sites, offset)
-        except LayoutError as error:
-            if offset == 0:
-                raise
-            first_error = first_error or error
-            continue
-        try:
-            fixed_metal, wiring = route(cell, placement, gates)
-            break
-        except LayoutError as error:
-            first_error = first_error or error
-    else:
-        raise first_error
+    placement = place(cell, budget_sites)
+    gates = gate_pieces(placement)
+    fixed_metal, wiring = route(cell, placement, gates)
     width = placement.width
 
     layout = db.Layout()

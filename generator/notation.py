@@ -7,9 +7,14 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from generator.rules import NMOS_BOTTOM, NMOS_TOP_LIMIT, PMOS_TOP, PMOS_BOTTOM_MIN
+
 SUPPLIES = {"VDD": "VDD", "V_DD": "VDD", "VSS": "VSS", "GND": "VSS"}
 NAME     = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 NUMBER   = re.compile(r"[0-9]*\.?[0-9]+")
+
+# Widest device of each diffusion row, nm
+WIDEST   = {"n": NMOS_TOP_LIMIT - NMOS_BOTTOM, "p": PMOS_TOP - PMOS_BOTTOM_MIN}
 
 
 class MatrixError(Exception):
@@ -279,8 +284,15 @@ def parse(path, text=None):
             raise MatrixError(path, line, column, "not UTF-8 text") from None
     cell = None
     block = None
+    start = None
     column = 0
     last = 0
+
+    # tokens kept for the checks after the last line
+    widths = {}
+    gates = []
+    pins = []
+    wires = []
 
     for number, raw in enumerate(text.splitlines(), start=1):
         tokens = tokenise(path, number, raw)
@@ -292,6 +304,7 @@ def parse(path, text=None):
         if block is not None:
             if head == "end" and len(tokens) == 1:
                 column = close_matrix(path, cell, block, column, number)
+                gates += [token for row in block[1:-1] for token in row if token.text != "-"]
                 block = None
             else:
                 block.append(tokens)
@@ -305,31 +318,48 @@ def parse(path, text=None):
         if cell is None:
             raise MatrixError(path, number, tokens[0].column, "the file must begin with 'cell NAME'")
         if head == "size":
-            if len(tokens) != 3 or not NAME.fullmatch(tokens[1].text) or not NUMBER.fullmatch(tokens[2].text):
-                raise MatrixError(path, number, tokens[0].column, "expected 'size NAME WIDTH'")
-            cell.sizes[tokens[1].text] = float(tokens[2].text)
+            name, width = size_entry(path, tokens)
+            cell.sizes[name.text] = float(width.text)
+            widths[name.text] = width
             continue
         if head == "matrix" and len(tokens) == 1:
             block = []
+            start = tokens[0]
             continue
         if head == "pins":
             if len(tokens) < 2 or not all(NAME.fullmatch(t.text) for t in tokens[1:]):
                 raise MatrixError(path, number, tokens[0].column, "expected 'pins NAME ...'")
             cell.pins.extend(t.text for t in tokens[1:])
+            pins += tokens[1:]
             continue
         if head == "wire":
             cell.wires.setdefault(tokens[1].text if len(tokens) > 1 else "", []).append(wire_hint(path, tokens))
+            wires.append(tokens[1])
             continue
         raise MatrixError(path, number, tokens[0].column, f"unknown token '{head}'")
 
     if block is not None:
-        raise MatrixError(path, last, 1, "matrix without 'end'")
+        raise MatrixError(path, start.line, start.column, "matrix without 'end'")
     if cell is None or not cell.matrices:
         raise MatrixError(path, last or 1, 1, "no cell or no matrix in the file")
 
     name_series_nodes(cell)
-    check_devices(cell)
+    check_devices(cell, widths)
+    check_nets(cell, gates, pins, wires)
     return cell
+
+
+def size_entry(path, tokens):
+    texts = [t.text for t in tokens]
+    if len(texts) == 4 and NAME.fullmatch(texts[1]) and texts[2] == "-" and NUMBER.fullmatch(texts[3]):
+        raise MatrixError(path, tokens[2].line, tokens[2].column,
+                          f"width -{texts[3]} of size {texts[1]} is not positive")
+    if len(texts) != 3 or not NAME.fullmatch(texts[1]) or not NUMBER.fullmatch(texts[2]):
+        raise MatrixError(path, tokens[0].line, tokens[0].column, "expected 'size NAME WIDTH'")
+    if float(texts[2]) <= 0:
+        raise MatrixError(path, tokens[2].line, tokens[2].column,
+                          f"width {texts[2]} of size {texts[1]} is not positive")
+    return tokens[1], tokens[2]
 
 
 def wire_hint(path, tokens):
@@ -353,14 +383,41 @@ def close_matrix(path, cell, block, column, number):
     return column + columns
 
 
-def check_devices(cell):
+def check_devices(cell, widths):
     seen = {}
     for device in cell.devices:
         if device.name in seen:
             raise MatrixError(cell.path, device.line, device.where, f"device '{device.name}' used twice")
         seen[device.name] = device
-        width = cell.sizes.get(device.name, cell.sizes.get(device.kind))
-        if width is None:
+        entry = device.name if device.name in cell.sizes else device.kind
+        if entry not in cell.sizes:
             raise MatrixError(cell.path, device.line, device.where,
                               f"no width for device '{device.name}' (size {device.kind} or size {device.name})")
-        device.width = width
+        device.width = cell.sizes[entry]
+
+        # widest device, checked only on sizes that a device takes
+        limit = WIDEST[device.kind]
+        if round(device.width * 1000, 3) > limit:
+            token = widths[entry]
+            raise MatrixError(cell.path, token.line, token.column,
+                              f"{device.kind}MOS device '{device.name}' is {token.text} um wide (size {entry}), "
+                              f"the row allows {limit / 1000:g} um")
+
+
+def check_nets(cell, gates, pins, wires):
+    diffusion = set(cell.sites("p") + cell.sites("n"))
+    diffusion |= {net for device in cell.devices for net in (device.left, device.right)}
+    signals = {device.gate for device in cell.devices}
+    declared = {supply(token.text) for token in pins}
+    driven = diffusion | declared | set(SUPPLIES.values())
+
+    for token in gates:
+        if supply(token.text) not in driven:
+            raise MatrixError(cell.path, token.line, token.column,
+                              f"gate '{token.text}' is driven by nothing: no pin, supply or diffusion node")
+    for token in pins:
+        if supply(token.text) not in diffusion | signals:
+            raise MatrixError(cell.path, token.line, token.column, f"pin '{token.text}' names no net of the cell")
+    for token in wires:
+        if supply(token.text) not in diffusion | signals | declared:
+            raise MatrixError(cell.path, token.line, token.column, f"wire '{token.text}' names no net of the cell")

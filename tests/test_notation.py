@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from generator.notation import parse, MatrixError
+from generator.rules import NMOS_BOTTOM, NMOS_TOP_LIMIT, PMOS_TOP, PMOS_BOTTOM_MIN
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
@@ -22,36 +23,36 @@ LIBRARY = ROOT / "cells"
 # Each file is a small valid matrix with one fault, caught at this position.
 GARBLED = [
     # file                              line  column  message
-    ("unbalanced_open",                    6,      7,  "unbalanced parenthesis"),
-    ("unbalanced_close",                   8,     11,  "unbalanced parenthesis"),
-    ("device_twice",                       8,     13,  "'n1' used twice"),
-    ("unequal_devices",                    8,      1,  "unequal device counts"),
-    ("unequal_gate_rows_p_longer",         8,      8,  "unequal gate rows"),
-    ("unequal_gate_rows_n_longer",         8,     15,  "unequal gate rows"),
-    ("gap_at_end",                         6,     23,  "'!' at the end of a row"),
-    ("gap_twice",                          6,     16,  "next to another '!'"),
-    ("names_adjacent",                     6,     14,  "without '!'"),
-    ("node_twice",                         6,     14,  "'Y' written twice"),
-    ("supply_alias_twice",                 8,      7,  "'GND' written twice"),
-    ("device_without_gate",                6,     15,  "'p2' has no gate"),
-    ("unknown_character",                  6,     14,  "unknown token '['"),
-    ("unknown_word",                       7,     15,  "unknown token 'B+'"),
-    ("gap_at_start",                       6,      3,  "'!' at the start of a row"),
-    ("gap_after_device",                   6,     12,  "between two node names"),
-    ("gap_before_device",                  6,     14,  "between two node names"),
-    ("gate_without_device",                7,     20,  "'C' has no device"),
-    ("dash_in_single_gate_row",            7,     11,  "single gate row"),
-    ("column_without_device",              7,     11,  "column without any device"),
-    ("device_at_row_end",                  6,     15,  "'p2' at the end of a row"),
-    ("device_at_row_start",                6,      4,  "'p1' at the end of a row"),
-    ("dash_in_diffusion_row",              6,     14,  "in a diffusion row"),
-    ("gap_in_gate_row",                    7,     11,  "'!' in a gate row"),
-    ("number_in_gate_row",                 7,     15,  "unknown token '3'"),
-    ("number_as_device",                   6,      8,  "unknown token '1'"),
-    ("missing_width",                      8,     13,  "no width for device 'n2'"),
-    ("matrix_without_end",                 8,      1,  "without 'end'"),
-    ("matrix_two_rows",                    6,      1,  "3 or 4 rows, found 2"),
-    ("matrix_five_rows",                   6,      1,  "3 or 4 rows, found 5"),
+    ("unbalanced_open",                    7,      7,  "unbalanced parenthesis"),
+    ("unbalanced_close",                   9,     11,  "unbalanced parenthesis"),
+    ("device_twice",                       9,     13,  "'n1' used twice"),
+    ("unequal_devices",                    9,      1,  "unequal device counts"),
+    ("unequal_gate_rows_p_longer",         9,      8,  "unequal gate rows"),
+    ("unequal_gate_rows_n_longer",         9,     15,  "unequal gate rows"),
+    ("gap_at_end",                         7,     23,  "'!' at the end of a row"),
+    ("gap_twice",                          7,     16,  "next to another '!'"),
+    ("names_adjacent",                     7,     14,  "without '!'"),
+    ("node_twice",                         7,     14,  "'Y' written twice"),
+    ("supply_alias_twice",                 9,      7,  "'GND' written twice"),
+    ("device_without_gate",                7,     15,  "'p2' has no gate"),
+    ("unknown_character",                  7,     14,  "unknown token '['"),
+    ("unknown_word",                       8,     15,  "unknown token 'B+'"),
+    ("gap_at_start",                       7,      3,  "'!' at the start of a row"),
+    ("gap_after_device",                   7,     12,  "between two node names"),
+    ("gap_before_device",                  7,     14,  "between two node names"),
+    ("gate_without_device",                8,     20,  "'C' has no device"),
+    ("dash_in_single_gate_row",            8,     11,  "single gate row"),
+    ("column_without_device",              8,     11,  "column without any device"),
+    ("device_at_row_end",                  7,     15,  "'p2' at the end of a row"),
+    ("device_at_row_start",                7,      4,  "'p1' at the end of a row"),
+    ("dash_in_diffusion_row",              7,     14,  "in a diffusion row"),
+    ("gap_in_gate_row",                    8,     11,  "'!' in a gate row"),
+    ("number_in_gate_row",                 8,     15,  "unknown token '3'"),
+    ("number_as_device",                   7,      8,  "unknown token '1'"),
+    ("missing_width",                      9,     13,  "no width for device 'n2'"),
+    ("matrix_without_end",                 6,      1,  "without 'end'"),
+    ("matrix_two_rows",                    7,      1,  "3 or 4 rows, found 2"),
+    ("matrix_five_rows",                   7,      1,  "3 or 4 rows, found 5"),
     ("matrix_empty",                       6,      1,  "3 or 4 rows, found 0"),
     ("no_matrix",                          4,      1,  "no matrix"),
     ("no_cell",                            1,      1,  "no cell"),
@@ -60,9 +61,16 @@ GARBLED = [
     ("cell_without_name",                  2,      1,  "must come once"),
     ("size_without_width",                 4,      1,  "'size NAME WIDTH'"),
     ("pins_without_name",                  5,      1,  "'pins NAME ...'"),
-    ("wire_without_track",                10,      1,  "'wire NET track N'"),
+    ("wire_without_track",                11,      1,  "'wire NET track N'"),
     ("unknown_statement",                  4,      1,  "unknown token 'sizes'"),
     ("not_utf8",                           2,      9,  "UTF-8"),
+    ("gate_driven_by_nothing",            12,     15,  "gate 'B' is driven by nothing"),
+    ("pin_without_net",                    9,     12,  "pin 'Z' names no net"),
+    ("wire_without_net",                  15,      6,  "wire 'W' names no net"),
+    ("width_zero",                         7,      8,  "width 0.0 of size p is not positive"),
+    ("width_negative",                     9,      9,  "width -0.60 of size n1 is not positive"),
+    ("nmos_too_wide",                      8,      8,  "'n1' is 0.961 um wide (size n), the row allows 0.96 um"),
+    ("pmos_too_wide",                      9,      9,  "'p2' is 1.241 um wide (size p2), the row allows 1.24 um"),
 ]
 
 
@@ -92,12 +100,87 @@ def test_error_text_names_file_line_and_column():
     with pytest.raises(MatrixError) as caught:
         parse(path)
 
-    assert str(caught.value) == f"{path}:6:16: '!' next to another '!'"
+    assert str(caught.value) == f"{path}:7:16: '!' next to another '!'"
 
 
 def test_missing_file_raises():
     with pytest.raises(OSError):
         parse(CASES / "no_such_file.mtx")
+
+
+# ----------------------------------------------------------------------------
+# Widths and nets
+# ----------------------------------------------------------------------------
+
+NAND2 = """\
+cell nand2
+size p  {p}
+size n  {n}
+{extra}
+pins A B Y
+matrix
+  VDD (p1) Y (p2) VDD
+       A      B
+  VSS (n1) (n2) Y
+end
+"""
+
+# Widest device of each row, nm
+WIDEST = {"n": NMOS_TOP_LIMIT - NMOS_BOTTOM, "p": PMOS_TOP - PMOS_BOTTOM_MIN}
+
+
+def nand2(p="0.84", n="0.60", extra=""):
+    return parse("nand2.mtx", NAND2.format(p=p, n=n, extra=extra))
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_widest_device_fits_its_row(kind):
+    widths = {"p": "0.84", "n": "0.60", kind: f"{WIDEST[kind] / 1000:g}"}
+
+    cell = nand2(**widths)
+
+    assert {device.width for device in cell.devices if device.kind == kind} == {WIDEST[kind] / 1000}
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_one_nm_past_the_row_is_refused(kind):
+    widths = {"p": "0.84", "n": "0.60", kind: f"{(WIDEST[kind] + 1) / 1000:g}"}
+
+    with pytest.raises(MatrixError) as caught:
+        nand2(**widths)
+
+    assert (caught.value.line, caught.value.column) == ({"p": 2, "n": 3}[kind], 9)
+    assert "the row allows" in caught.value.message
+
+
+def test_unused_default_may_be_too_wide():
+    cell = nand2(n="5.0", extra="size n1 0.60\nsize n2 0.60")
+
+    assert {device.width for device in cell.devices if device.kind == "n"} == {0.60}
+
+
+def test_unused_zero_width_is_refused():
+    with pytest.raises(MatrixError) as caught:
+        nand2(extra="size n9 0")
+
+    assert (caught.value.line, caught.value.column) == (4, 9)
+    assert "width 0 of size n9 is not positive" in caught.value.message
+
+
+def test_hints_and_pins_may_stand_anywhere_in_the_file():
+    text = NAND2.format(p="0.84", n="0.60", extra="wire Y track 4").replace("pins A B Y\n", "") + "pins A B Y\n"
+
+    cell = parse("nand2.mtx", text)
+
+    assert cell.pins == ["A", "B", "Y"]
+    assert cell.wires["Y"][0].track == 4
+
+
+def test_gate_may_be_a_supply():
+    cell = parse("tie.mtx", "cell tie\nsize p 0.84\nsize n 0.60\npins Y\nmatrix\n"
+                            "  VDD (p1) Y\n    GND\n  VSS (n1) Y\nend\n")
+
+    assert {device.gate for device in cell.devices} == {"VSS"}
 
 
 # ----------------------------------------------------------------------------
