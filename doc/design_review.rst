@@ -2,13 +2,25 @@
 Design review
 =============
 
-1. Scope
---------
+1. Findings
+-----------
 
-This table carries every finding of "decimator-cells: design review of the
-plan" with the project's own status. Each finding names the case that fails,
-its severity, the change made, and the test or run that must show the change
-holds. Section 6 adds the cases of the second review, which are not built yet.
+The weak points of the plan lie in the dynamic nodes of the TSPC cells and in
+figures that were assumed rather than measured. A stored node leaks away on a
+slow clock and a slow CLK edge makes a divider divide by 1, so the block's
+lowest FIN and every CLK slew limit must follow from measured figures. Some
+specification rows could pass a cell that fails in use, and the area limits
+could never be met as sign-off measures area. The CI budget and the router's
+use of Metal2 rested on estimates or unproven results that no run would
+report.
+
+The two rounds of "decimator-cells: design review of the plan" found 17 such
+faults, 12 in its sections 2 to 4 and 5 in its section 6, each shown by a
+failing case. No fix relaxes a requirement. Each finding below gives its case,
+its severity, the change made, the test or run that must show the change holds,
+and its status in the project. Sections 3 to 5 hold the first round and
+section 7 the second. Section 6 holds four further cases, found by reading the
+plan and the specification, with the rules they put on the cells.
 
 Severity follows the scale below.
 
@@ -25,27 +37,33 @@ low       the run fails loudly, and the change only makes it pass
 2. Summary
 ----------
 
-The table lists the findings and whether their test exists after issue 4.
+The table lists the findings of both rounds, each with its severity and
+whether its test exists in the project.
 
 =======  ==========================================  ========  ===============
 Finding  Subject                                     Severity  Test exists
 =======  ==========================================  ========  ===============
-L1       presc23_1 Liberty warning                   low       not yet, later
-L2       fixed-seed Monte Carlo fault                medium    not yet, later
-L3       dynamic cells on slow clocks                high      not yet, later
+L1       presc23_1 Liberty warning                   low       not yet
+L2       fixed-seed Monte Carlo fault                medium    not yet
+L3       dynamic cells on slow clocks                high      not yet
 L4       divide by 1 on slow CLK edges               high      yes
-L5       voided spread row, stale rate               medium    not yet, later
+L5       voided spread row, stale rate               medium    not yet
 B1       characterisation run count                  medium    yes
 B2       area limits against the bounding box        high      yes
-B3       lowest-rate row too loose                   high      not yet, later
-B4       block margin on fmin                        high      not yet, later
-O1       merged flip-flop function                   high      not yet, later
-O2       MC constraints in the wrong state           medium    not yet, later
+B3       lowest-rate row too loose                   high      not yet
+B4       block margin on fmin                        high      not yet
+O1       merged flip-flop function                   high      not yet
+O2       MC constraints in the wrong state           medium    not yet
 O3       CLK slew index past the working range       medium    yes
+R1       block lowest FIN from the specified fmin    high      not yet
+R2       presc23_1 fmin in the easier modulus        high      not yet
+R3       unproven Metal2 in one CP-SAT objective     medium    yes
+R4       CI budget rows from estimates               medium    in part
+R5       fmax criterion against a divide by 3        low       not yet
 =======  ==========================================  ========  ===============
 
-"Later" means an issue that is not filed yet. Every finding without a test also
-stands as a row of signoff/pending under the part that will hold its test.
+Every finding without a test stands as a row of signoff/pending under the part
+that will hold its test.
 
 3. Limits, errors and mode changes
 ----------------------------------
@@ -154,8 +172,8 @@ stands as a row of signoff/pending under the part that will hold its test.
    tgxor2_1 could never be met.
 :Severity: high
 :Fix: Each area limit comes from a site budget on the bounding box. The budgets
-   are listed in doc/template.rst, and the generator fails a cell that exceeds
-   its budget.
+   are listed in "Row template", section 3, and the generator fails a cell
+   that exceeds its budget.
 :Test: the area rows, and a generator unit test of a cell one site over its
    budget.
 :Status: done. The area rows of tspc_dff_1 and tspc_div2_1 pass in the
@@ -201,7 +219,7 @@ stands as a row of signoff/pending under the part that will hold its test.
 :Fix: Merged flip-flops drive Q from the stage-3 node through two inverters, one
    column more, inside their 16-site budget.
 :Test: signoff's logic check of tspc_nanddff_1 and tspc_nordff_1 against their
-   Verilog models, in the issue that draws them.
+   Verilog models, once the cells are drawn.
 :Status: not yet. Neither cell is drawn.
 
 5.2 O2, MC constraints in the wrong state
@@ -241,9 +259,11 @@ stands as a row of signoff/pending under the part that will hold its test.
 ----------------
 
 The cases below came from reading the plan and the specification, without
-simulation. Case 1 was shown by the slope bench and is fixed in the
-widths of tspc_dff_1. The others put a rule on a part that is not built yet, and each of
-those stands as a scope:review row of signoff/pending.
+simulation. Case 1 was shown by the slope bench and is fixed in the widths of
+tspc_dff_1. Case 3 is done for tspc_div2_1. Cases 2 and 4 put a rule on a part
+that is not built yet, and each stands as a scope:review row of
+signoff/pending. The table gives each case with the part it concerns and its
+status.
 
 =====  ===================================  ==================  ==============
 Case   Subject                              Part                Status
@@ -319,3 +339,110 @@ Case   Subject                              Part                Status
 :Rule: A tspc_dffr_1 bench pulses RESET_B low and high within one CLK phase,
    once with CLK high and once with CLK low, after capturing 1. Q must stay 0
    until the next rising edge at every corner.
+
+7. Second round of the plan review
+----------------------------------
+
+The plan was changed after the first cell landing had been measured, and the
+second round of "decimator-cells: design review of the plan" (section 6) read
+the changed plan. Its five findings concern the block's lowest rate, the
+prescaler's rate benches, the router and the CI budget. R3 is built and R4 in
+part. R1, R2 and R5 wait for the block, presc23_1 and the fmax and fmin
+benches, none of which is built yet, and each of the three stands as a row of
+signoff/pending.
+
+7.1 R1, block lowest FIN from the specified fmin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: The block's lowest FIN was worked out from the 2 MHz fmin of the
+   specification. tspc_dff_1 measures 10 MHz at ff, 1.32 V, 125 C, so a
+   flip-flop on stage 8 of the chain needs its longest phase under 25 ns, and
+   FIN must then exceed about 7 GHz where the plan gave 1.4 GHz. The S2 stage
+   of presc23_1 is the same circuit and may measure alike, while the block
+   model's test would still pass on 2 MHz. The block plan also left
+   tspc_dff_1 out.
+:Severity: high
+:Fix: The lowest-FIN rule takes, for each cell, the larger of 2 MHz and the
+   worst fmin of the latest sign-off run. The block's FIN range is stated from
+   measured figures only, and tspc_dff_1 retimes on FIN or FIN/2
+   ("decimator-cells: architecture", section 10).
+:Test: the lowest-FIN unit test of L3, and a test after ``signoff run`` that
+   applies the rule to that run's own figures.
+:Status: not yet. The block is not built.
+
+7.2 R2, presc23_1 fmin in the easier modulus
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: Suppose presc23_1 keeps dividing down to 2 MHz with MC = 0 but only
+   down to 8 MHz with MC = 1. An fmin bench that keeps the lower rate of the
+   two moduli, as the fmax bench does, reports 2 MHz and the row passes. The
+   block switches between both moduli within every output cycle.
+:Severity: high
+:Fix: Over the two moduli, the fmax bench reports the lower rate and the fmin
+   bench the higher one ("decimator-cells: architecture", section 9).
+:Test: a unit test of each bench's reduction, with unequal rates given in both
+   orders.
+:Status: not yet. presc23_1 and its fmax and fmin benches do not exist.
+
+7.3 R3, unproven Metal2 in one CP-SAT objective
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: The plan solved the wiring as one CP-SAT model whose objective weighs
+   Metal2 and length together. For presc23_1 that model would hold about 4,000
+   nodes and 10^5 edge variables, and with one worker the length term stays
+   unproven at the time limit, so the solver ends with FEASIBLE. If that status
+   counts as undecided, every cell fails. If it counts as decided, a Metal2
+   jumper that nothing proved necessary goes into the LEF as an OBS without a
+   word, and such an OBS of tspc_div2_1 caused the router conflicts of the
+   80 % utilisation trial.
+:Severity: medium
+:Fix: The generator's wiring step is a grid graph solved by OR-Tools CP-SAT in
+   passes. A first pass asks only for a feasible routing on Metal1 and poly.
+   Only when that pass is proven infeasible do later passes allow Metal2,
+   first on one net of the conflict at a time, then on the whole conflict and
+   then on every net. A single-net trial still undecided at its shorter limit
+   is skipped, and its status is printed. A last pass shortens the chosen
+   routing within that routing's own wires. Each pass prints its status,
+   objective and bound. A pass that must decide and ends undecided fails the
+   build, and a model proven infeasible fails it with the nets of the conflict
+   found.
+:Test: tests/test_router.py routes a crossing without Metal2, a case that
+   needs Metal2 and one that does not. It fails a proven infeasible case with
+   its nets named and a case left undecided at a tiny limit, and it checks that
+   the routing does not depend on the order of the nets.
+:Status: done.
+
+7.4 R4, CI budget rows from estimates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: The rows of the CI budget were estimates. Scaling the 156 s
+   characterisation of an eight-core run gave 70 min for nine cells, but that
+   run's log shows 1,575 transients on 2 workers at 0.2 core-seconds each. The
+   plan's 5,100 transients thus take about 8.5 min on two cores, and this part
+   of the finding does not hold. Routing, at up to 30 s a cell, and the growth
+   of sign-off, about 8 min for nine cells before Monte Carlo, had no budget.
+:Severity: medium
+:Fix: The budget gives routing its own time and names the measured rates
+   behind its rows ("decimator-cells: architecture", section 12). Each stage
+   of ``make check`` prints its time, and .ci/run is repeated on two cores at
+   each review.
+:Test: the two-core run of .ci/run at each review.
+:Status: in part. Every CI run prints the time of each stage. The two-core
+   measurement of this change is not recorded in this file.
+
+7.5 R5, fmax criterion against a divide by 3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: With MC = 1, presc23_1 holds Q high for one CLK period and low for two.
+   A criterion that counts Q crossings in windows of 1.5 CLK periods, half the
+   output period, finds 2, 0, 2, 0 from one start state and rejects a correct
+   output. The bench would then report fmax at its lowest point, and the
+   Monte Carlo rate, which follows the typical fmax, would drop with it.
+:Severity: low
+:Fix: The fmax bench accepts a rate when the rising crossings of Q lie exactly
+   N CLK edges apart over a window of whole output periods, 24 CLK cycles,
+   from any start state, and Q swings past 10 % and 90 % of VDD
+   ("decimator-cells: architecture", section 9).
+:Test: the fmax bench's unit test from each of the three start states of
+   presc23_1.
+:Status: not yet. No fmax bench exists.

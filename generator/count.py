@@ -3,6 +3,7 @@
 # Contact sites, poly contacts and devices in drawn geometry
 # ----------------------------------------------------------------------------
 
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -40,7 +41,7 @@ def count_file(path):
     if path.suffix == ".mtx":
         from generator.notation import parse
         from generator.layout import draw
-        drawing = draw(parse(path))
+        drawing = draw(parse(path), report=lambda text: print(text, file=sys.stderr))
         layout, cell = drawing.layout, drawing.cell
     else:
         layout = db.Layout()

@@ -537,11 +537,11 @@ def check_wiring(name, wiring, fixed_metal, active, width):
         raise LayoutError(f"{name}: routed result breaks " + "; ".join(sorted(set(faults))))
 
 
-def route(cell, placement, gates):
+def route(cell, placement, gates, report=print):
     fixed_metal = supply_metal(placement)
     problem = problem_for(cell, placement, gates, fixed_metal)
     try:
-        routing = router.route(problem)
+        routing = router.route(problem, report)
     except router.RoutingError as error:
         raise LayoutError(str(error)) from None
     result = wiring(cell, placement, gates, routing, problem, fixed_metal)
@@ -585,10 +585,10 @@ def frame(width):
     return shapes
 
 
-def draw(cell, budget_sites=None):
+def draw(cell, budget_sites=None, report=print):
     placement = place(cell, budget_sites)
     gates = gate_pieces(placement)
-    fixed_metal, wiring = route(cell, placement, gates)
+    fixed_metal, wiring = route(cell, placement, gates, report)
     width = placement.width
 
     layout = db.Layout()

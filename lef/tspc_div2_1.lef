@@ -19,9 +19,11 @@ MACRO tspc_div2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.84 2.145 2 2.405 ;
-        RECT 1.775 1.995 2.065 2.205 ;
-        RECT 1.84 2.1 2 2.275 ;
+        RECT 0.745 1.155 1.175 1.365 ;
+        RECT 0.945 1.365 1.105 1.6 ;
+        RECT 2.235 1.55 2.395 1.6 ;
+        RECT 0.945 1.6 2.395 1.76 ;
+        RECT 2.235 1.76 2.395 1.81 ;
     END
   END CLK
   PIN Q
@@ -29,10 +31,14 @@ MACRO tspc_div2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.335 0.76 4.495 3.18 ;
-        RECT 4.335 0.65 4.495 0.92 ;
-        RECT 4.175 0.735 4.465 0.945 ;
-        RECT 4.175 0.76 4.495 0.92 ;
+        RECT 4.15 0.65 4.31 0.97 ;
+        RECT 4.15 0.97 4.4 1.13 ;
+        RECT 4.24 1.13 4.4 1.6 ;
+        RECT 4.02 1.6 4.4 1.76 ;
+        RECT 4.02 1.76 4.18 1.995 ;
+        RECT 4.02 1.995 4.535 2.205 ;
+        RECT 4.02 2.205 4.4 2.81 ;
+        RECT 4.15 2.81 4.31 3.18 ;
     END
   END Q
   PIN VDD
@@ -43,8 +49,8 @@ MACRO tspc_div2_1
       LAYER Metal1 ;
         RECT 0 3.56 4.8 4 ;
         RECT 0.18 2.58 0.34 3.78 ;
-        RECT 2.79 2.58 2.95 3.78 ;
-        RECT 3.825 2.58 3.985 3.78 ;
+        RECT 2.62 2.58 2.78 3.78 ;
+        RECT 3.64 2.58 3.8 3.78 ;
     END
   END VDD
   PIN VSS
@@ -54,29 +60,62 @@ MACRO tspc_div2_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 4.8 0.22 ;
-        RECT 0.7 0 0.86 0.91 ;
-        RECT 2.27 0 2.43 0.91 ;
-        RECT 3.825 0 3.985 0.91 ;
+        RECT 0.69 0 0.85 0.91 ;
+        RECT 2.11 0 2.27 0.91 ;
+        RECT 3.64 0 3.8 0.91 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 3.315 1.25 3.475 3.18 ;
-        RECT 3.29 1.185 3.5 1.475 ;
-        RECT 3.315 0.65 3.475 1.41 ;
-        RECT 3.29 1.185 3.5 1.475 ;
-        RECT 0.53 1.15 0.78 1.51 ;
-        RECT 3.895 1.15 4.145 1.51 ;
-        RECT 1.225 1.705 1.385 3.18 ;
-        RECT 0.18 0.65 0.34 1.865 ;
-        RECT 0.18 1.705 1.525 1.865 ;
-        RECT 1.365 1.655 1.525 1.915 ;
-        RECT 2.27 1.25 2.43 3.18 ;
-        RECT 1.76 0.65 1.92 1.41 ;
-        RECT 1.76 1.25 3.08 1.41 ;
-        RECT 2.92 1.2 3.08 1.46 ;
+        RECT 2.935 0.65 3.29 0.945 ;
+        RECT 3.215 1.155 3.505 1.365 ;
+        RECT 3.28 1.365 3.44 1.81 ;
+        RECT 3.28 1.81 3.595 1.97 ;
+        RECT 0.155 1.955 0.365 2.39 ;
+        RECT 3.13 2.58 3.29 2.795 ;
+        RECT 3.105 2.795 3.315 3.085 ;
+        RECT 3.13 3.085 3.29 3.18 ;
+        RECT 0.18 0.65 0.34 1.18 ;
+        RECT 0.18 1.18 0.56 1.34 ;
+        RECT 0.4 1.34 0.56 1.6 ;
+        RECT 0.4 1.6 0.72 1.76 ;
+        RECT 0.56 1.76 0.72 2.02 ;
+        RECT 0.56 2.02 0.85 2.18 ;
+        RECT 1.47 2.02 1.81 2.18 ;
+        RECT 1.47 2.18 1.63 2.58 ;
+        RECT 0.69 2.18 0.85 2.65 ;
+        RECT 1.2 2.58 1.63 2.65 ;
+        RECT 0.69 2.65 1.63 2.81 ;
+        RECT 1.2 2.81 1.505 3.02 ;
+        RECT 1.2 3.02 1.36 3.18 ;
+        RECT 1.6 0.65 1.76 0.97 ;
+        RECT 1.47 0.97 1.76 1.18 ;
+        RECT 1.47 1.18 3.035 1.34 ;
+        RECT 2.875 1.34 3.035 1.6 ;
+        RECT 2.8 1.6 3.035 1.76 ;
+        RECT 2.8 1.76 2.96 2.02 ;
+        RECT 2.11 2.02 3.085 2.18 ;
+        RECT 2.11 2.18 3.035 2.39 ;
+        RECT 2.11 2.39 2.27 3.18 ;
       LAYER Metal2 ;
-        RECT 0.51 1.23 4.165 1.43 ;
+        RECT 2.935 0.74 3.46 0.94 ;
+        RECT 0.67 0.74 1.125 1.16 ;
+        RECT 3.26 0.94 3.46 1.16 ;
+        RECT 3.215 1.16 3.505 1.36 ;
+        RECT 0.285 1.16 1.125 1.58 ;
+        RECT 3.26 1.36 3.46 1.58 ;
+        RECT 2.78 1.58 3.46 1.78 ;
+        RECT 0.16 1.58 1.38 1.78 ;
+        RECT 1.18 1.78 1.38 2 ;
+        RECT 2.78 1.78 3.31 2 ;
+        RECT 1.18 2 1.65 2.2 ;
+        RECT 2.215 2 3.31 2.2 ;
+        RECT 0.16 1.78 0.36 2.245 ;
+        RECT 1.45 2.2 1.65 2.42 ;
+        RECT 2.215 2.2 2.415 2.42 ;
+        RECT 1.45 2.42 2.415 2.62 ;
+        RECT 1.82 2.62 2.29 3.04 ;
+        RECT 3.11 2.2 3.31 3.085 ;
   END
 END tspc_div2_1
 

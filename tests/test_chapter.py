@@ -22,24 +22,8 @@ BUDGET_SITES = 40
 AOI21_CHAPTER_CONTACTS = (4, 3)
 
 
-def miss(reason):
-    return pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason)
-
-
-# Listed misses, each with the generator's error at --budget 40
-AOI21_MISS = miss("aoi21: net y can't be routed; it conflicts with d")
-
 # Each case is the matrix of the chapter named in its file.
-CASES = [
-    pytest.param("nor2",  id="nor2"),
-    pytest.param("nand3", id="nand3",
-                 marks=miss("nand3: net a can't be routed; it conflicts with b, c, y")),
-    pytest.param("aoi21", id="aoi21", marks=AOI21_MISS),
-    pytest.param("tgate", id="tgate",
-                 marks=miss("tgate: net D can't be routed; it conflicts with s, s_N")),
-    pytest.param("xor2",  id="xor2",
-                 marks=miss("xor2: net f can't be routed; it conflicts with c, d")),
-]
+CASES = ["nor2", "nand3", "aoi21", "tgate", "xor2"]
 
 
 def notation_counts(cell):
@@ -97,7 +81,6 @@ def test_aoi21_notation_gives_chapter_contacts():
     assert (psites, nsites) == AOI21_CHAPTER_CONTACTS
 
 
-@AOI21_MISS
 def test_aoi21_drawn_contacts_match_chapter(drawn):
     counts = drawn("aoi21")
 

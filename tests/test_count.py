@@ -16,9 +16,10 @@ CASES = ROOT / "tests" / "cases"
 
 
 # Node names of each diffusion row and gate signals, counted by hand from
-# the case files. Each gate signal here is one poly line with one contact.
+# the case files. Every gate signal needs at least one poly contact, and
+# the router may add a pair for a poly jumper.
 CASE_COUNTS = [
-    # case                                 pMOS   nMOS   poly   devices
+    # case                                 pMOS   nMOS   gates  devices
     ("inverter",                              2,     2,     1,     2),
     ("nand2",                                 3,     2,     2,     4),
     ("nor2_gap",                              2,     4,     2,     4),
@@ -33,6 +34,16 @@ def count(path):
     return read_counts(result.stdout)
 
 
+# Each case is routed once for both tests
+drawn_counts = {}
+
+
+def matrix_count(case):
+    if case not in drawn_counts:
+        drawn_counts[case] = count(CASES / f"{case}.mtx")
+    return drawn_counts[case]
+
+
 # ----------------------------------------------------------------------------
 # Counts of small cases
 # ----------------------------------------------------------------------------
@@ -43,11 +54,11 @@ def test_matrix_counts(case, psites, nsites, poly, devices):
     cell = parse(path)
     assert (len(cell.sites("p")), len(cell.sites("n")), len(cell.devices)) == (psites, nsites, devices)
 
-    counts = count(path)
+    counts = matrix_count(case)
 
     assert counts["pMOS sites"] == psites
     assert counts["nMOS sites"] == nsites
-    assert counts["poly contacts"] == poly
+    assert counts["poly contacts"] >= poly
     assert counts["devices"] == devices
 
 
@@ -59,8 +70,8 @@ def test_gds_counts(tmp_path, case, psites, nsites, poly, devices):
 
     counts = count(gds)
 
-    assert (counts["pMOS sites"], counts["nMOS sites"], counts["poly contacts"], counts["devices"]) == (
-        psites, nsites, poly, devices)
+    assert (counts["pMOS sites"], counts["nMOS sites"], counts["devices"]) == (psites, nsites, devices)
+    assert counts["poly contacts"] == matrix_count(case)["poly contacts"]
 
 
 # ----------------------------------------------------------------------------
@@ -106,5 +117,5 @@ def test_garbled_matrix_fails():
     result = generator("count", str(path))
 
     assert result.returncode != 0
-    assert f"{path}:6:16:" in result.stderr
+    assert f"{path}:7:16:" in result.stderr
     assert "sites" not in result.stdout

@@ -21,10 +21,10 @@ module tspc_dff_1 (
         Q <= D;
 
     specify
-        (CLK => Q) = (0.1632, 0.1459);
-        $setuphold(posedge CLK, D, 0.1180, 0.0680);
-        $width(posedge CLK, 0.2210);
-        $width(negedge CLK, 0.2210);
+        (CLK => Q) = (0.1723, 0.1525);
+        $setuphold(posedge CLK, D, 0.1250, 0.0700);
+        $width(posedge CLK, 0.2385);
+        $width(negedge CLK, 0.2385);
     endspecify
 
 endmodule

@@ -23,10 +23,10 @@ module tspc_div2_1 (
         Q <= !Q;
 
     specify
-        (CLK => Q) = (0.1604, 0.1706);
-        $width(posedge CLK, 0.2210);
-        $width(negedge CLK, 0.2210);
-        $period(posedge CLK, 0.2283);
+        (CLK => Q) = (0.1675, 0.1797);
+        $width(posedge CLK, 0.2385);
+        $width(negedge CLK, 0.2385);
+        $period(posedge CLK, 0.2300);
     endspecify
 
 endmodule
