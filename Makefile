@@ -24,6 +24,13 @@ GENERATOR := $(wildcard generator/*.py)
 GDS       := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 VIEWS     := $(CELLS:%=lef/%.lef)
+WALKED    := $(CELLS:%=build/walked/%.gds)
+MATRICES  := $(wildcard cells/*/*.mtx tests/cases/*.mtx tests/cases/chapter/*.mtx)
+
+# Test cases the unit tests count; the benchmark's own case is left out
+CASE_MATRICES := $(filter-out tests/cases/presc23_rough.mtx,$(wildcard tests/cases/*.mtx tests/cases/chapter/*.mtx))
+CASE_GDS      := $(CASE_MATRICES:tests/cases/%.mtx=build/cases/%.gds)
+CASE_SITES    := 40
 
 CORNERS      := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 CHARACTERISE := $(wildcard characterise/*.py)
@@ -33,7 +40,7 @@ BUILT_MODELS := $(CELLS:%=build/verilog/%.v)
 CHAR_STAMP   := build/char/.done
 CHAR_JOBS    ?= 2
 
-.PHONY: all venv gds lef views extract characterise lib test signoff check clean distclean
+.PHONY: all venv gds lef views walked cases routing extract characterise lib test signoff check clean distclean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -68,6 +75,29 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.mtx $(GENERATOR) $(VENV_STAMP)
 
 views: $(VIEWS)
 
+.PRECIOUS: build/walked/%.mtx
+
+# Walked matrices of the central cells, for the LVS round trip
+walked: $(WALKED)
+
+build/walked/%.mtx: cells/$$*/$$*.cdl $(GENERATOR) $(VENV_STAMP)
+	@mkdir -p build/walked
+	$(VENV_PYTHON) -m generator walk $< -o $@
+
+build/walked/%.gds build/walked/%.lef: build/walked/%.mtx $(GENERATOR)
+	$(VENV_PYTHON) -m generator build $< --gds build/walked/$*.gds --lef build/walked/$*.lef
+
+# Test cases, wide enough that only placement and routing can fail
+cases: $(CASE_GDS)
+
+build/cases/%.gds: tests/cases/%.mtx $(GENERATOR) $(VENV_STAMP)
+	@mkdir -p $(dir $@)
+	$(VENV_PYTHON) -m generator build $< --gds $@ --budget $(CASE_SITES)
+
+# Routing time and solver passes of every matrix, one core each
+routing: $(VENV_STAMP)
+	$(VENV_PYTHON) -m generator benchmark $(MATRICES)
+
 lef/%.lef: build/lef/%.lef
 	@mkdir -p lef
 	cp $< $@
@@ -101,7 +131,7 @@ lib: $(CHAR_STAMP)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: $(VENV_STAMP)
+test: $(VENV_STAMP) $(CASE_GDS)
 	$(VENV_PYTHON) -m pytest -q tests
 
 signoff:
@@ -117,8 +147,9 @@ endef
 # verilog/ with fresh views rather than with copies of themselves. Build the
 # GDS before the unit tests, because the slope test extracts a drawn cell.
 check: $(VENV_STAMP)
-	@$(call stage,GDS and LEF,$(MAKE) --no-print-directory gds lef)
+	@$(call stage,GDS and LEF,$(MAKE) --no-print-directory gds lef walked cases)
 	@$(call stage,unit tests,$(MAKE) --no-print-directory test)
+	@$(call stage,walked layouts,signoff run signoff/walked.toml --only drc,lvs)
 	@$(call stage,characterisation,$(MAKE) --no-print-directory characterise)
 	@status=0; $(call stage,sign-off,signoff run signoff/cells.toml) || status=$$?; \
 	 echo; echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -5,6 +5,7 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
 from generator.notation import parse, MatrixError
@@ -13,6 +14,9 @@ from generator.lef import write_lef
 from generator.count import count_file
 from generator.budgets import BUDGETS
 from generator.walk import walk, WalkError
+
+# Budget of a test case that is no library cell
+BENCHMARK_SITES = 40
 
 
 def build(arguments):
@@ -25,6 +29,26 @@ def build(arguments):
         Path(arguments.lef).parent.mkdir(parents=True, exist_ok=True)
         write_lef(drawing, cell, arguments.lef)
     print(f"{cell.name}: {drawing.width / 480:.0f} sites, {drawing.width / 1000:.2f} um wide")
+
+
+def benchmark(arguments):
+    """Route each matrix in turn and print its time on this one core."""
+    failed = 0
+    for path in arguments.matrices:
+        lines = []
+        started = time.process_time()
+        try:
+            cell = parse(path)
+            drawing = draw(cell, BUDGETS.get(cell.name, BENCHMARK_SITES), report=lines.append)
+            outcome = f"{drawing.width // 480} sites"
+        except (MatrixError, LayoutError) as error:
+            outcome = f"failed: {error}"
+            failed += 1
+        seconds = time.process_time() - started
+        print(f"{path:<44} {seconds:7.1f} s   {outcome}")
+        for line in lines:
+            print(f"    {line}")
+    return 1 if failed else 0
 
 
 def walk_command(arguments):
@@ -52,6 +76,9 @@ def main():
     command = commands.add_parser("count", help="contact sites, poly contacts and devices drawn")
     command.add_argument("file", help="a .mtx file, compiled first, or a .gds file")
 
+    command = commands.add_parser("benchmark", help="routing time and solver passes of each matrix")
+    command.add_argument("matrices", nargs="+")
+
     command = commands.add_parser("walk", help="transistor netlist to matrix by Euler walk")
     command.add_argument("netlist", help="a CDL file")
     command.add_argument("--paired", action="store_true", help="one gate row, or fail")
@@ -64,6 +91,8 @@ def main():
             build(arguments)
         elif arguments.command == "walk":
             walk_command(arguments)
+        elif arguments.command == "benchmark":
+            return benchmark(arguments)
         else:
             print(count_file(arguments.file))
     except (MatrixError, LayoutError, WalkError) as error:

@@ -12,10 +12,7 @@ from generator_command import generator, read_counts
 
 ROOT    = Path(__file__).resolve().parent.parent
 CHAPTER = ROOT / "tests" / "cases" / "chapter"
-
-# Wide enough for every case, so that only placement and routing can fail
-BUDGET_SITES = 40
-
+BUILT   = ROOT / "build" / "cases" / "chapter"
 
 # CMOS Logic Building Blocks, section 5.7: the stick diagram of the AOI
 # holds 4 p-diffusion and 3 n-diffusion contacts.
@@ -42,23 +39,16 @@ def notation_counts(cell):
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("chapter")
-    results = {}
+def drawn():
+    """Counts of each case's GDS, which make cases builds."""
+    def counted(case):
+        gds = BUILT / f"{case}.gds"
+        assert gds.exists(), f"{gds} is missing; run make cases"
+        result = generator("count", str(gds))
+        assert result.returncode == 0, result.stderr
+        return read_counts(result.stdout)
 
-    def build_and_count(case):
-        if case not in results:
-            gds = folder / f"{case}.gds"
-            built = generator("build", str(CHAPTER / f"{case}.mtx"), "--gds", str(gds),
-                              "--budget", str(BUDGET_SITES), timeout=None)
-            counted = generator("count", str(gds), timeout=None) if built.returncode == 0 else None
-            results[case] = (built, counted)
-        built, counted = results[case]
-        assert built.returncode == 0, built.stderr
-        assert counted.returncode == 0, counted.stderr
-        return read_counts(counted.stdout)
-
-    return build_and_count
+    return counted
 
 
 # ----------------------------------------------------------------------------

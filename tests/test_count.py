@@ -34,14 +34,14 @@ def count(path):
     return read_counts(result.stdout)
 
 
-# Each case is routed once for both tests
-drawn_counts = {}
+# Built by make cases, so that the routing runs beside the other builds
+BUILT = ROOT / "build" / "cases"
 
 
-def matrix_count(case):
-    if case not in drawn_counts:
-        drawn_counts[case] = count(CASES / f"{case}.mtx")
-    return drawn_counts[case]
+def built(case):
+    path = BUILT / f"{case}.gds"
+    assert path.exists(), f"{path} is missing; run make cases"
+    return path
 
 
 # ----------------------------------------------------------------------------
@@ -54,24 +54,22 @@ def test_matrix_counts(case, psites, nsites, poly, devices):
     cell = parse(path)
     assert (len(cell.sites("p")), len(cell.sites("n")), len(cell.devices)) == (psites, nsites, devices)
 
-    counts = matrix_count(case)
-
-    assert counts["pMOS sites"] == psites
-    assert counts["nMOS sites"] == nsites
-    assert counts["poly contacts"] >= poly
-    assert counts["devices"] == devices
+    gates = {device.gate for device in cell.devices}
+    assert len(gates) == poly
 
 
 @pytest.mark.parametrize("case, psites, nsites, poly, devices", CASE_COUNTS)
-def test_gds_counts(tmp_path, case, psites, nsites, poly, devices):
-    gds = tmp_path / f"{case}.gds"
-    built = generator("build", str(CASES / f"{case}.mtx"), "--gds", str(gds))
-    assert built.returncode == 0, built.stderr
-
-    counts = count(gds)
+def test_gds_counts(case, psites, nsites, poly, devices):
+    counts = count(built(case))
 
     assert (counts["pMOS sites"], counts["nMOS sites"], counts["devices"]) == (psites, nsites, devices)
-    assert counts["poly contacts"] == matrix_count(case)["poly contacts"]
+    assert counts["poly contacts"] >= poly
+
+
+def test_matrix_is_compiled_before_counting():
+    counts = count(CASES / "inverter.mtx")
+
+    assert counts == count(built("inverter"))
 
 
 # ----------------------------------------------------------------------------

@@ -6,6 +6,8 @@ Divider and prescaler cells for IHP SG13G2, drawn on the row template of the kit
 
 Each cell is written as a layout matrix in the notation of CMOS Logic Building Blocks, section 5.5. The project's generator, written in Python 3.12 on KLayout's Python module, compiles the matrix into GDS and a LEF abstract. A hand-written CDL schematic beside each matrix is the LVS reference. The command `signoff` judges the result against the specification's limits in signoff/cells.limits.toml.
 
+The generator places the matrix columns and then wires every net of the cell at once on a grid graph of GatPoly, Metal1 and Metal2, solved by OR-Tools CP-SAT with one worker and a fixed seed. Metal2 is allowed only once a pass on Metal1 and poly alone is proven infeasible, and the build prints each pass's status and the nets that take Metal2.
+
 The library today holds tspc_dff_1 and tspc_div2_1. Every other part of the plan is a row of signoff/pending.
 
 The cells drawn so far are listed below, with the width the generator gave them on the 0.48 um site.
@@ -24,7 +26,9 @@ Both commands run from the checkout's root and set PDK=ihp-sg13g2 themselves, wh
 | command | does |
 |---|---|
 | `make` | makes the Python 3.12 venv in .venv, builds build/gds/NAME.gds and build/lef/NAME.lef for every cell, extracts and characterises them at the three corners, then copies the LEF, Liberty and Verilog views into lef/, lib/ and verilog/ |
-| `make check` | runs the unit tests, builds GDS and LEF, extracts and characterises into build/, runs `signoff run signoff/cells.toml` and prints signoff/pending |
+| `make check` | builds GDS and LEF and the walked layouts, runs the unit tests and `signoff run signoff/walked.toml --only drc,lvs`, extracts and characterises into build/, runs `signoff run signoff/cells.toml` and prints signoff/pending |
+
+`make routing` prints the routing time on one core and the solver passes of every matrix in cells/ and tests/cases/. It is a benchmark and gates nothing.
 
 `make check` never writes lef/, lib/ or verilog/. signoff's rebuilt check then compares the committed views with freshly built ones, so a matrix change needs `make` and a commit of those folders before it passes. Each stage of `make check` prints its time. `make -j` is safe.
 
@@ -44,6 +48,7 @@ The tools below are not part of the project and must be on the machine.
 | Python 3.12 | the venv | /root/.pyenv/versions/3.12.1/bin/python, else python3.12 on PATH, or PYTHON312 |
 | klayout (PyPI) | the generator's geometry and GDS writer | in the venv, pinned in requirements.txt |
 | pytest (PyPI) | unit tests | in the venv, pinned in requirements.txt |
+| ortools (PyPI) | the CP-SAT solver of the generator's router | in the venv, pinned in requirements.txt |
 | ngspice | simulation | on PATH |
 | KLayout | the kit's DRC deck, run by signoff | on PATH |
 | Magic, Netgen | extraction and LVS, run by signoff | on PATH |
@@ -60,12 +65,12 @@ The folders follow the pipeline from matrix to sign-off.
 | folder | holds |
 |---|---|
 | cells/NAME/ | NAME.mtx and NAME.cdl |
-| generator/ | notation parser, Euler walk (`python -m generator walk NAME.cdl`), rules, layers, layout and LEF writer |
+| generator/ | notation parser, Euler walk (`python -m generator walk NAME.cdl`), rules, layers, placement and drawing, grid router, LEF writer |
 | characterise/ | ngspice runs, Liberty and Verilog writers (`python -m characterise plan`) |
 | benches/ | the project's ngspice decks for the specification's rows and its own |
 | tools/ | slope_figures.py, the worst slope figure of a sign-off report |
 | lib/, verilog/ | committed Liberty per corner and Verilog models |
 | lef/ | committed LEF abstracts |
-| signoff/ | cells.toml, the locked cells.limits.toml and pending |
+| signoff/ | cells.toml, walked.toml, the locked cells.limits.toml and pending |
 | tests/ | unit tests, cases/, fixtures/ and faults/ |
 | doc/ | template.rst, design_review.rst and datasheets |
