@@ -27,6 +27,9 @@ VIEWS     := $(CELLS:%=lef/%.lef)
 WALKED    := $(CELLS:%=build/walked/%.gds)
 MATRICES  := $(wildcard cells/*/*.mtx tests/cases/*.mtx tests/cases/chapter/*.mtx)
 
+# Kept out of the stage call below, whose arguments split at commas
+WALKED_CHECKS := drc,lvs
+
 # Test cases the unit tests count; the benchmark's own case is left out
 CASE_MATRICES := $(filter-out tests/cases/presc23_rough.mtx,$(wildcard tests/cases/*.mtx tests/cases/chapter/*.mtx))
 CASE_GDS      := $(CASE_MATRICES:tests/cases/%.mtx=build/cases/%.gds)
@@ -149,7 +152,7 @@ endef
 check: $(VENV_STAMP)
 	@$(call stage,GDS and LEF,$(MAKE) --no-print-directory gds lef walked cases)
 	@$(call stage,unit tests,$(MAKE) --no-print-directory test)
-	@$(call stage,walked layouts,signoff run signoff/walked.toml --only drc,lvs)
+	@$(call stage,walked layouts,signoff run signoff/walked.toml --only $(WALKED_CHECKS))
 	@$(call stage,characterisation,$(MAKE) --no-print-directory characterise)
 	@status=0; $(call stage,sign-off,signoff run signoff/cells.toml) || status=$$?; \
 	 echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
