@@ -15,7 +15,6 @@ from generator.rules import (
     CONTACT_TO_GATE, GATE_TO_GATE, GAP_PITCH, EDGE_CLEARANCE, POLY_PAD,
     CONTACT_PITCH, PAD_MARGIN,
 )
-from generator.notation import Device
 
 SUPPLY_NETS = ("VDD", "VSS")
 HALF_CUT    = rule("Cnt.a") // 2
@@ -355,8 +354,9 @@ def problem_for(cell, placement, gates, fixed_metal):
         router.METAL2: (METAL2_MARGIN, METAL2_MARGIN, width - METAL2_MARGIN, ROW_HEIGHT - METAL2_MARGIN),
     }
     rows = list(range(ROW_STEP, ROW_HEIGHT, ROW_STEP))
-    pin_points = [(x, j * TRACK) for x in grid_columns(placement) if x % SITE == 0 for j in PIN_TRACKS]
-    return router.Problem(cell.name, grid_columns(placement), rows, bounds, fixed, nets,
+    columns = grid_columns(placement)
+    pin_points = [(x, j * TRACK) for x in columns if x % SITE == 0 for j in PIN_TRACKS]
+    return router.Problem(cell.name, columns, rows, bounds, fixed, nets,
                           pins=[net for net in cell.pins if net in nets], pin_points=pin_points,
                           active=active, metal2=metal2, tracks=tracks,
                           metal2_rows=[j * TRACK for j in range(1, ROW_HEIGHT // TRACK)])

@@ -86,7 +86,6 @@ class Problem:
     metal2:   set = field(default_factory=set)         # nets allowed Metal2 in the first pass
     metal2_rows: list = field(default_factory=list)    # rows of the Metal2 grid, if not every row
     tracks:   dict = field(default_factory=dict)       # net -> y of its only horizontal Metal1 row
-    window:   int | None = None                        # how far a net may stray past its terminals
     feasible_limit: float = FEASIBLE_LIMIT
     trial_limit:    float = TRIAL_LIMIT
     length_limit:   float = LENGTH_LIMIT
@@ -213,12 +212,6 @@ class Graph:
                 for i in group:
                     self.group_of[i] = (net, number)
 
-        spans = {}
-        for shape in problem.fixed:
-            if shape.net in wired:
-                low, high = spans.get(shape.net, (shape.box[0], shape.box[2]))
-                spans[shape.net] = (min(low, shape.box[0]), max(high, shape.box[2]))
-
         for i, (layer, x, y) in enumerate(self.nodes):
             if i in self.owner:
                 if self.owner[i] in wired:
@@ -232,13 +225,8 @@ class Graph:
             if len(near) > 1 or near & {"VDD", "VSS"} or near - wired:
                 continue
             for net in self.nets:
-                if near and net not in near:
-                    continue
-                if problem.window is not None and net in spans:
-                    low, high = spans[net]
-                    if not low - problem.window <= x <= high + problem.window:
-                        continue
-                self.legal[net].add(i)
+                if not near or net in near:
+                    self.legal[net].add(i)
         self.blocking = blocking
 
     def joined(self, a, b):
