@@ -428,9 +428,7 @@ def wiring(cell, placement, gates, routing, problem, fixed_metal):
     # minimum areas, grown only into free room
     result = [pieces[net] for net in problem.nets]
     frame_metal = rails(placement.width) + fixed_metal
-    inside = {"metal": db.Region(box(PAD_MARGIN, -RAIL_HALF, placement.width - PAD_MARGIN, ROW_HEIGHT + RAIL_HALF)),
-              "metal2": db.Region(box(METAL2_MARGIN, METAL2_MARGIN, placement.width - METAL2_MARGIN,
-                                      ROW_HEIGHT - METAL2_MARGIN))}
+    inside = margins(placement.width)
     for layer, area, space in (("metal", rule("M1.d"), rule("M1.b")), ("metal2", rule("M2.d"), rule("M2.b"))):
         for candidate in result:
             others = db.Region()
@@ -444,6 +442,15 @@ def wiring(cell, placement, gates, routing, problem, fixed_metal):
         candidate.boxes = rectangles(candidate.metal)
         candidate.boxes2 = rectangles(candidate.metal2)
     return result
+
+
+def margins(width):
+    """Room that each routed layer keeps inside, half a spacing from the cell side."""
+    return {
+        "metal":  db.Region(box(PAD_MARGIN, -RAIL_HALF, width - PAD_MARGIN, ROW_HEIGHT + RAIL_HALF)),
+        "poly":   db.Region(box(PAD_MARGIN, 0, width - PAD_MARGIN, ROW_HEIGHT)),
+        "metal2": db.Region(box(METAL2_MARGIN, METAL2_MARGIN, width - METAL2_MARGIN, ROW_HEIGHT - METAL2_MARGIN)),
+    }
 
 
 def rails(width):
@@ -492,11 +499,7 @@ def check_wiring(name, wiring, fixed_metal, active, width):
     supplies = Candidate("supplies", metal=rails(width) + fixed_metal)
     everything = wiring + [supplies]
 
-    inside = {
-        "metal":  db.Region(box(PAD_MARGIN, -RAIL_HALF, width - PAD_MARGIN, ROW_HEIGHT + RAIL_HALF)),
-        "poly":   db.Region(box(PAD_MARGIN, 0, width - PAD_MARGIN, ROW_HEIGHT)),
-        "metal2": db.Region(box(METAL2_MARGIN, METAL2_MARGIN, width - METAL2_MARGIN, ROW_HEIGHT - METAL2_MARGIN)),
-    }
+    inside = margins(width)
     rules = {"metal": ("M1.a", "M1.b", "M1.d"), "poly": ("Gat.a", "Gat.b", None), "metal2": ("M2.a", "M2.b", "M2.d")}
     for layer, (width_rule, space_rule, area_rule) in rules.items():
         merged = db.Region()

@@ -152,13 +152,13 @@ def hull(first, second):
 # ----------------------------------------------------------------------------
 
 class Graph:
-    def __init__(self, problem, allow_metal2):
+    def __init__(self, problem):
         self.problem = problem
         self.nets = sorted(problem.nets)
         self.nodes = []                       # (layer, x, y)
         self.index = {}
         for layer in LAYERS:
-            rows = problem.metal2_rows if layer == METAL2 and problem.metal2_rows else problem.rows
+            rows = self.rows(layer)
             for x in problem.columns:
                 for y in rows:
                     if within(square(x, y, HALF[layer]), problem.bounds[layer]):
@@ -173,7 +173,12 @@ class Graph:
         self.classify()
 
         self.edges = []                       # (a, b, kind, length)
-        self.build_edges(allow_metal2)
+        self.build_edges()
+
+    def rows(self, layer):
+        if layer == METAL2 and self.problem.metal2_rows:
+            return self.problem.metal2_rows
+        return self.problem.rows
 
     # ownership and legality
     def classify(self):
@@ -234,12 +239,11 @@ class Graph:
         group = self.group_of.get(a)
         return group is not None and group == self.group_of.get(b)
 
-    def build_edges(self, allow_metal2):
+    def build_edges(self):
+        """Every layer's edges; a pass leaves out the Metal2 that it does not allow."""
         columns = self.problem.columns
         for layer in LAYERS:
-            if layer == METAL2 and not (allow_metal2 or self.problem.metal2):
-                continue
-            rows = self.problem.metal2_rows if layer == METAL2 and self.problem.metal2_rows else self.problem.rows
+            rows = self.rows(layer)
             for a, (alayer, x, y) in enumerate(self.nodes):
                 if alayer != layer:
                     continue
@@ -256,7 +260,7 @@ class Graph:
             for turn in "hv":
                 if layer == POLY and (METAL1, x, y) in self.index:
                     self.edges.append((a, self.index[(METAL1, x, y)], "contact_" + turn, 0))
-                if layer == METAL1 and (METAL2, x, y) in self.index and (allow_metal2 or self.problem.metal2):
+                if layer == METAL1 and (METAL2, x, y) in self.index:
                     self.edges.append((a, self.index[(METAL2, x, y)], "via_" + turn, 0))
 
     # pads of contacts, vias and pins, each as boxes per layer
@@ -284,7 +288,7 @@ class Graph:
 # ----------------------------------------------------------------------------
 
 class Model:
-    def __init__(self, graph, metal2, assumptions=False):
+    def __init__(self, graph, metal2):
         self.graph = graph
         self.model = cp_model.CpModel()
         self.metal2 = set(metal2) | set(graph.problem.metal2)
@@ -294,7 +298,7 @@ class Model:
         self.enable = {}
         self.length = []
         self.metal2_length = []
-        self.build(assumptions)
+        self.build()
 
     def allowed_edges(self, net):
         graph, problem = self.graph, self.graph.problem
@@ -322,16 +326,15 @@ class Model:
                     continue
             yield e
 
-    def build(self, assumptions):
+    def build(self):
         graph, model = self.graph, self.model
         problem = graph.problem
         self.pads = []                        # (net, kind, x, y, literal)
 
         for net in graph.nets:
+            # An assumption of each pass, so that a conflict names its nets
             enable = model.NewBoolVar(f"route_{net}")
             self.enable[net] = enable
-            if not assumptions:
-                model.Add(enable == 1)
 
             groups = [list(group) for group in graph.groups[net]]
             pin_points = []
@@ -644,10 +647,10 @@ def result(model, engine, passes):
 def route(problem, report=print):
     """Metal1 and poly first; Metal2 on the fewest nets only once that is proven impossible."""
     passes = []
-    graph = Graph(problem, allow_metal2=True)
+    graph = Graph(problem)
 
     def attempt(name, metal2, limit, objective=False, hint=None, tolerate=False):
-        model = Model(graph, metal2, assumptions=True)
+        model = Model(graph, metal2)
         model.model.AddAssumptions(list(model.enable.values()))
         if objective:
             model.model.Minimize(METAL2_WEIGHT * sum(model.metal2_length) + sum(model.length))
