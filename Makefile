@@ -19,13 +19,20 @@ VENV        := .venv
 VENV_PYTHON := $(VENV)/bin/python
 VENV_STAMP  := $(VENV)/.requirements
 
-CELLS     := tspc_dff_1 tspc_div2_1
-GENERATOR := $(wildcard generator/*.py)
-GDS       := $(CELLS:%=build/gds/%.gds)
-BUILT_LEF := $(CELLS:%=build/lef/%.lef)
-VIEWS     := $(CELLS:%=lef/%.lef)
-WALKED    := $(CELLS:%=build/walked/%.gds)
-MATRICES  := $(wildcard cells/*/*.mtx tests/cases/*.mtx tests/cases/chapter/*.mtx)
+# Every folder of cells/ is a cell, defined in its own NAME.toml
+CELLS       := $(notdir $(patsubst %/,%,$(wildcard cells/*/)))
+DEFINITIONS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml)
+GENERATOR   := $(wildcard generator/*.py)
+GDS         := $(CELLS:%=build/gds/%.gds)
+BUILT_LEF   := $(CELLS:%=build/lef/%.lef)
+VIEWS       := $(CELLS:%=lef/%.lef)
+WALKED      := $(CELLS:%=build/walked/%.gds)
+MATRICES    := $(wildcard cells/*/*.mtx tests/cases/*.mtx tests/cases/chapter/*.mtx)
+
+MISSING     := $(filter-out $(wildcard $(DEFINITIONS)),$(DEFINITIONS))
+ifneq ($(MISSING),)
+$(error no cell definition $(MISSING))
+endif
 
 # Kept out of the stage call below, whose arguments split at commas
 WALKED_CHECKS := drc,lvs
@@ -72,7 +79,7 @@ gds: $(GDS)
 lef: $(BUILT_LEF)
 
 # One generator run writes both files
-build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.mtx $(GENERATOR) $(VENV_STAMP)
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.mtx cells/$$*/$$*.toml $(GENERATOR) $(VENV_STAMP)
 	@mkdir -p build/gds build/lef
 	$(VENV_PYTHON) -m generator build $< --gds build/gds/$*.gds --lef build/lef/$*.lef
 
@@ -87,7 +94,7 @@ build/walked/%.mtx: cells/$$*/$$*.cdl $(GENERATOR) $(VENV_STAMP)
 	@mkdir -p build/walked
 	$(VENV_PYTHON) -m generator walk $< -o $@
 
-build/walked/%.gds build/walked/%.lef: build/walked/%.mtx $(GENERATOR)
+build/walked/%.gds build/walked/%.lef: build/walked/%.mtx cells/$$*/$$*.toml $(GENERATOR)
 	$(VENV_PYTHON) -m generator build $< --gds build/walked/$*.gds --lef build/walked/$*.lef
 
 # Test cases, wide enough that only placement and routing can fail
@@ -118,7 +125,7 @@ build/extracted/%.spice: build/gds/%.gds signoff/cells.toml
 # The characteriser writes build/lib and build/verilog in one run
 characterise: $(CHAR_STAMP)
 
-$(CHAR_STAMP): $(EXTRACTED) $(CHARACTERISE) $(BUILT_LEF) $(VENV_STAMP) signoff/cells.limits.toml benches/slope_figures.csv
+$(CHAR_STAMP): $(EXTRACTED) $(CHARACTERISE) $(DEFINITIONS) $(BUILT_LEF) $(VENV_STAMP) signoff/cells.limits.toml benches/slope_figures.csv
 	$(VENV_PYTHON) -m characterise plan
 	$(VENV_PYTHON) -m characterise build --jobs $(CHAR_JOBS) --lib build/lib --verilog build/verilog
 	touch $@

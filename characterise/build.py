@@ -10,8 +10,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from characterise import bench, liberty, ngspice, verilog
-from characterise.library import (CELLS, CLOCK_SLEW_SHARES, DATA_SLEWS_NS, LOADS_PF, ROOT, STEPS,
-                                  TRANSIENT_CAP, check_clk_index, clk_index, read_corners,
+from characterise.library import (CLOCK_SLEW_SHARES, DATA_SLEWS_NS, LOADS_PF, ROOT, STEPS,
+                                  TRANSIENT_CAP, check_clk_index, clk_index, read_cells, read_corners,
                                   read_max_transition)
 
 # Transients of one search: reference, both window ends and the steps
@@ -188,7 +188,8 @@ class Outcome:
 
 def characterise(cell_names, jobs, out_lib, out_verilog, log=print):
     corners = read_corners()
-    cells = [CELLS[name] for name in cell_names]
+    library = read_cells()
+    cells = [library[name] for name in cell_names]
     rows = plan_rows(cells, corners)
     planned = check_cap(rows)
     max_transition, note = read_max_transition()

@@ -5,15 +5,16 @@
 
 import csv
 import tomllib
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
+
+from generator import definition
+from generator.definition import Definition, DefinitionError
 
 ROOT = Path(__file__).resolve().parent.parent
 
 LIMITS_FILE  = ROOT / "signoff" / "cells.limits.toml"
 SLOPE_FILE   = ROOT / "benches" / "slope_figures.csv"
-
-# Used until the slope bench has written its figures
 
 # max_transition sits this far below the worst slope figure
 SLOPE_MARGIN = 0.9
@@ -158,33 +159,27 @@ class Cell:
     start:       dict = field(default_factory=dict)
     divider:     bool = False
     function:    str = ""
+    definition:  Definition = None
 
 
-CELLS = {
-    "tspc_dff_1": Cell(
-        name="tspc_dff_1",
-        ports=("CLK", "D", "Q", "VDD", "VSS"),
-        data=("D",),
-        next_state="D",
-        function="Q+ = D"),
-    "tspc_div2_1": Cell(
-        name="tspc_div2_1",
-        ports=("CLK", "Q", "VDD", "VSS"),
-        data=(),
-        next_state="IQN",
-        divider=True,
-        function="Q+ = !Q"),
-}
+def cell_from(source):
+    if len(source.ffs) != 1:
+        raise LibraryError(f"{source.path}: the characteriser handles one ff group, "
+                           f"not {len(source.ffs)}")
+    return Cell(
+        name=source.name,
+        ports=source.ports,
+        data=source.data,
+        next_state=source.ffs[0].next_state,
+        start=dict(source.start),
+        divider=not source.data,
+        function=source.function,
+        definition=source)
 
 
-def read_starts(path=ROOT / "signoff" / "cells.toml"):
-    """Power-up states of the sign-off configuration, by cell."""
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
-    return {row["name"]: dict(row["start"]) for row in config.get("cell", []) if "start" in row}
-
-
-# The divider starts as signoff's logic check starts it
-for _name, _start in read_starts().items():
-    if _name in CELLS:
-        CELLS[_name] = replace(CELLS[_name], start=_start)
+def read_cells(cells_dir=definition.CELLS_DIR):
+    """Every cell of cells/, read from its own definition."""
+    try:
+        return {name: cell_from(item) for name, item in definition.read_all(cells_dir).items()}
+    except DefinitionError as error:
+        raise LibraryError(str(error)) from None

@@ -12,16 +12,26 @@ from generator.notation import parse, MatrixError
 from generator.layout import draw, LayoutError
 from generator.lef import write_lef
 from generator.count import count_file
-from generator.budgets import BUDGETS
+from generator import definition
+from generator.definition import DefinitionError
 from generator.walk import walk, WalkError
 
 # Budget of a test case that is no library cell
 BENCHMARK_SITES = 40
 
 
+def library_budget(name, default=None):
+    """Budget of a library cell from its definition, else the default."""
+    if name in definition.names():
+        return definition.read(name).budget
+    if default is None:
+        raise DefinitionError(f"{definition.path_of(name)}: no cell definition, and no --budget given")
+    return default
+
+
 def build(arguments):
     cell = parse(arguments.matrix)
-    budget = arguments.budget if arguments.budget is not None else BUDGETS.get(cell.name)
+    budget = arguments.budget if arguments.budget is not None else library_budget(cell.name)
     drawing = draw(cell, budget)
     Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(arguments.gds)
@@ -39,9 +49,9 @@ def benchmark(arguments):
         started = time.process_time()
         try:
             cell = parse(path)
-            drawing = draw(cell, BUDGETS.get(cell.name, BENCHMARK_SITES), report=lines.append)
+            drawing = draw(cell, library_budget(cell.name, BENCHMARK_SITES), report=lines.append)
             outcome = f"{drawing.width // 480} sites"
-        except (MatrixError, LayoutError) as error:
+        except (MatrixError, LayoutError, DefinitionError) as error:
             outcome = f"failed: {error}"
             failed += 1
         seconds = time.process_time() - started
@@ -95,7 +105,7 @@ def main():
             return benchmark(arguments)
         else:
             print(count_file(arguments.file))
-    except (MatrixError, LayoutError, WalkError) as error:
+    except (MatrixError, LayoutError, WalkError, DefinitionError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,14 +9,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from generator.budgets import BUDGETS
+from generator import definition
 from generator.layout import draw, LayoutError
 from generator.notation import parse
 from generator_command import generator
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASE   = ROOT / "tests" / "cases" / "nand2.mtx"
-LIMITS = ROOT / "signoff" / "cells.limits.toml"
+LIMITS  = ROOT / "signoff" / "cells.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
 
 # Sites the NAND2 case needs, found by building it
 NAND2_SITES = 4
@@ -65,7 +66,7 @@ def test_command_line_zero_budget_fails(tmp_path):
 # The area limits assume this box, so measure it once on a drawn cell.
 def test_bounding_box_matches_area_rule(tmp_path):
     gds = tmp_path / "nand2.gds"
-    assert generator("build", str(CASE), "--gds", str(gds)).returncode == 0
+    assert generator("build", str(CASE), "--gds", str(gds), "--budget", str(NAND2_SITES)).returncode == 0
 
     layout = db.Layout()
     layout.read(str(gds))
@@ -90,18 +91,24 @@ def area_limits():
     return limits
 
 
-@pytest.mark.parametrize("cell", sorted(BUDGETS))
+@pytest.mark.parametrize("cell", definition.names())
 def test_budget_is_largest_width_within_area_limit(cell):
     limits = area_limits()
     assert cell in limits, f"no area limit for {cell}"
     limit_nm2 = round(limits[cell] * 1e6)
+    budget = definition.read(cell).budget
 
-    assert box_area_nm2(BUDGETS[cell]) <= limit_nm2
-    assert box_area_nm2(BUDGETS[cell] + 1) > limit_nm2
+    assert box_area_nm2(budget) <= limit_nm2
+    assert box_area_nm2(budget + 1) > limit_nm2
 
 
-def test_every_area_limit_has_a_budget():
-    assert set(area_limits()) <= set(BUDGETS)
+# A cell of the specification is either defined or still a scope row
+def test_every_area_limit_has_a_cell_or_a_scope_row():
+    pending = PENDING.read_text()
+    missing = [cell for cell in area_limits()
+               if cell not in definition.names() and f"scope:cell:{cell} " not in pending]
+
+    assert not missing
 
 
 def test_area_rule_at_one_budget():

@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 from characterise import bench, build, liberty, ngspice
-from characterise.library import (CELLS, LibraryError, STEPS, check_clk_index, clk_index,
-                                  max_transition_from, read_corners, read_max_transition,
+from characterise.library import (LibraryError, STEPS, check_clk_index, clk_index,
+                                  max_transition_from, read_cells, read_corners, read_max_transition,
                                   worst_slope)
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -78,7 +78,7 @@ def test_plan_just_over_cap():
 
 
 def test_library_plan_under_cap():
-    rows = build.plan_rows(list(CELLS.values()), read_corners())
+    rows = build.plan_rows(list(read_cells().values()), read_corners())
     assert build.check_cap(rows) == sum(row.total for row in rows)
 
 
@@ -154,7 +154,7 @@ def test_window_never_holds_the_edge(tmp_path, fixture_netlist):
     corner = read_corners()[0]
     search = bench.Search("setup", "rise", 0.02, 0.02)
     # Both ends of the window and of its widening capture: no edge inside
-    deck, expected = bench.search_deck(CELLS["tspc_dff_1"], corner, search, 3000, 1000)
+    deck, expected = bench.search_deck(read_cells()["tspc_dff_1"], corner, search, 3000, 1000)
     log = ngspice.run(tmp_path, deck, "search")
     records = ngspice.parse(log, tmp_path)
     assert [key for key, _ in records].count("widen") == 1

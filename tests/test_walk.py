@@ -8,13 +8,14 @@ from pathlib import Path
 
 import pytest
 
+from generator import definition
 from generator.notation import parse, supply
 from generator.walk import walk, align, read_netlist, WalkError, StepLimitError
 from generator_command import generator
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases" / "walk"
-CENTRAL = [ROOT / "cells" / name / f"{name}.cdl" for name in ("tspc_dff_1", "tspc_div2_1")]
+CENTRAL = [ROOT / "cells" / name / f"{name}.cdl" for name in definition.names()]
 
 
 # ----------------------------------------------------------------------------

@@ -16,7 +16,8 @@ import math
 import sys
 from pathlib import Path
 
-CELLS  = ["tspc_dff_1", "tspc_div2_1"]
+ROOT   = Path(__file__).resolve().parent.parent
+CELLS  = sorted(entry.name for entry in (ROOT / "cells").iterdir() if entry.is_dir())
 REPORT = "build/signoff/cells/report.json"
 
 
