@@ -178,8 +178,9 @@ that will hold its test.
    budget.
 :Status: done. The area rows of tspc_dff_1 and tspc_div2_1 pass in the
    sign-off run of CI, and tests/test_budget.py builds a NAND2 case at its
-   width of 4 sites and fails it at a budget of 3. The same test holds every
-   budget in generator/budgets.py to its area limit.
+   width of 4 sites and fails it at a budget of 3. The same test holds the
+   budget in each cell's definition, cells/NAME/NAME.toml, to its area limit,
+   and asks a scope row in signoff/pending of every other cell with a limit.
 
 4.3 B3, lowest-rate row too loose
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

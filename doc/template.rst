@@ -52,7 +52,8 @@ a cell W wide measures (W + 0.48) x 4.39 um2. The kit's sg13g2_xor2_1, 3.84 wide
 measures 18.96 um2 by this rule.
 
 Each specification area limit thus fixes a width budget in sites, listed below.
-The generator fails a cell that comes out wider than its budget.
+A drawn cell carries its budget in its definition, cells/NAME/NAME.toml, and
+the generator fails a cell that comes out wider.
 
 ==========================================  =====  =========  ===========
 Cell                                        Sites  Width, um  Area, um2

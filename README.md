@@ -8,14 +8,14 @@ Each cell is written as a layout matrix in the notation of CMOS Logic Building B
 
 The generator places the matrix columns and then wires every net of the cell at once on a grid graph of GatPoly, Metal1 and Metal2, solved by OR-Tools CP-SAT with one worker and a fixed seed. Metal2 is allowed only once a pass on Metal1 and poly alone is proven infeasible, and the build prints each pass's status and the nets that take Metal2.
 
-The library today holds tspc_dff_1 and tspc_div2_1. Every other part of the plan is a row of signoff/pending.
+The library today holds tspc_dff_1 and tspc_div2_1. Every cell and check not built yet is a row of signoff/pending.
 
-The cells drawn so far are listed below, with the width the generator gave them on the 0.48 um site.
+Each cell is defined once, in cells/NAME/NAME.toml: its pins in schematic order, the Liberty ff groups with their next state, the function of each output, the width budget in sites and the power-up state used in sign-off. The Makefile's cell list, the generator's budget, the characteriser and the tests all read that file, and a unit test compares it with signoff/cells.toml and the CDL. The widths the generator gave the cells on the 0.48 um site are listed below.
 
-| cell | pins | function | width | area figure |
-|---|---|---|---|---|
-| tspc_dff_1 | CLK, D, Q | Q+ = D | 10 sites, 4.80 um | 18.144 um2 |
-| tspc_div2_1 | CLK, Q | Q+ = !Q, starts with Q = 0 in sign-off | 10 sites, 4.80 um | 18.144 um2 |
+| cell | width | area figure |
+|---|---|---|
+| tspc_dff_1 | 10 sites, 4.80 um | 18.144 um2 |
+| tspc_div2_1 | 10 sites, 4.80 um | 18.144 um2 |
 
 The area figures are those of signoff's lvs check in the run of `make check`.
 
@@ -64,7 +64,7 @@ The folders follow the pipeline from matrix to sign-off.
 
 | folder | holds |
 |---|---|
-| cells/NAME/ | NAME.mtx and NAME.cdl |
+| cells/NAME/ | NAME.toml (the cell's definition), NAME.mtx and NAME.cdl |
 | generator/ | notation parser, Euler walk (`python -m generator walk NAME.cdl`), rules, layers, placement and drawing, grid router, LEF writer |
 | characterise/ | ngspice runs, Liberty and Verilog writers (`python -m characterise plan`) |
 | benches/ | the project's ngspice decks for the specification's rows and its own |
@@ -73,4 +73,4 @@ The folders follow the pipeline from matrix to sign-off.
 | lef/ | committed LEF abstracts |
 | signoff/ | cells.toml, walked.toml, the locked cells.limits.toml and pending |
 | tests/ | unit tests, cases/, fixtures/ and faults/ |
-| doc/ | template.rst, design_review.rst and datasheets |
+| doc/ | template.rst and design_review.rst |
