@@ -38,7 +38,28 @@ CI runs .ci/run, which installs missing tools, makes the venv and calls `make ch
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run ending in SIGNOFF OPEN has failed only where signoff/pending has a row, and a release is cut only from an empty list. The report of the last run is build/signoff/cells/report.json.
 
-## 4. Required tools
+## 4. Using the library in OpenROAD-flow-scripts
+
+A design on the ihp-sg13g2 platform takes the library through five variables of its config.mk. The platform builds TYP_LIB_FILES, SLOW_LIB_FILES and FAST_LIB_FILES from the kit's Liberty and the ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS of the same corner, and LIB_FILES, which synthesis and OpenROAD read, is TYP_LIB_FILES. The slow and fast lists are read only when the design sets CORNERS (to slow typ fast, say), and OpenROAD then reads each corner's list. ADDITIONAL_LIBS, which other platforms add to LIB_FILES, is not read by this one. ADDITIONAL_LEFS is read after the kit's LEF wherever a step loads the netlist, and ADDITIONAL_GDS joins GDS_FILES for the final merge.
+
+The lines below assume a checkout at DECIMATOR on which `make` has run. The LEF and Liberty views are committed, but the GDS is not, and build/gds/NAME.gds exists only after `make`.
+
+```make
+DECIMATOR       ?= /path/to/decimator-cells
+DECIMATOR_CELLS  = tspc_dff_1 tspc_div2_1
+
+export ADDITIONAL_LEFS      += $(DECIMATOR_CELLS:%=$(DECIMATOR)/lef/%.lef)
+export ADDITIONAL_GDS       += $(DECIMATOR_CELLS:%=$(DECIMATOR)/build/gds/%.gds)
+export ADDITIONAL_TYP_LIBS  += $(DECIMATOR)/lib/decimator_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS += $(DECIMATOR)/lib/decimator_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS += $(DECIMATOR)/lib/decimator_fast_1p32V_m40C.lib
+```
+
+Every cell carries `dont_use : true`, because a dynamic cell fails below its fmin and must never stand in for an ordinary register. Synthesis and resizing therefore never choose one, and a design instantiates the cells by name in its RTL. Synthesis takes them from the Liberty as black boxes, so the models in verilog/ are for simulation and stay out of VERILOG_FILES.
+
+The unit test tests/test_tools_read_views.py reads each Liberty file beside the kit's of the same corner in OpenSTA, times a small netlist of both cells and kit cells, and checks that Yosys dfflibmap maps a plain RTL register onto a kit flip-flop.
+
+## 5. Required tools
 
 The tools below are not part of the project and must be on the machine.
 
@@ -54,11 +75,11 @@ The tools below are not part of the project and must be on the machine.
 | Magic, Netgen | extraction and LVS, run by signoff | on PATH |
 | IHP SG13G2 kit | models, layer map, reference cells | $PDK_ROOT/ihp-sg13g2, with PDK_ROOT defaulting to /opt/pdk |
 
-## 5. Layer numbers
+## 6. Layer numbers
 
 ihp-gdsfactory is not used. The generator draws its shared-diffusion strips itself and needs nothing from gdsfactory except layer numbers. Those are kept in the project's own table, generator/layers.py, which a unit test compares with the kit's KLayout layer properties file.
 
-## 6. Repository
+## 7. Repository
 
 The folders follow the pipeline from matrix to sign-off.
 
