@@ -46,7 +46,7 @@ The lines below assume a checkout at DECIMATOR on which `make` has run. The LEF 
 
 ```make
 DECIMATOR       ?= /path/to/decimator-cells
-DECIMATOR_CELLS  = tspc_dff_1 tspc_div2_1
+DECIMATOR_CELLS  = $(notdir $(wildcard $(DECIMATOR)/cells/*))
 
 export ADDITIONAL_LEFS      += $(DECIMATOR_CELLS:%=$(DECIMATOR)/lef/%.lef)
 export ADDITIONAL_GDS       += $(DECIMATOR_CELLS:%=$(DECIMATOR)/build/gds/%.gds)
