@@ -13,6 +13,7 @@ from generator.layout import draw, LayoutError
 from generator.lef import write_lef
 from generator.count import count_file
 from generator.budgets import BUDGETS
+from generator.rules import SITE
 from generator.walk import walk, WalkError
 
 # Budget of a test case that is no library cell
@@ -28,7 +29,7 @@ def build(arguments):
     if arguments.lef:
         Path(arguments.lef).parent.mkdir(parents=True, exist_ok=True)
         write_lef(drawing, cell, arguments.lef)
-    print(f"{cell.name}: {drawing.width / 480:.0f} sites, {drawing.width / 1000:.2f} um wide")
+    print(f"{cell.name}: {drawing.width / SITE:.0f} sites, {drawing.width / 1000:.2f} um wide")
 
 
 def benchmark(arguments):
@@ -40,7 +41,7 @@ def benchmark(arguments):
         try:
             cell = parse(path)
             drawing = draw(cell, BUDGETS.get(cell.name, BENCHMARK_SITES), report=lines.append)
-            outcome = f"{drawing.width // 480} sites"
+            outcome = f"{drawing.width // SITE} sites"
         except (MatrixError, LayoutError) as error:
             outcome = f"failed: {error}"
             failed += 1

@@ -9,11 +9,11 @@ import klayout.db as db
 
 from generator import layers, router
 from generator.rules import (
-    rule, SITE, ROW_HEIGHT, TRACK, RAIL_HALF, TIE_HALF, TIE_PSD_HALF, TIE_PITCH,
-    TIE_CONTACT_X, WELL_BOTTOM, WELL_OVERHANG, PSD_BOTTOM, PSD_TOP, PSD_OVERHANG,
-    PIN_TRACKS, NMOS_BOTTOM, PMOS_TOP, NMOS_TOP_LIMIT, PMOS_BOTTOM_MIN,
+    rule, GRID, SITE, ROW_HEIGHT, TRACK, RAIL_HALF, TIE_HALF, TIE_PSD_HALF, TIE_PITCH,
+    TIE_CONTACT_X, WELL_BOTTOM, WELL_TOP, WELL_OVERHANG, PSD_BOTTOM, PSD_TOP,
+    PSD_OVERHANG, PIN_TRACKS, NMOS_BOTTOM, PMOS_TOP, NMOS_TOP_LIMIT, PMOS_BOTTOM_MIN,
     CONTACT_TO_GATE, GATE_TO_GATE, GAP_PITCH, EDGE_CLEARANCE, POLY_PAD,
-    CONTACT_PITCH, PAD_MARGIN,
+    CONTACT_PITCH, PAD_MARGIN, MERGE_DISTANCE,
 )
 
 SUPPLY_NETS = ("VDD", "VSS")
@@ -27,7 +27,6 @@ PIN_HALF_X  = router.PIN_HALF
 
 # Grid rows every half track, so that every pin-grid point is a node
 ROW_STEP       = TRACK // 2
-MERGE_DISTANCE = 60                         # a midpoint this near another column adds nothing
 METAL2_MARGIN  = rule("M2.b") // 2
 
 
@@ -43,7 +42,7 @@ def nm(value_um):
     return int(round(value_um * 1000))
 
 
-def snap(value, grid=5):
+def snap(value, grid=GRID):
     return int(round(value / grid)) * grid
 
 
@@ -466,8 +465,8 @@ def grow_to_area(region, area, others, space, inside):
         if polygon.area() >= area:
             continue
         shape = polygon.bbox()
-        vertical = snap((area - shape.area()) / shape.width() + 5) if shape.area() < area else 0
-        horizontal = snap((area - shape.area()) / shape.height() + 5) if shape.area() < area else 0
+        vertical = snap((area - shape.area()) / shape.width() + GRID) if shape.area() < area else 0
+        horizontal = snap((area - shape.area()) / shape.height() + GRID) if shape.area() < area else 0
 
         # Grow the whole bounding box, so that no slot opens beside a jog
         options = [
@@ -578,7 +577,7 @@ def frame(width):
         layers.ACTIV:      tie_active(width),
         layers.PSD:        [box(-PSD_OVERHANG, -TIE_PSD_HALF, width + PSD_OVERHANG, TIE_PSD_HALF),
                             box(-PSD_OVERHANG, PSD_BOTTOM, width + PSD_OVERHANG, PSD_TOP)],
-        layers.NWELL:      [box(-WELL_OVERHANG, WELL_BOTTOM, width + WELL_OVERHANG, ROW_HEIGHT + 390)],
+        layers.NWELL:      [box(-WELL_OVERHANG, WELL_BOTTOM, width + WELL_OVERHANG, WELL_TOP)],
         layers.PRBOUNDARY: [box(0, 0, width, ROW_HEIGHT)],
         layers.CONT:       [],
     }

@@ -3,7 +3,8 @@
 # SG13G2 design-rule values used by the generator
 # ----------------------------------------------------------------------------
 
-# Values in nm, from SG13G2 layout rules, under each rule's own name.
+# Values in nm, from SG13G2 layout rules, under each rule's own name. They
+# were compared with the rule texts of the kit's KLayout DRC deck.
 
 RULES = {
     "Act.a":  150,    # Activ width
@@ -44,21 +45,28 @@ def rule(name):
 # Row template
 # ----------------------------------------------------------------------------
 
-# Taken from the kit's sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbp_1.
+# Every vertex of the kit's sg13g2_stdcell lies on this grid.
+GRID            = 5
 
+# CoreSite and the Metal1 pitch of the kit's technology LEF
 SITE            = 480
 ROW_HEIGHT      = 3780
 TRACK           = 420
-RAIL_HALF       = 220
-TIE_HALF        = 150
-TIE_PSD_HALF    = 180
-TIE_PITCH       = 480
-TIE_CONTACT_X   = 160
+
+# Frame of the kit's sg13g2_inv_1 and sg13g2_nand2_1
+RAIL_HALF       = 220      # Metal1 rails 0.44 um high
+TIE_HALF        = 150      # tie Activ 0.30 um high
+TIE_PSD_HALF    = 180      # pSD over the substrate tie
+TIE_PITCH       = 480      # one tie contact a site
+TIE_CONTACT_X   = 160      # first tie contact from the cell side
 WELL_BOTTOM     = 1750
-WELL_OVERHANG   = 240
+WELL_TOP        = 4170     # 390 nm over the row
+WELL_OVERHANG   = 240      # NWell past each cell side
 PSD_BOTTOM      = 1760
 PSD_TOP         = 3600
-PSD_OVERHANG    = 70
+PSD_OVERHANG    = 70       # pSD past each cell side
+
+# Metal1 tracks whose pin pads keep M1.b from both rails
 PIN_TRACKS      = range(2, 8)
 
 # Diffusion rows: nMOS grows up from NMOS_BOTTOM, pMOS down from PMOS_TOP.
@@ -69,9 +77,22 @@ PMOS_BOTTOM_MIN = WELL_BOTTOM + rule("NW.c")
 
 # Pitches along a row
 CONTACT_TO_GATE = rule("Cnt.a") // 2 + rule("Cnt.f") + rule("Gat.a") // 2
-GATE_TO_GATE    = 400      # room for a poly contact pad beside a neighbour line
-GAP_PITCH       = rule("Cnt.a") + 2 * rule("Cnt.c") + rule("Act.b")
-EDGE_CLEARANCE  = 110      # half of Act.b, rounded to the 5 nm grid
 POLY_PAD        = rule("Cnt.a") + 2 * rule("Cnt.d")
+GAP_PITCH       = rule("Cnt.a") + 2 * rule("Cnt.c") + rule("Act.b")
 CONTACT_PITCH   = rule("Cnt.a") + rule("Cnt.b")
-PAD_MARGIN      = 90       # half of M1.b and Gat.b from the cell side
+
+# A poly contact pad beside a neighbour line, and Activ to the cell side,
+# each one grid step over what its rules need
+GATE_TO_GATE    = POLY_PAD // 2 + rule("Gat.b") + rule("Gat.a") // 2 + GRID
+EDGE_CLEARANCE  = rule("Act.b") // 2 + GRID
+
+# Routed Metal1 and poly keep half their spacing from the cell side.
+PAD_MARGIN      = max(rule("M1.b"), rule("Gat.b")) // 2
+
+
+# ----------------------------------------------------------------------------
+# Routing grid
+# ----------------------------------------------------------------------------
+
+# A midpoint this near another grid column adds no column of its own.
+MERGE_DISTANCE  = 60
