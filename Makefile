@@ -134,7 +134,7 @@ lib: $(CHAR_STAMP)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: $(VENV_STAMP) $(CASE_GDS)
+test: $(VENV_STAMP) $(CASE_GDS) $(BUILT_LEF)
 	$(VENV_PYTHON) -m pytest -q tests
 
 signoff:

@@ -557,13 +557,15 @@ def route(cell, placement, gates, report=print):
 
 @dataclass
 class Drawing:
-    layout:  db.Layout
-    cell:    db.Cell
-    width:   int
-    pins:    dict          # net -> list of boxes
-    labels:  dict          # net -> (x, y)
-    inner:   list          # Metal1 boxes of wiring that is no pin
-    inner2:  list          # Metal2 boxes
+    layout:   db.Layout
+    cell:     db.Cell
+    width:    int
+    pins:     dict         # net -> list of boxes
+    labels:   dict         # net -> (x, y)
+    inner:    list         # Metal1 boxes of wiring that is no pin
+    inner2:   list         # Metal2 boxes
+    poly:     dict         # net -> drawn GatPoly region
+    contacts: dict         # net -> diffusion contact cuts
 
 
 def tie_active(width):
@@ -606,14 +608,18 @@ def draw(cell, budget_sites=None, report=print):
             put(layer, shape)
     for polygon in placement.active.each():
         put(layers.ACTIV, polygon)
+    contacts = {}
     for site in placement.sites:
         for y in site.cuts:
-            put(layers.CONT, box(site.x - HALF_CUT, y, site.x + HALF_CUT, y + rule("Cnt.a")))
+            cut = box(site.x - HALF_CUT, y, site.x + HALF_CUT, y + rule("Cnt.a"))
+            put(layers.CONT, cut)
+            contacts.setdefault(site.net, db.Region()).insert(cut)
     for polygon in fixed_metal.each():
         put(layers.METAL1, polygon)
 
-    pins, labels, inner, inner2 = {}, {}, [], []
+    pins, labels, inner, inner2, poly = {}, {}, [], [], {}
     for candidate in wiring:
+        poly[candidate.net] = candidate.poly
         for polygon in candidate.metal.each():
             put(layers.METAL1, polygon)
         for polygon in candidate.poly.each():
@@ -647,4 +653,4 @@ def draw(cell, budget_sites=None, report=print):
         index = layout.layer(layers.METAL1_TEXT.layer, layers.METAL1_TEXT.datatype)
         top.shapes(index).insert(db.Text(net, db.Trans(x, y)))
 
-    return Drawing(layout, top, width, pins, labels, inner, inner2)
+    return Drawing(layout, top, width, pins, labels, inner, inner2, poly, contacts)

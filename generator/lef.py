@@ -3,7 +3,11 @@
 # LEF abstract of a generated cell
 # ----------------------------------------------------------------------------
 
-from generator.layout import SUPPLY_NETS
+import klayout.db as db
+
+from generator import layers
+from generator.layout import SUPPLY_NETS, LayoutError
+from generator.rules import ROW_HEIGHT
 
 
 def um(value):
@@ -11,9 +15,64 @@ def um(value):
     return "0" if text == "-0" else text
 
 
+def um2(area):
+    """An area in nm2 as the kit's LEF writes it, in um2 to four places."""
+    return f"{area / 1e6:.4f}".rstrip("0").rstrip(".")
+
+
 def rect(shape):
     return f"        RECT {um(shape.left)} {um(shape.bottom)} {um(shape.right)} {um(shape.top)} ;"
 
+
+# ----------------------------------------------------------------------------
+# Antenna areas
+# ----------------------------------------------------------------------------
+
+def drawn(drawing, layer):
+    index = drawing.layout.find_layer(layer.layer, layer.datatype)
+    region = db.Region() if index is None else db.Region(drawing.cell.begin_shapes_rec(index))
+    if region.is_empty():
+        raise LayoutError(f"{drawing.cell.name}: no {layer.name} drawn, so no antenna areas")
+    return region
+
+
+def antenna_areas(drawing, net):
+    """Gate area and drain diffusion area of one net, in nm2.
+
+    The drain diffusion is each piece of Activ outside GatPoly that holds one
+    of the net's diffusion contacts. Counted so, the kit's sg13g2_inv_1 and
+    sg13g2_nand2_1 layouts give the Y figures of the kit's LEF.
+    """
+    active = drawn(drawing, layers.ACTIV)
+    poly   = drawn(drawing, layers.GATPOLY)
+
+    gate    = drawing.poly.get(net, db.Region()) & active
+    pieces  = (active - poly).merged()
+    drains  = pieces.interacting(drawing.contacts.get(net, db.Region()))
+    return gate.area(), drains.area()
+
+
+def antenna_lines(drawing, net, direction):
+    gate, diffusion = antenna_areas(drawing, net)
+    name = drawing.cell.name
+    if direction == "INPUT" and gate == 0:
+        raise LayoutError(f"{name}: input pin {net} drives no drawn gate")
+    if direction == "OUTPUT" and diffusion == 0:
+        raise LayoutError(f"{name}: output pin {net} has no drawn drain diffusion")
+
+    # Same statements and order as the kit's LEF
+    lines = []
+    if diffusion:
+        lines.append(f"    ANTENNADIFFAREA {um2(diffusion)} LAYER Metal1 ;")
+    if gate:
+        lines += ["    ANTENNAMODEL OXIDE1 ;",
+                  f"      ANTENNAGATEAREA {um2(gate)} LAYER Metal1 ;"]
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Abstract
+# ----------------------------------------------------------------------------
 
 def write_lef(drawing, matrix_cell, path):
     name = matrix_cell.name
@@ -32,7 +91,7 @@ def write_lef(drawing, matrix_cell, path):
         "  CLASS CORE ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {name} 0 0 ;",
-        f"  SIZE {um(drawing.width)} BY 3.78 ;",
+        f"  SIZE {um(drawing.width)} BY {um(ROW_HEIGHT)} ;",
         "  SYMMETRY X Y ;",
         "  SITE CoreSite ;",
     ]
@@ -46,6 +105,7 @@ def write_lef(drawing, matrix_cell, path):
         else:
             direction = "OUTPUT" if net in diffusion_nets else "INPUT"
             lines += [f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
+            lines += antenna_lines(drawing, net, direction)
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [rect(shape) for shape in drawing.pins[net]]
         lines += ["    END", f"  END {net}"]

@@ -17,6 +17,8 @@ MACRO tspc_dff_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3354 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.235 1.55 2.395 1.6 ;
@@ -29,6 +31,8 @@ MACRO tspc_dff_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1872 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.305 1.97 0.465 1.995 ;
@@ -39,6 +43,7 @@ MACRO tspc_dff_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4896 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.15 0.65 4.31 0.735 ;

@@ -17,6 +17,8 @@ MACRO tspc_div2_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3744 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.745 1.155 1.175 1.365 ;
@@ -29,6 +31,7 @@ MACRO tspc_div2_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4896 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.15 0.65 4.31 0.97 ;
