@@ -14,6 +14,7 @@ from generator.lef import write_lef
 from generator.count import count_file
 from generator import definition
 from generator.definition import DefinitionError
+from generator.rules import SITE
 from generator.walk import walk, WalkError
 
 # Budget of a test case that is no library cell
@@ -38,7 +39,7 @@ def build(arguments):
     if arguments.lef:
         Path(arguments.lef).parent.mkdir(parents=True, exist_ok=True)
         write_lef(drawing, cell, arguments.lef)
-    print(f"{cell.name}: {drawing.width / 480:.0f} sites, {drawing.width / 1000:.2f} um wide")
+    print(f"{cell.name}: {drawing.width / SITE:.0f} sites, {drawing.width / 1000:.2f} um wide")
 
 
 def benchmark(arguments):
@@ -50,7 +51,7 @@ def benchmark(arguments):
         try:
             cell = parse(path)
             drawing = draw(cell, library_budget(cell.name, BENCHMARK_SITES), report=lines.append)
-            outcome = f"{drawing.width // 480} sites"
+            outcome = f"{drawing.width // SITE} sites"
         except (MatrixError, LayoutError, DefinitionError) as error:
             outcome = f"failed: {error}"
             failed += 1

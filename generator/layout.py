@@ -9,11 +9,11 @@ import klayout.db as db
 
 from generator import layers, router
 from generator.rules import (
-    rule, SITE, ROW_HEIGHT, TRACK, RAIL_HALF, TIE_HALF, TIE_PSD_HALF, TIE_PITCH,
-    TIE_CONTACT_X, WELL_BOTTOM, WELL_OVERHANG, PSD_BOTTOM, PSD_TOP, PSD_OVERHANG,
-    PIN_TRACKS, NMOS_BOTTOM, PMOS_TOP, NMOS_TOP_LIMIT, PMOS_BOTTOM_MIN,
+    rule, GRID, SITE, ROW_HEIGHT, TRACK, RAIL_HALF, TIE_HALF, TIE_PSD_HALF, TIE_PITCH,
+    TIE_CONTACT_X, WELL_BOTTOM, WELL_TOP, WELL_OVERHANG, PSD_BOTTOM, PSD_TOP,
+    PSD_OVERHANG, PIN_TRACKS, NMOS_BOTTOM, PMOS_TOP, NMOS_TOP_LIMIT, PMOS_BOTTOM_MIN,
     CONTACT_TO_GATE, GATE_TO_GATE, GAP_PITCH, EDGE_CLEARANCE, POLY_PAD,
-    CONTACT_PITCH, PAD_MARGIN,
+    CONTACT_PITCH, PAD_MARGIN, MERGE_DISTANCE,
 )
 
 SUPPLY_NETS = ("VDD", "VSS")
@@ -27,7 +27,6 @@ PIN_HALF_X  = router.PIN_HALF
 
 # Grid rows every half track, so that every pin-grid point is a node
 ROW_STEP       = TRACK // 2
-MERGE_DISTANCE = 60                         # a midpoint this near another column adds nothing
 METAL2_MARGIN  = rule("M2.b") // 2
 
 
@@ -43,7 +42,7 @@ def nm(value_um):
     return int(round(value_um * 1000))
 
 
-def snap(value, grid=5):
+def snap(value, grid=GRID):
     return int(round(value / grid)) * grid
 
 
@@ -466,8 +465,8 @@ def grow_to_area(region, area, others, space, inside):
         if polygon.area() >= area:
             continue
         shape = polygon.bbox()
-        vertical = snap((area - shape.area()) / shape.width() + 5) if shape.area() < area else 0
-        horizontal = snap((area - shape.area()) / shape.height() + 5) if shape.area() < area else 0
+        vertical = snap((area - shape.area()) / shape.width() + GRID) if shape.area() < area else 0
+        horizontal = snap((area - shape.area()) / shape.height() + GRID) if shape.area() < area else 0
 
         # Grow the whole bounding box, so that no slot opens beside a jog
         options = [
@@ -558,13 +557,15 @@ def route(cell, placement, gates, report=print):
 
 @dataclass
 class Drawing:
-    layout:  db.Layout
-    cell:    db.Cell
-    width:   int
-    pins:    dict          # net -> list of boxes
-    labels:  dict          # net -> (x, y)
-    inner:   list          # Metal1 boxes of wiring that is no pin
-    inner2:  list          # Metal2 boxes
+    layout:   db.Layout
+    cell:     db.Cell
+    width:    int
+    pins:     dict         # net -> list of boxes
+    labels:   dict         # net -> (x, y)
+    inner:    list         # Metal1 boxes of wiring that is no pin
+    inner2:   list         # Metal2 boxes
+    poly:     dict         # net -> drawn GatPoly region
+    contacts: dict         # net -> diffusion contact cuts
 
 
 def tie_active(width):
@@ -578,7 +579,7 @@ def frame(width):
         layers.ACTIV:      tie_active(width),
         layers.PSD:        [box(-PSD_OVERHANG, -TIE_PSD_HALF, width + PSD_OVERHANG, TIE_PSD_HALF),
                             box(-PSD_OVERHANG, PSD_BOTTOM, width + PSD_OVERHANG, PSD_TOP)],
-        layers.NWELL:      [box(-WELL_OVERHANG, WELL_BOTTOM, width + WELL_OVERHANG, ROW_HEIGHT + 390)],
+        layers.NWELL:      [box(-WELL_OVERHANG, WELL_BOTTOM, width + WELL_OVERHANG, WELL_TOP)],
         layers.PRBOUNDARY: [box(0, 0, width, ROW_HEIGHT)],
         layers.CONT:       [],
     }
@@ -607,14 +608,18 @@ def draw(cell, budget_sites=None, report=print):
             put(layer, shape)
     for polygon in placement.active.each():
         put(layers.ACTIV, polygon)
+    contacts = {}
     for site in placement.sites:
         for y in site.cuts:
-            put(layers.CONT, box(site.x - HALF_CUT, y, site.x + HALF_CUT, y + rule("Cnt.a")))
+            cut = box(site.x - HALF_CUT, y, site.x + HALF_CUT, y + rule("Cnt.a"))
+            put(layers.CONT, cut)
+            contacts.setdefault(site.net, db.Region()).insert(cut)
     for polygon in fixed_metal.each():
         put(layers.METAL1, polygon)
 
-    pins, labels, inner, inner2 = {}, {}, [], []
+    pins, labels, inner, inner2, poly = {}, {}, [], [], {}
     for candidate in wiring:
+        poly[candidate.net] = candidate.poly
         for polygon in candidate.metal.each():
             put(layers.METAL1, polygon)
         for polygon in candidate.poly.each():
@@ -648,4 +653,4 @@ def draw(cell, budget_sites=None, report=print):
         index = layout.layer(layers.METAL1_TEXT.layer, layers.METAL1_TEXT.datatype)
         top.shapes(index).insert(db.Text(net, db.Trans(x, y)))
 
-    return Drawing(layout, top, width, pins, labels, inner, inner2)
+    return Drawing(layout, top, width, pins, labels, inner, inner2, poly, contacts)
