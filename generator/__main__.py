@@ -38,7 +38,8 @@ def build(arguments):
     drawing.layout.write(arguments.gds)
     if arguments.lef:
         Path(arguments.lef).parent.mkdir(parents=True, exist_ok=True)
-        write_lef(drawing, cell, arguments.lef)
+        source = definition.read(cell.name) if cell.name in definition.names() else None
+        write_lef(drawing, cell, arguments.lef, source)
     print(f"{cell.name}: {drawing.width / SITE:.0f} sites, {drawing.width / 1000:.2f} um wide")
 
 

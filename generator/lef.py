@@ -74,9 +74,22 @@ def antenna_lines(drawing, net, direction):
 # Abstract
 # ----------------------------------------------------------------------------
 
-def write_lef(drawing, matrix_cell, path):
+def pin_directions(drawing, matrix_cell, definition=None):
+    """Directions from the cell's definition, else by diffusion."""
+    signals = sorted(net for net in drawing.pins if net not in SUPPLY_NETS)
+    if definition is None:
+        diffusion_nets = set(matrix_cell.sites("p") + matrix_cell.sites("n"))
+        return {net: "OUTPUT" if net in diffusion_nets else "INPUT" for net in signals}
+    defined = {pin.name: pin.direction.upper() for pin in definition.pins}
+    if sorted(defined) != signals:
+        raise LayoutError(f"{matrix_cell.name}: drawn pins {' '.join(signals)} differ from "
+                          f"{definition.path}, which lists {' '.join(sorted(defined))}")
+    return defined
+
+
+def write_lef(drawing, matrix_cell, path, definition=None):
     name = matrix_cell.name
-    diffusion_nets = {site for site in matrix_cell.sites("p") + matrix_cell.sites("n")}
+    directions = pin_directions(drawing, matrix_cell, definition)
     lines = [
         "# ----------------------------------------------------------------------------",
         f"# {name}.lef",
@@ -103,7 +116,7 @@ def write_lef(drawing, matrix_cell, path):
                       f"    USE {'POWER' if net == 'VDD' else 'GROUND'} ;",
                       "    SHAPE ABUTMENT ;"]
         else:
-            direction = "OUTPUT" if net in diffusion_nets else "INPUT"
+            direction = directions[net]
             lines += [f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
             lines += antenna_lines(drawing, net, direction)
         lines += ["    PORT", "      LAYER Metal1 ;"]

@@ -13,6 +13,9 @@ import pytest
 from characterise.library import LibraryError, read_cells
 from generator import definition
 from generator.definition import DefinitionError
+from generator.layout import LayoutError, draw
+from generator.lef import pin_directions
+from generator.notation import parse
 from generator_command import generator
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -148,3 +151,24 @@ def test_make_refuses_a_cell_folder_without_definition(tmp_path):
 
     assert result.returncode != 0
     assert "no cell definition cells/nodef_1/nodef_1.toml" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Pin directions in the LEF
+# ----------------------------------------------------------------------------
+
+def inverter_definition(pins):
+    return definition.Definition(Path("inverter.toml"), "inverter", "Y = !A", 4, pins, (), {}, {})
+
+
+def test_lef_directions_come_from_the_definition():
+    cell = parse(ROOT / "tests" / "cases" / "inverter.mtx")
+    drawing = draw(cell, report=lambda line: None)
+    pins = (definition.Pin("A", "input"), definition.Pin("Y", "output", function="!A"))
+
+    assert pin_directions(drawing, cell) == {"A": "INPUT", "Y": "OUTPUT"}
+    assert pin_directions(drawing, cell, inverter_definition(pins)) == {"A": "INPUT", "Y": "OUTPUT"}
+    swapped = (definition.Pin("A", "output", function="Y"), definition.Pin("Y", "input"))
+    assert pin_directions(drawing, cell, inverter_definition(swapped)) == {"A": "OUTPUT", "Y": "INPUT"}
+    with pytest.raises(LayoutError, match="differ from inverter.toml"):
+        pin_directions(drawing, cell, inverter_definition(pins[:1]))
