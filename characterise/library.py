@@ -124,6 +124,24 @@ def max_transition_from(figures):
     return round(slew_ps * SLOPE_MARGIN / 1000.0, 3), key
 
 
+def describe_run(cell, where):
+    """Plain words for a slope figure's where column, "CORNER temp=T"."""
+    corner, *overrides = where.split() or [""]
+    if not corner or "=" in corner:
+        raise LibraryError(f"slope figure of {cell}: no corner in {where!r}")
+    text = f"the slope bench of {cell} run at corner {corner}"
+    for override in overrides:
+        key, _, value = override.partition("=")
+        try:
+            number = float(value)
+        except ValueError:
+            raise LibraryError(f"slope figure of {cell}: garbled {override!r} in {where!r}") from None
+        if key != "temp":
+            raise LibraryError(f"slope figure of {cell}: unknown setting {override!r} in {where!r}")
+        text += f" with the temperature set to {number:g} C"
+    return text
+
+
 def read_max_transition(path=SLOPE_FILE):
     """max_transition in ns, and a note on where it came from.
 
@@ -138,11 +156,14 @@ def read_max_transition(path=SLOPE_FILE):
     figures = {}
     for line, row in enumerate(rows, start=2):
         try:
-            figures[f"{row['cell']} at {row['where']}"] = float(row["clk_slew_ps"])
-        except (KeyError, TypeError, ValueError):
+            run = describe_run(row["cell"], row["where"])
+            figures[run] = float(row["clk_slew_ps"])
+        except LibraryError as error:
+            raise LibraryError(f"{path}:{line}: {error}") from None
+        except (KeyError, TypeError, ValueError, AttributeError):
             raise LibraryError(f"{path}:{line}: garbled slope figure {row}") from None
-    value, key = max_transition_from(figures)
-    return value, f"{SLOPE_MARGIN} of the least slope figure, {key}"
+    value, run = max_transition_from(figures)
+    return value, f"{SLOPE_MARGIN} times the least slope figure, {figures[run]:g} ps from {run}"
 
 
 # ----------------------------------------------------------------------------
