@@ -17,6 +17,9 @@ PUSH_OUT = 0.02
 
 TMAX = "10p"
 
+# Q load of the searches
+SEARCH_LOAD_PF = 0.001
+
 
 class BenchError(Exception):
     pass
@@ -57,14 +60,14 @@ def start_lines(cell):
     return lines
 
 
-def frame(cell, corner, title, sources, extra=()):
+def frame(cell, corner, title, sources, extra=(), load_pf=SEARCH_LOAD_PF):
     lines = [ngspice.header(corner, title).rstrip()]
     lines.append(f'.include "{ngspice.netlist(cell.name)}"')
     lines.append(instance(cell))
     lines.append("vvdd vdd 0 {vdd}")
     lines.append("vvss vss 0 0")
     lines += sources
-    lines.append("cload q 0 1f")
+    lines.append(f"cload q 0 {load_pf:g}p")
     lines += start_lines(cell)
     lines += list(extra)
     return "\n".join(lines) + "\n"
@@ -74,12 +77,18 @@ def frame(cell, corner, title, sources, extra=()):
 # Delay, slew, energy and capacitance
 # ----------------------------------------------------------------------------
 
-# CLK rises at 1, 6 and 11 ns and falls 2.5 ns later; D moves at 4.5 and 9.5 ns
-PERIOD  = 5.0
-FIRST   = 1.0
-WINDOW  = (0.5, 2.4)        # energy window around a measured CLK rise
-QUIET   = (1.0, 0.55)       # leakage baseline just before it
-END     = 13.5
+# CLK rises at 1, 6 and 11 ns and falls 2.5 ns later. D moves at 4.5 and
+# 9.5 ns, 1.5 ns before the rises that capture it.
+PERIOD     = 5.0
+FIRST      = 1.0
+DATA_LEAD  = 1.5
+END        = 13.5
+
+# Measurement windows around a CLK rise, before and after it
+TRIGGER    = 0.3            # delay and slew measurements start this early
+WINDOW     = (0.5, 2.4)     # energy
+QUIET      = (1.0, 0.55)    # leakage baseline, both ends before the rise
+CHARGE     = (0.02, 0.1)    # input charge around a ramp
 
 
 def delay_edges(cell):
@@ -97,7 +106,7 @@ def delay_deck(cell, corner, slew_ns, loads_pf, data_slew_ns):
         clock += [(ns(rise), "{vdd}"), (ns(rise + PERIOD / 2), "0")]
     sources = [f"vclk clk 0 {edges('0', clock[:-1], slew_ns)}"]
     if cell.data:
-        data = [(ns(FIRST + PERIOD - 1.5), "{vdd}"), (ns(FIRST + 2 * PERIOD - 1.5), "0")]
+        data = [(ns(rises[1] - DATA_LEAD), "{vdd}"), (ns(rises[2] - DATA_LEAD), "0")]
         sources.append(f"vd d 0 {edges('0', data, data_slew_ns)}")
     ramp = slew_ns * RAMP_PER_SLEW
     half = vdd / 2
@@ -109,26 +118,27 @@ def delay_deck(cell, corner, slew_ns, loads_pf, data_slew_ns):
             low, high = 0.2 * vdd, 0.8 * vdd
             first, last = (low, high) if sense == "rise" else (high, low)
             control += [
-                f"meas tran d_{sense} trig v(clk) val={half} rise=1 td={ns(edge - 0.3 - ramp)} "
-                f"targ v(q) val={half} {sense}=1 td={ns(edge - 0.3)}",
-                f"meas tran s_{sense} trig v(q) val={first} {sense}=1 td={ns(edge - 0.3)} "
-                f"targ v(q) val={last} {sense}=1 td={ns(edge - 0.3)}",
+                f"meas tran d_{sense} trig v(clk) val={half} rise=1 td={ns(edge - TRIGGER - ramp)} "
+                f"targ v(q) val={half} {sense}=1 td={ns(edge - TRIGGER)}",
+                f"meas tran s_{sense} trig v(q) val={first} {sense}=1 td={ns(edge - TRIGGER)} "
+                f"targ v(q) val={last} {sense}=1 td={ns(edge - TRIGGER)}",
                 f"meas tran e_{sense} integ i(vvdd) from={ns(edge - WINDOW[0])} to={ns(edge + WINDOW[1])}",
                 f"meas tran i_{sense} avg i(vvdd) from={ns(edge - QUIET[0])} to={ns(edge - QUIET[1])}",
             ]
             names += [f"d_{sense}", f"s_{sense}", f"e_{sense}", f"i_{sense}"]
-        edge = FIRST + PERIOD
+        edge = rises[1]
         control += [
-            f"meas tran c_clkr integ i(vclk) from={ns(edge - ramp / 2 - 0.02)} to={ns(edge + ramp / 2 + 0.1)}",
-            f"meas tran c_clkf integ i(vclk) from={ns(edge + PERIOD / 2 - ramp / 2 - 0.02)} "
-            f"to={ns(edge + PERIOD / 2 + ramp / 2 + 0.1)}",
+            f"meas tran c_clkr integ i(vclk) from={ns(edge - ramp / 2 - CHARGE[0])} "
+            f"to={ns(edge + ramp / 2 + CHARGE[1])}",
+            f"meas tran c_clkf integ i(vclk) from={ns(edge + PERIOD / 2 - ramp / 2 - CHARGE[0])} "
+            f"to={ns(edge + PERIOD / 2 + ramp / 2 + CHARGE[1])}",
         ]
         names += ["c_clkr", "c_clkf"]
         if cell.data:
             dramp = data_slew_ns * RAMP_PER_SLEW
-            for tag, time in (("c_dr", FIRST + PERIOD - 1.5), ("c_df", FIRST + 2 * PERIOD - 1.5)):
-                control.append(f"meas tran {tag} integ i(vd) from={ns(time - dramp / 2 - 0.02)} "
-                               f"to={ns(time + dramp / 2 + 0.1)}")
+            for tag, time in (("c_dr", rises[1] - DATA_LEAD), ("c_df", rises[2] - DATA_LEAD)):
+                control.append(f"meas tran {tag} integ i(vd) from={ns(time - dramp / 2 - CHARGE[0])} "
+                               f"to={ns(time + dramp / 2 + CHARGE[1])}")
                 names.append(tag)
         control.append(f"echo \"char: point {load} " + " ".join(f"$&{name}" for name in names) + '"')
         control.append("destroy all")
@@ -188,7 +198,33 @@ class Search:
     clk_slew: float        # ns
     data_slew: float       # ns
     data:     int = 1      # value captured in a pulse search
-    load:     float = 0.001
+    load:     float = SEARCH_LOAD_PF
+
+
+# Flip-flop searches. A first CLK pulse loads a known state, D presets,
+# and the searched CLK edge captures.
+LOAD_RISE        = 1.0
+LOAD_FALL        = 2.5
+PRESET           = 3.0
+CAPTURE          = 4.5
+
+# A low-pulse search moves D inside the first high phase, which ends at the
+# searched pulse
+PULSE_LOW_DATA   = 1.6
+
+# Divider searches: a high pulse from its first rise, or a low pulse ending
+# at the rise that captures
+DIVIDER_HIGH     = 2.0
+DIVIDER_LOW      = 4.0
+
+# Run length after the capturing edge, longer after a high pulse
+SETTLE           = 3.0
+SETTLE_HIGH      = 4.0
+
+
+def moved(time_ns, sign):
+    """A time shifted by the searched parameter pvar."""
+    return f"{ns(time_ns)}{sign}pvar"
 
 
 def search_waveforms(cell, search, corner):
@@ -196,39 +232,40 @@ def search_waveforms(cell, search, corner):
     s = search
     if cell.divider:
         if s.kind == "pulse_high":
-            capture = 2.0
-            clock = edges("0", [(ns(capture), "{vdd}"), (f"{capture}e-9+pvar", "0")], s.clk_slew)
-            return [f"vclk clk 0 {clock}"], capture, "rise", capture + 4.0
+            clock = edges("0", [(ns(DIVIDER_HIGH), "{vdd}"), (moved(DIVIDER_HIGH, "+"), "0")], s.clk_slew)
+            return [f"vclk clk 0 {clock}"], DIVIDER_HIGH, "rise", DIVIDER_HIGH + SETTLE_HIGH
         if s.kind == "pulse_low":
-            capture = 4.0
-            clock = edges("0", [("1e-9", "{vdd}"), (f"{capture}e-9-pvar", "0"), (ns(capture), "{vdd}")],
-                          s.clk_slew)
-            return [f"vclk clk 0 {clock}"], capture, "fall", capture + 3.0
+            clock = edges("0", [(ns(LOAD_RISE), "{vdd}"), (moved(DIVIDER_LOW, "-"), "0"),
+                                (ns(DIVIDER_LOW), "{vdd}")], s.clk_slew)
+            return [f"vclk clk 0 {clock}"], DIVIDER_LOW, "fall", DIVIDER_LOW + SETTLE
         raise BenchError(f"{cell.name} has no {s.kind} search")
 
-    capture = 4.5
     if s.kind in ("setup", "hold"):
         after = 1 if s.sense == "rise" else 0
         initial = 1 - after if s.kind == "setup" else after
         before = initial if s.kind == "setup" else 1 - after
         expected = "rise" if (after if s.kind == "setup" else before) else "fall"
-        time = f"{capture}e-9-pvar" if s.kind == "setup" else f"{capture}e-9+pvar"
+        time = moved(CAPTURE, "-") if s.kind == "setup" else moved(CAPTURE, "+")
         data = []
         if before != initial:
-            data.append(("3e-9", level(before)))
+            data.append((ns(PRESET), level(before)))
         data.append((time, level(after)))
-        clock = edges("0", [("1e-9", "{vdd}"), ("2.5e-9", "0"), (ns(capture), "{vdd}")], s.clk_slew)
+        clock = edges("0", [(ns(LOAD_RISE), "{vdd}"), (ns(LOAD_FALL), "0"), (ns(CAPTURE), "{vdd}")],
+                      s.clk_slew)
         sources = [f"vclk clk 0 {clock}", f"vd d 0 {edges(level(initial), data, s.data_slew)}"]
-        return sources, capture, expected, capture + 3.0
+        return sources, CAPTURE, expected, CAPTURE + SETTLE
     if s.kind == "pulse_high":
-        clock = edges("0", [("1e-9", "{vdd}"), ("2.5e-9", "0"), (ns(capture), "{vdd}"),
-                            (f"{capture}e-9+pvar", "0")], s.clk_slew)
-        data = edges(level(1 - s.data), [("3e-9", level(s.data))], s.data_slew)
-        return [f"vclk clk 0 {clock}", f"vd d 0 {data}"], capture, "rise" if s.data else "fall", capture + 4.0
+        clock = edges("0", [(ns(LOAD_RISE), "{vdd}"), (ns(LOAD_FALL), "0"), (ns(CAPTURE), "{vdd}"),
+                            (moved(CAPTURE, "+"), "0")], s.clk_slew)
+        data = edges(level(1 - s.data), [(ns(PRESET), level(s.data))], s.data_slew)
+        expected = "rise" if s.data else "fall"
+        return [f"vclk clk 0 {clock}", f"vd d 0 {data}"], CAPTURE, expected, CAPTURE + SETTLE_HIGH
     if s.kind == "pulse_low":
-        clock = edges("0", [("1e-9", "{vdd}"), (f"{capture}e-9-pvar", "0"), (ns(capture), "{vdd}")], s.clk_slew)
-        data = edges(level(1 - s.data), [("1.6e-9", level(s.data))], s.data_slew)
-        return [f"vclk clk 0 {clock}", f"vd d 0 {data}"], capture, "rise" if s.data else "fall", capture + 3.0
+        clock = edges("0", [(ns(LOAD_RISE), "{vdd}"), (moved(CAPTURE, "-"), "0"), (ns(CAPTURE), "{vdd}")],
+                      s.clk_slew)
+        data = edges(level(1 - s.data), [(ns(PULSE_LOW_DATA), level(s.data))], s.data_slew)
+        expected = "rise" if s.data else "fall"
+        return [f"vclk clk 0 {clock}", f"vd d 0 {data}"], CAPTURE, expected, CAPTURE + SETTLE
     raise BenchError(f"unknown search {s.kind}")
 
 
@@ -278,13 +315,59 @@ def trial(tag, value, vdd, expected, end):
     ]
 
 
+def indented(lines):
+    return ["  " + line for line in lines]
+
+
+def bisection(trial, estimate_ps, floor_ps=None, checks=()):
+    """Control lines of a search, from its window to its result line.
+
+    trial(tag, vector) gives the lines of one run at the value held in
+    vector, leaving its verdict in ok. Both window ends run first, then
+    checks. A window that does not hold the edge widens once by WIDEN and
+    runs again, and after STEPS steps the search prints lo and hi.
+    """
+    low, high = search_window(estimate_ps, floor_ps=floor_ps)
+    wide_low, wide_high = search_window(estimate_ps, widened=True, floor_ps=floor_ps)
+
+    def ends(low, high):
+        return [f"let lo = {low}e-12", f"let hi = {high}e-12",
+                *trial("low", "lo"), "let okl = ok",
+                *trial("high", "hi"), "let okh = ok"]
+
+    return [
+        *ends(low, high),
+        *checks,
+        "let held = (okl eq 0) and (okh eq 1)",
+        "if held eq 0",
+        '  echo "char: widen"',
+        *indented(ends(wide_low, wide_high)),
+        "  let held = (okl eq 0) and (okh eq 1)",
+        "end",
+        "if held eq 0",
+        '  echo "char: nowindow"',
+        "  quit",
+        "end",
+        "let step = 0",
+        f"while step lt {STEPS}",
+        "  let mid = (lo + hi) / 2",
+        *indented(trial("step", "mid")),
+        "  if ok eq 1",
+        "    let hi = mid",
+        "  else",
+        "    let lo = mid",
+        "  end",
+        "  let step = step + 1",
+        "end",
+        'echo "char: result $&lo $&hi"',
+    ]
+
+
 def search_deck(cell, corner, search, estimate_ps, reference_ps):
     """One ngspice process: reference, window ends, widening, 7 steps."""
     sources, capture, expected, end = search_waveforms(cell, search, corner)
     vdd = corner.vdd
     floor = floor_ps(cell, search)
-    low, high = search_window(estimate_ps, floor_ps=floor)
-    wide_low, wide_high = search_window(estimate_ps, widened=True, floor_ps=floor)
     control = [
         ".control", "set noaskquit",
         f"let reference = {reference_ps}e-12",
@@ -296,44 +379,16 @@ def search_deck(cell, corner, search, estimate_ps, reference_ps):
         f"let tlim = {capture}e-9 + tcq * {1 + PUSH_OUT}",
         'set limit = "$&tlim"',
         "destroy all",
-        f"let lo = {low}e-12", f"let hi = {high}e-12",
     ]
-    control += trial("low", "lo", vdd, expected, end) + ["let okl = ok"]
-    control += trial("high", "hi", vdd, expected, end) + ["let okh = ok"]
-    if floor is not None and low <= floor + 0.01:
+    checks = []
+    if floor is not None and search_window(estimate_ps, floor_ps=floor)[0] <= floor + 0.01:
         # The cell works at the narrowest pulse that the ramps allow
-        control += ["if okl eq 1", '  echo "char: floor $&lo"', "  quit", "end"]
-    control += [
-        "let held = (okl eq 0) and (okh eq 1)",
-        "if held eq 0",
-        '  echo "char: widen"',
-        f"  let lo = {wide_low}e-12", f"  let hi = {wide_high}e-12",
-        *["  " + line for line in trial("low", "lo", vdd, expected, end)],
-        "  let okl = ok",
-        *["  " + line for line in trial("high", "hi", vdd, expected, end)],
-        "  let okh = ok",
-        "  let held = (okl eq 0) and (okh eq 1)",
-        "end",
-        "if held eq 0",
-        '  echo "char: nowindow"',
-        "  quit",
-        "end",
-        "let step = 0",
-        f"while step lt {STEPS}",
-        "  let mid = (lo + hi) / 2",
-        *["  " + line for line in trial("step", "mid", vdd, expected, end)],
-        "  if ok eq 1",
-        "    let hi = mid",
-        "  else",
-        "    let lo = mid",
-        "  end",
-        "  let step = step + 1",
-        "end",
-        'echo "char: result $&lo $&hi"',
-        "quit", ".endc", ".end",
-    ]
+        checks = ["if okl eq 1", '  echo "char: floor $&lo"', "  quit", "end"]
+    control += bisection(lambda tag, value: trial(tag, value, vdd, expected, end), estimate_ps, floor, checks)
+    control += ["quit", ".endc", ".end"]
     title = f"{search.kind} {search.sense} search of {cell.name} at {corner.name}"
-    return frame(cell, corner, title, sources, [".param pvar=0"]) + "\n".join(control) + "\n", expected
+    deck = frame(cell, corner, title, sources, [".param pvar=0"], load_pf=search.load)
+    return deck + "\n".join(control) + "\n", expected
 
 
 def judge(values, vdd, expected):
@@ -349,9 +404,15 @@ def judge(values, vdd, expected):
     return passed
 
 
-def replay_bisection(records, passes, fail, target, fields=None):
-    """Follow a search's printed window and steps, and return its last pass."""
-    widened = [key for key, _ in records].count("widen")
+def read_bisection(records, passes, fail, target, fields=None):
+    """Follow a search's printed window and steps, and return its last pass.
+
+    passes(values) judges one printed run, and fail(reason) raises.
+    """
+    keys = [key for key, _ in records]
+    if "nowindow" in keys:
+        fail(f"the window does not hold {target}, even widened {WIDEN} times")
+    widened = keys.count("widen")
     if widened > 1:
         fail("window widened more than once")
     ends = [values for key, values in records if key in ("low", "high")]
@@ -378,6 +439,10 @@ def replay_bisection(records, passes, fail, target, fields=None):
             hi = mid
         else:
             lo = mid
+
+    result = [values for key, values in records if key == "result"]
+    if len(result) != 1 or len(result[0]) != 2 or abs(result[0][1] - hi) > 1e-15:
+        fail("the search's result line is missing or disagrees with its steps")
     return hi, widened
 
 
@@ -387,8 +452,6 @@ def read_search(records, vdd, expected, folder):
         raise ngspice.RunError(f"{folder}: {reason}")
 
     keys = [key for key, _ in records]
-    if "nowindow" in keys:
-        fail("the window does not hold the edge, even widened 4 times")
     if "floor" in keys:
         ends = [values for key, values in records if key == "low"]
         floor = [values for key, values in records if key == "floor"]
@@ -401,11 +464,8 @@ def read_search(records, vdd, expected, folder):
     if not 0 < reference < 5e-9:
         fail(f"reference clock-to-Q {reference} s is out of range")
 
-    hi, widened = replay_bisection(records, lambda values: judge(values, vdd, expected),
-                                   fail, "the edge", fields=5)
-    result = [values for key, values in records if key == "result"]
-    if len(result) != 1 or len(result[0]) != 2 or abs(result[0][1] - hi) > 1e-15:
-        fail("the search's result line is missing or disagrees with its steps")
+    hi, widened = read_bisection(records, lambda values: judge(values, vdd, expected),
+                                 fail, "the edge", fields=5)
     return hi * 1e12, reference, widened
 
 
@@ -415,29 +475,29 @@ def read_search(records, vdd, expected, folder):
 
 PERIOD_CYCLES = 8
 
+# First CLK rise of a period search
+PERIOD_START  = 1.0
+
 
 def period_deck(cell, corner, clk_slew, load_pf, estimate_ps):
     vdd = corner.vdd
-    start = 1.0
     changes = []
     for k in range(PERIOD_CYCLES):
-        changes.append((f"{start}e-9+{k}*pvar", "{vdd}"))
-        changes.append((f"{start}e-9+{k}*pvar+pvar/2", "0"))
+        changes.append((f"{ns(PERIOD_START)}+{k}*pvar", "{vdd}"))
+        changes.append((f"{ns(PERIOD_START)}+{k}*pvar+pvar/2", "0"))
     sources = [f"vclk clk 0 {edges('0', changes, clk_slew)}"]
     floor = 2 * clk_slew * RAMP_PER_SLEW * 1000 + 2
-    low, high = search_window(estimate_ps, floor_ps=floor)
-    wide_low, wide_high = search_window(estimate_ps, widened=True, floor_ps=floor)
 
     def trial_lines(tag, value):
         lines = [f"alterparam pvar = $&{value}", "reset",
-                 f"let tstop = {start}e-9 + {PERIOD_CYCLES + 1} * {value}",
+                 f"let tstop = {ns(PERIOD_START)} + {PERIOD_CYCLES + 1} * {value}",
                  f"tran 1p $&tstop 0 {TMAX}",
                  "let ok = 1"]
         samples = []
         for k in range(PERIOD_CYCLES):
             # Q after k + 1 toggles, sampled at the next rising edge
             compare = "gt" if (k + 1) % 2 else "lt"
-            lines += [f"let ts = {start}e-9 + {k + 1} * {value}",
+            lines += [f"let ts = {ns(PERIOD_START)} + {k + 1} * {value}",
                       f"meas tran q{k} find v(q) at=$&ts",
                       f"let ok = ok and (q{k} {compare} {vdd / 2})"]
             samples.append(f"$&q{k}")
@@ -445,21 +505,9 @@ def period_deck(cell, corner, clk_slew, load_pf, estimate_ps):
                   'set verdict = "$&ok"', "destroy all", "let ok = $verdict"]
         return lines
 
-    control = [".control", "set noaskquit", f"let lo = {low}e-12", f"let hi = {high}e-12"]
-    control += trial_lines("low", "lo") + ["let okl = ok"]
-    control += trial_lines("high", "hi") + ["let okh = ok"]
-    control += ["let held = (okl eq 0) and (okh eq 1)", "if held eq 0", '  echo "char: widen"',
-                f"  let lo = {wide_low}e-12", f"  let hi = {wide_high}e-12"]
-    control += ["  " + line for line in trial_lines("low", "lo")] + ["  let okl = ok"]
-    control += ["  " + line for line in trial_lines("high", "hi")] + ["  let okh = ok"]
-    control += ["  let held = (okl eq 0) and (okh eq 1)", "end",
-                "if held eq 0", '  echo "char: nowindow"', "  quit", "end",
-                "let step = 0", f"while step lt {STEPS}", "  let mid = (lo + hi) / 2"]
-    control += ["  " + line for line in trial_lines("step", "mid")]
-    control += ["  if ok eq 1", "    let hi = mid", "  else", "    let lo = mid", "  end",
-                "  let step = step + 1", "end", 'echo "char: result $&lo $&hi"', "quit", ".endc", ".end"]
-    text = frame(cell, corner, f"minimum period of {cell.name} at {corner.name}", sources, [".param pvar=1n"])
-    text = text.replace("cload q 0 1f", f"cload q 0 {load_pf}p")
+    control = [".control", "set noaskquit", *bisection(trial_lines, estimate_ps, floor), "quit", ".endc", ".end"]
+    title = f"minimum period of {cell.name} at {corner.name}"
+    text = frame(cell, corner, title, sources, [".param pvar=1n"], load_pf=load_pf)
     return text + "\n".join(control) + "\n"
 
 
@@ -477,11 +525,8 @@ def read_period(records, vdd, folder):
     def fail(reason):
         raise ngspice.RunError(f"{folder}: {reason}")
 
-    keys = [key for key, _ in records]
-    if "nowindow" in keys:
-        fail("the window does not hold the least period, even widened 4 times")
-    hi, widened = replay_bisection(records, lambda values: judge_period(values, vdd),
-                                   fail, "the least period")
+    hi, widened = read_bisection(records, lambda values: judge_period(values, vdd),
+                                 fail, "the least period")
     return hi * 1e12, widened
 
 
@@ -491,6 +536,15 @@ def read_period(records, vdd, folder):
 
 # Operating-point settings of signoff's leakage decks
 LEAKAGE_OPTIONS = ".option klu abstol=1e-9 vntol=1e-5 itl1=1000"
+
+# State-setting transient. CLK pulses rise every 2 ns from 1 ns and stay
+# high 1 ns, D takes its value at 7 ns, and the nodes are saved at 10 ns.
+STATE_FIRST     = 1.0
+STATE_SPACING   = 2.0
+STATE_HIGH      = 1.0
+STATE_DATA      = 7.0
+STATE_END       = 10.0
+STATE_SLEW      = 0.02
 
 
 def leakage_states(cell):
@@ -521,15 +575,17 @@ def leakage_decks(cell, corner, states):
     for index, state in enumerate(states):
         clock = []
         for k in range(state["rises"]):
-            clock += [(ns(1 + 2 * k), "{vdd}"), (ns(2 + 2 * k), "0")]
+            rise = STATE_FIRST + STATE_SPACING * k
+            clock += [(ns(rise), "{vdd}"), (ns(rise + STATE_HIGH), "0")]
         if state["CLK"] == 1 and clock:
             clock.pop()
         if state["CLK"] == 1 and not clock:
-            clock = [("1e-9", "{vdd}")]
+            clock = [(ns(STATE_FIRST), "{vdd}")]
         lines = [f".subckt state{index}", instance(cell), "vvdd vdd 0 {vdd}", "vvss vss 0 0",
-                 f"vclk clk 0 {edges('0', clock, 0.02)}"]
+                 f"vclk clk 0 {edges('0', clock, STATE_SLEW)}"]
         if cell.data:
-            lines.append(f"vd d 0 {edges(level(state['Q']), [('7n', level(state['D']))], 0.02)}")
+            data = [(ns(STATE_DATA), level(state["D"]))]
+            lines.append(f"vd d 0 {edges(level(state['Q']), data, STATE_SLEW)}")
         lines.append(".ends")
         lines.append(f"x{index} state{index}")
         for node, value in cell.start.items():
@@ -538,7 +594,8 @@ def leakage_decks(cell, corner, states):
     header = ngspice.header(corner, f"leakage states of {cell.name} at {corner.name}")
     include = f'.include "{ngspice.netlist(cell.name)}"\n'
     transient = header + include + "\n".join(copies) + "\n" + "\n".join([
-        ".control", "set noaskquit", f"tran 1p 10n 0 {TMAX}", "wrnodev states.nodes", "quit", ".endc", ".end"]) + "\n"
+        ".control", "set noaskquit", f"tran 1p {ns(STATE_END)} 0 {TMAX}", "wrnodev states.nodes",
+        "quit", ".endc", ".end"]) + "\n"
     return transient
 
 
@@ -569,7 +626,7 @@ def operating_deck(cell, corner, states, nodes_text):
         control.append(f"let p{index} = {' '.join(terms)}")
         control.append(f'echo "char: leakage {index} $&p{index}"')
     control += ["quit", ".endc", ".end"]
-    header = ngspice.header(corner, f"leakage of {cell.name} at {corner.name}").replace(ngspice.OPTIONS, LEAKAGE_OPTIONS)
+    header = ngspice.header(corner, f"leakage of {cell.name} at {corner.name}", options=LEAKAGE_OPTIONS)
     include = f'.include "{ngspice.netlist(cell.name)}"\n'
     return header + include + "\n".join(copies) + "\n" + "\n".join(nodesets) + "\n" + "\n".join(control) + "\n"
 

@@ -48,10 +48,10 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + text)
 
 
-def header(corner, title):
+def header(corner, title, options=OPTIONS):
     lines = [f"* {title}"]
     lines += [line.replace("$PDK_ROOT", environment()["PDK_ROOT"]) for line in corner.corner_lines]
-    lines += [".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", OPTIONS]
+    lines += [".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", options]
     return "\n".join(lines) + "\n"
 
 
