@@ -272,9 +272,9 @@ def characterise(cell_names, jobs, out_lib, out_verilog, log=print):
         path = Path(out_lib) / f"decimator_{corner.name}.lib"
         liberty.write(path, corner, outcome.results[corner.name], delay_index, constraint_index,
                       max_transition, note)
-    typical = Path(out_lib) / f"decimator_{corners[0].name}.lib"
-    text = typical.read_text()
+    typical = corners[0].name
     for cell in cells:
-        verilog.write(Path(out_verilog) / f"{cell.name}.v", cell, f"lib/{typical.name}", text)
+        verilog.write(Path(out_verilog) / f"{cell.name}.v", cell, f"lib/decimator_{typical}.lib",
+                      outcome.results[typical][cell.name])
     log(f"characterise: {runs} transients run in {outcome.seconds:.0f} s on {jobs} workers")
     return outcome
