@@ -145,6 +145,91 @@ def test_search_past_its_step_count():
         bench.read_search(steps_records(STEPS + 1), 1.2, "rise", "case")
 
 
+def test_search_result_line_missing():
+    records = [record for record in steps_records(STEPS) if record[0] != "result"]
+    with pytest.raises(ngspice.RunError, match="result line"):
+        bench.read_search(records, 1.2, "rise", "case")
+
+
+def test_period_result_line_disagrees():
+    samples = [1.2 if (k + 1) % 2 else 0.0 for k in range(bench.PERIOD_CYCLES)]
+    failed = [0.0] * bench.PERIOD_CYCLES
+    records = [("low", [0.0, *failed, 0.0]), ("high", [128e-12, *samples, 1.0])]
+    low, high = 0.0, 128e-12
+    for _ in range(STEPS):
+        middle = (low + high) / 2
+        passed = middle >= 37e-12
+        records.append(("step", [middle, *(samples if passed else failed), float(passed)]))
+        low, high = (low, middle) if passed else (middle, high)
+    records.append(("result", [low, high + 1e-12]))
+    with pytest.raises(ngspice.RunError, match="result line"):
+        bench.read_period(records, 1.2, "case")
+
+
+# ----------------------------------------------------------------------------
+# Bisection in ngspice
+# ----------------------------------------------------------------------------
+
+# A deck with no transient, whose trial passes at or above a threshold
+THRESHOLD_DECK = """* bisection of a threshold
+vsource a 0 1
+rload a 0 1
+.control
+set noaskquit
+{lines}
+quit
+.endc
+.end
+"""
+
+# Window of an estimate of 40 ps: -24 to 104 ps, widened -216 to 296 ps
+ESTIMATE_PS = 40
+
+
+def bisect_threshold(folder, threshold_ps):
+    def trial(tag, value):
+        return [f"let ok = {value} ge {threshold_ps}e-12", f'echo "char: {tag} $&{value} $&ok"']
+
+    def fail(reason):
+        raise ngspice.RunError(f"{folder}: {reason}")
+
+    lines = "\n".join(bench.bisection(trial, ESTIMATE_PS))
+    log = ngspice.run(folder, THRESHOLD_DECK.format(lines=lines), "bisection")
+    records = ngspice.parse(log, folder)
+    hi, widened = bench.read_bisection(records, lambda values: values[1] == 1.0, fail, "the edge", fields=2)
+    return hi * 1e12, widened
+
+
+def test_bisection_inside_window(tmp_path):
+    value, widened = bisect_threshold(tmp_path, 37.3)
+    assert widened == 0
+    assert 37.3 <= value < 37.3 + 128 / 2 ** STEPS
+
+
+@pytest.mark.parametrize("threshold_ps", [104.5, -24.5])
+def test_bisection_just_past_window_widens_once(tmp_path, threshold_ps):
+    value, widened = bisect_threshold(tmp_path, threshold_ps)
+    assert widened == 1
+    assert threshold_ps <= value < threshold_ps + 4 * 128 / 2 ** STEPS
+
+
+@pytest.mark.parametrize("threshold_ps", [296.5, -216.5])
+def test_bisection_just_past_widened_window_fails(tmp_path, threshold_ps):
+    with pytest.raises(ngspice.RunError, match="even widened 4 times"):
+        bisect_threshold(tmp_path, threshold_ps)
+
+
+def test_period_deck_load_and_bisection(fixture_netlist):
+    corner = read_corners()[0]
+    search = bench.Search("hold", "fall", 0.02, 0.02)
+    deck, _ = bench.search_deck(CELLS["tspc_dff_1"], corner, search, ESTIMATE_PS, 1000)
+    period = bench.period_deck(CELLS["tspc_div2_1"], corner, 0.02, 0.03, ESTIMATE_PS)
+    for text in (deck, period):
+        assert text.count('echo "char: widen"') == 1
+        assert text.count(f"while step lt {STEPS}") == 1
+    assert "cload q 0 0.03p" in period
+
+
 @pytest.fixture
 def fixture_netlist(monkeypatch):
     monkeypatch.setattr(ngspice, "netlist", lambda cell: CASES / f"{cell}.spice")
@@ -242,5 +327,22 @@ def test_slope_file_with_generator_line(tmp_path):
     path = tmp_path / "slope_figures.csv"
     path.write_text("# Written by tools/slope_figures.py from report.json\n"
                     "cell,clk_slew_ps,where\ntspc_div2_1,300.0,fast_1p32V_m40C temp=125\n")
-    value, _ = read_max_transition(path)
+    value, note = read_max_transition(path)
     assert value == pytest.approx(0.27)
+    assert note == ("0.9 times the least slope figure, 300 ps from the slope bench of tspc_div2_1 "
+                    "run at corner fast_1p32V_m40C with the temperature set to 125 C")
+
+
+def test_slope_run_at_corner_temperature(tmp_path):
+    path = tmp_path / "slope_figures.csv"
+    path.write_text("cell,clk_slew_ps,where\ntspc_div2_1,300.0,typ_1p20V_25C\n")
+    _, note = read_max_transition(path)
+    assert note.endswith("tspc_div2_1 run at corner typ_1p20V_25C")
+
+
+@pytest.mark.parametrize("where", ["fast_1p32V_m40C temp=hot", "fast_1p32V_m40C vdd=1.5", "temp=125", ""])
+def test_slope_run_garbled_where(tmp_path, where):
+    path = tmp_path / "slope_figures.csv"
+    path.write_text(f"cell,clk_slew_ps,where\ntspc_div2_1,300.0,{where}\n")
+    with pytest.raises(LibraryError, match="slope_figures.csv:2"):
+        read_max_transition(path)
