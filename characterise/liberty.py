@@ -226,11 +226,17 @@ def cell_group(result, corner, clk_delay_index, clk_constraint_index, max_transi
     ]
     for when, value in item(result, "leakage"):
         out += ["    leakage_power () {", f"      value : {printed(value * 1e12):.6g};", f'      when : "{when}";', "    }"]
-    out += ["    ff (IQ, IQN) {", '      clocked_on : "CLK";', f'      next_state : "{cell.next_state}";', "    }"]
+    source = cell.definition
+    for ff in source.ffs:
+        out += [f"    ff ({ff.state}, {ff.inverse}) {{", f'      clocked_on : "{ff.clocked_on}";',
+                f'      next_state : "{ff.next_state}";', "    }"]
+    outputs = source.outputs
+    if len(outputs) != 1:
+        raise LibertyError(f"{cell.name}: the writer handles one output pin, not {len(outputs)}")
 
     # Clock pin
     out += [
-        "    pin (CLK) {",
+        f"    pin ({source.clock}) {{",
         "      direction : input;",
         "      clock : true;",
         f"      capacitance : {printed(item(result, 'clk_cap') * 1e12):.6g};",
@@ -239,7 +245,7 @@ def cell_group(result, corner, clk_delay_index, clk_constraint_index, max_transi
     if "min_period" in result:
         # Largest Liberty load on Q, sharpest CLK edge of the index
         out.append(f"      min_period : {printed(result['min_period'] / 1000):.6g};")
-    out += ["      timing () {", '        related_pin : "CLK";', "        timing_type : min_pulse_width;"]
+    out += ["      timing () {", f'        related_pin : "{source.clock}";', "        timing_type : min_pulse_width;"]
     for kind, key in (("rise_constraint", "pulse_high"), ("fall_constraint", "pulse_low")):
         values = [v / 1000 for v in item(result, key)]
         out += table(kind, "width_3", values, 1.0, 8, clk_constraint_index)
@@ -254,8 +260,11 @@ def cell_group(result, corner, clk_delay_index, clk_constraint_index, max_transi
             f"      capacitance : {printed(item(result, 'data_cap') * 1e12):.6g};",
             f"      max_transition : {DATA_MAX_TRANSITION:g};",
         ]
+        when = next(entry.when for entry in source.pins if entry.name == pin)
         for kind in ("setup", "hold"):
-            out += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {kind}_rising;"]
+            out += ["      timing () {", f'        related_pin : "{source.clock}";', f"        timing_type : {kind}_rising;"]
+            if when:
+                out += [f'        when : "{when}";', f'        sdf_cond : "{when} == 1\'b1";']
             for sense in ("rise", "fall"):
                 rows = [[v / 1000 for v in row] for row in item(result, kind, sense)]
                 out += table(f"{sense}_constraint", "constraint_3x3", rows, 1.0, 8,
@@ -265,12 +274,12 @@ def cell_group(result, corner, clk_delay_index, clk_constraint_index, max_transi
 
     # Output
     out += [
-        "    pin (Q) {",
+        f"    pin ({outputs[0].name}) {{",
         "      direction : output;",
-        '      function : "IQ";',
+        f'      function : "{outputs[0].function}";',
         f"      max_capacitance : {LOADS_PF[-1]:g};",
         "      timing () {",
-        '        related_pin : "CLK";',
+        f'        related_pin : "{source.clock}";',
         "        timing_type : rising_edge;",
         "        timing_sense : non_unate;",
     ]
@@ -279,7 +288,7 @@ def cell_group(result, corner, clk_delay_index, clk_constraint_index, max_transi
                       ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall")):
         rows = [[getattr(point, key) * 1e9 for point in row] for row in points]
         out += table(kind, "delay_5x5", rows, 1.0, 8, clk_delay_index, LOADS_PF)
-    out += ["      }", "      internal_power () {", '        related_pin : "CLK";']
+    out += ["      }", "      internal_power () {", f'        related_pin : "{source.clock}";']
     for kind, key in (("rise_power", "energy_rise"), ("fall_power", "energy_fall")):
         rows = [[getattr(point, key) * 1e12 for point in row] for row in points]
         out += table(kind, "energy_5x5", rows, 1.0, 8, clk_delay_index, LOADS_PF)

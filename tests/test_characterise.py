@@ -222,8 +222,8 @@ def test_bisection_just_past_widened_window_fails(tmp_path, threshold_ps):
 def test_period_deck_load_and_bisection(fixture_netlist):
     corner = read_corners()[0]
     search = bench.Search("hold", "fall", 0.02, 0.02)
-    deck, _ = bench.search_deck(CELLS["tspc_dff_1"], corner, search, ESTIMATE_PS, 1000)
-    period = bench.period_deck(CELLS["tspc_div2_1"], corner, 0.02, 0.03, ESTIMATE_PS)
+    deck, _ = bench.search_deck(read_cells()["tspc_dff_1"], corner, search, ESTIMATE_PS, 1000)
+    period = bench.period_deck(read_cells()["tspc_div2_1"], corner, 0.02, 0.03, ESTIMATE_PS)
     for text in (deck, period):
         assert text.count('echo "char: widen"') == 1
         assert text.count(f"while step lt {STEPS}") == 1

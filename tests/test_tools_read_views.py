@@ -241,8 +241,6 @@ def in_order(order, kit, ours):
     return [kit, ours] if order == "kit first" else [ours, kit]
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the committed Liberty carries no dont_use yet, so dfflibmap picks tspc_dff_1")
 @pytest.mark.parametrize("order", ORDERS)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_dfflibmap_maps_register_onto_kit(tmp_path, corner, order):

@@ -13,9 +13,10 @@ import pytest
 
 from characterise import liberty, verilog
 from characterise.bench import Point
-from characterise.library import (CELLS, CLOCK_SLEW_SHARES, DATA_SLEWS_NS, LOADS_PF, clk_index,
+from characterise.library import (CLOCK_SLEW_SHARES, DATA_SLEWS_NS, LOADS_PF, clk_index, read_cells,
                                   read_corners)
 
+CELLS     = read_cells()
 ROOT      = Path(__file__).resolve().parent.parent
 KIT_LIB   = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
              / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")

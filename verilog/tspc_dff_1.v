@@ -15,11 +15,17 @@
 module tspc_dff_1 (
     input  CLK,
     input  D,
-    output reg Q
+    output Q
 );
 
-    always @(posedge CLK)
-        Q <= D;
+    reg IQ;
+    wire IQN = !IQ;
+
+    always @(posedge CLK) begin
+        IQ <= D;
+    end
+
+    assign Q = IQ;
 
     specify
         (CLK => Q) = (0.1723, 0.1525);

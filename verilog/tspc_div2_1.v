@@ -14,14 +14,20 @@
 
 module tspc_div2_1 (
     input  CLK,
-    output reg Q
+    output Q
 );
 
-    // Power-up state of the sign-off configuration, stage-3 node high
-    initial Q = 1'b0;
+    reg IQ;
+    wire IQN = !IQ;
 
-    always @(posedge CLK)
-        Q <= !Q;
+    // Power-up state of the sign-off configuration
+    initial IQ = 1'b0;
+
+    always @(posedge CLK) begin
+        IQ <= IQN;
+    end
+
+    assign Q = IQ;
 
     specify
         (CLK => Q) = (0.1675, 0.1797);
