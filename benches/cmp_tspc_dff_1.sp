@@ -30,8 +30,7 @@ cmp_tspc_dff_1: tspc_dff_1 against sg13g2_dfrbp_1 as a divide-by-2
 * Cells
 * ----------------------------------------------------------------------------
 
-* Gear integration: the trapezoidal rule stopped with 'timestep too small'
-* at the CLK pin in fmin runs at ff, 125 C
+* Gear integration: the trapezoidal rule rang and stopped runs at ff, 125 C
 .option method=gear
 
 .param origin = 0
@@ -146,6 +145,8 @@ let far        = 1.6e+10
 let near       = 2.5e+08
 let resolution = 20
 
+echo "rate_search cmp_tspc_dff_1"
+
 * Frames start at the far end
 let rate_cell    = far
 let passing_cell = near
@@ -155,8 +156,6 @@ let rate_kit    = far
 let passing_kit = near
 let failing_kit = far
 let active_kit  = 1
-
-echo "rate_search cmp_tspc_dff_1"
 let step = 0
 while step lt steps + 2
   * Longest period sets the stop time, shortest the step cap
@@ -184,12 +183,21 @@ while step lt steps + 2
     reset
     tran $&cap $&stop 0 $&cap
 
-    * Frame cell: CLK crossing of each edge from the window on
-    let rail     = v(vdd_cell)[0]
-    let half     = rail / 2
+    * Frame cell: a run cut short is judged only if the watch ended it
     let points   = length(time)
     let last     = points - 1
     let before   = points - 2
+    let complete = time[$&last] ge stop - cap
+    let watched  = 0
+    let ones     = 0
+    let spacing  = 0
+    let swing    = 0
+    let passes   = 0
+    if complete
+
+    * Frame cell: CLK crossing of each edge from the window on
+    let rail     = v(vdd_cell)[0]
+    let half     = rail / 2
     let above    = v(q_cell) gt half
     let rise     = above[1, $&last] gt above[0, $&before]
     let fall     = above[0, $&before] gt above[1, $&last]
@@ -206,9 +214,6 @@ while step lt steps + 2
     end
 
     * Frame cell: rising Q crossings 2 edges apart, full swing between them
-    let ones     = 0
-    let spacing  = 0
-    let swing    = 0
     let previous = -1
     let j        = 0
     while j lt judged + 2
@@ -239,18 +244,27 @@ while step lt steps + 2
       let j = j + 1
     end
     let passes   = (ones eq judged / 2 + 1) & (spacing eq 0) & (swing eq 0)
-    let complete = time[$&last] ge stop - cap
+    end
     if active_cell
-      echo "rate_step cell step $&step origin $&origin rate $&rate_cell ones $&ones spacing $&spacing swing $&swing passes $&passes complete $&complete"
+      echo "rate_step cell step $&step origin $&origin rate $&rate_cell ones $&ones spacing $&spacing swing $&swing passes $&passes complete $&complete watched $&watched"
     end
     set passes_cell = "$&passes"
+
+    * Frame kit: a run cut short is judged only if the watch ended it
+    let points   = length(time)
+    let last     = points - 1
+    let before   = points - 2
+    let complete = time[$&last] ge stop - cap
+    let watched  = 0
+    let ones     = 0
+    let spacing  = 0
+    let swing    = 0
+    let passes   = 0
+    if complete
 
     * Frame kit: CLK crossing of each edge from the window on
     let rail     = v(vdd_kit)[0]
     let half     = rail / 2
-    let points   = length(time)
-    let last     = points - 1
-    let before   = points - 2
     let above    = v(q_kit) gt half
     let rise     = above[1, $&last] gt above[0, $&before]
     let fall     = above[0, $&before] gt above[1, $&last]
@@ -267,9 +281,6 @@ while step lt steps + 2
     end
 
     * Frame kit: rising Q crossings 2 edges apart, full swing between them
-    let ones     = 0
-    let spacing  = 0
-    let swing    = 0
     let previous = -1
     let j        = 0
     while j lt judged + 2
@@ -300,9 +311,9 @@ while step lt steps + 2
       let j = j + 1
     end
     let passes   = (ones eq judged / 2 + 1) & (spacing eq 0) & (swing eq 0)
-    let complete = time[$&last] ge stop - cap
+    end
     if active_kit
-      echo "rate_step kit step $&step origin $&origin rate $&rate_kit ones $&ones spacing $&spacing swing $&swing passes $&passes complete $&complete"
+      echo "rate_step kit step $&step origin $&origin rate $&rate_kit ones $&ones spacing $&spacing swing $&swing passes $&passes complete $&complete watched $&watched"
     end
     set passes_kit = "$&passes"
 
@@ -392,12 +403,21 @@ alterparam origin = 0
 reset
 tran $&cap $&stop 0 $&cap
 
-* Frame cell: CLK crossing of each edge from the window on
-let rail     = v(vdd_cell)[0]
-let half     = rail / 2
+* Frame cell: a run cut short is judged only if the watch ended it
 let points   = length(time)
 let last     = points - 1
 let before   = points - 2
+let complete = time[$&last] ge stop - cap
+let watched  = 0
+let ones     = 0
+let spacing  = 0
+let swing    = 0
+let passes   = 0
+if complete
+
+* Frame cell: CLK crossing of each edge from the window on
+let rail     = v(vdd_cell)[0]
+let half     = rail / 2
 let above    = v(q_cell) gt half
 let rise     = above[1, $&last] gt above[0, $&before]
 let fall     = above[0, $&before] gt above[1, $&last]
@@ -414,9 +434,6 @@ while j lt edges
 end
 
 * Frame cell: rising Q crossings 2 edges apart, full swing between them
-let ones     = 0
-let spacing  = 0
-let swing    = 0
 let previous = -1
 let j        = 0
 while j lt judged + 2
@@ -447,7 +464,6 @@ while j lt judged + 2
   let j = j + 1
 end
 let passes   = (ones eq judged / 2 + 1) & (spacing eq 0) & (swing eq 0)
-let complete = time[$&last] ge stop - cap
 
 * Frame cell: clock-to-Q of cycles with one Q edge, energy over the window
 let clock     = v(clk_cell)
@@ -490,14 +506,24 @@ let charge    = integ(-i(vdd_cell))
 let head      = cross[0]
 let tail      = cross[$&judged]
 let energy_fj = 1e15 * rail * (charge[$&tail] - charge[$&head]) / judged
+end
 echo "rate_measure cell rate $&compare ones $&ones spacing $&spacing swing $&swing passes $&passes complete $&complete rise_ps $&rise_ps rises $&rises fall_ps $&fall_ps falls $&falls energy_fj $&energy_fj"
+
+* Frame kit: a run cut short is judged only if the watch ended it
+let points   = length(time)
+let last     = points - 1
+let before   = points - 2
+let complete = time[$&last] ge stop - cap
+let watched  = 0
+let ones     = 0
+let spacing  = 0
+let swing    = 0
+let passes   = 0
+if complete
 
 * Frame kit: CLK crossing of each edge from the window on
 let rail     = v(vdd_kit)[0]
 let half     = rail / 2
-let points   = length(time)
-let last     = points - 1
-let before   = points - 2
 let above    = v(q_kit) gt half
 let rise     = above[1, $&last] gt above[0, $&before]
 let fall     = above[0, $&before] gt above[1, $&last]
@@ -514,9 +540,6 @@ while j lt edges
 end
 
 * Frame kit: rising Q crossings 2 edges apart, full swing between them
-let ones     = 0
-let spacing  = 0
-let swing    = 0
 let previous = -1
 let j        = 0
 while j lt judged + 2
@@ -547,7 +570,6 @@ while j lt judged + 2
   let j = j + 1
 end
 let passes   = (ones eq judged / 2 + 1) & (spacing eq 0) & (swing eq 0)
-let complete = time[$&last] ge stop - cap
 
 * Frame kit: clock-to-Q of cycles with one Q edge, energy over the window
 let clock     = v(clk_kit)
@@ -590,6 +612,7 @@ let charge    = integ(-i(vdd_kit))
 let head      = cross[0]
 let tail      = cross[$&judged]
 let energy_fj = 1e15 * rail * (charge[$&tail] - charge[$&head]) / judged
+end
 echo "rate_measure kit rate $&compare ones $&ones spacing $&spacing swing $&swing passes $&passes complete $&complete rise_ps $&rise_ps rises $&rises fall_ps $&fall_ps falls $&falls energy_fj $&energy_fj"
 .endc
 

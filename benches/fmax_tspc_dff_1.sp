@@ -25,8 +25,7 @@ fmax_tspc_dff_1: highest input rate that tspc_dff_1 divides
 * Cells
 * ----------------------------------------------------------------------------
 
-* Gear integration: the trapezoidal rule stopped with 'timestep too small'
-* at the CLK pin in fmin runs at ff, 125 C
+* Gear integration: the trapezoidal rule rang and stopped runs at ff, 125 C
 .option method=gear
 
 .param origin = 0
@@ -95,13 +94,13 @@ let far        = 1.6e+10
 let near       = 2.5e+08
 let resolution = 20
 
+echo "rate_search fmax_tspc_dff_1"
+
 * Frames start at the far end
 let rate_dut    = far
 let passing_dut = near
 let failing_dut = far
 let active_dut  = 1
-
-echo "rate_search fmax_tspc_dff_1"
 let step = 0
 while step lt steps + 2
   * Longest period sets the stop time, shortest the step cap
@@ -120,12 +119,21 @@ while step lt steps + 2
     reset
     tran $&cap $&stop 0 $&cap
 
-    * Frame dut: CLK crossing of each edge from the window on
-    let rail     = v(vdd_dut)[0]
-    let half     = rail / 2
+    * Frame dut: a run cut short is judged only if the watch ended it
     let points   = length(time)
     let last     = points - 1
     let before   = points - 2
+    let complete = time[$&last] ge stop - cap
+    let watched  = 0
+    let ones     = 0
+    let spacing  = 0
+    let swing    = 0
+    let passes   = 0
+    if complete
+
+    * Frame dut: CLK crossing of each edge from the window on
+    let rail     = v(vdd_dut)[0]
+    let half     = rail / 2
     let above    = v(q_dut) gt half
     let rise     = above[1, $&last] gt above[0, $&before]
     let fall     = above[0, $&before] gt above[1, $&last]
@@ -142,9 +150,6 @@ while step lt steps + 2
     end
 
     * Frame dut: rising Q crossings 2 edges apart, full swing between them
-    let ones     = 0
-    let spacing  = 0
-    let swing    = 0
     let previous = -1
     let j        = 0
     while j lt judged + 2
@@ -175,9 +180,9 @@ while step lt steps + 2
       let j = j + 1
     end
     let passes   = (ones eq judged / 2 + 1) & (spacing eq 0) & (swing eq 0)
-    let complete = time[$&last] ge stop - cap
+    end
     if active_dut
-      echo "rate_step dut step $&step origin $&origin rate $&rate_dut ones $&ones spacing $&spacing swing $&swing passes $&passes complete $&complete"
+      echo "rate_step dut step $&step origin $&origin rate $&rate_dut ones $&ones spacing $&spacing swing $&swing passes $&passes complete $&complete watched $&watched"
     end
     set passes_dut = "$&passes"
 

@@ -19,16 +19,20 @@ fmin_tspc_dff_1: lowest input rate that tspc_dff_1 divides
 * The search tries 0.1 MHz first and then 100 MHz, and then bisects between them
 * on a logarithmic scale in 8 steps, 2.7 % apart at the end. Each
 * log line rate_step is one run; benches/rate.py reduce prints the lowest
-* passing rate, the highest over the frames. The time step is capped at
-* 1/20 of the period, so a run costs about as much at 0.1 MHz as at
-* 100 MHz: the solver refines the edges by itself.
+* passing rate, the highest over the frames, searched one after the other.
+* The time step is capped at 1/20 of the period, so a run costs about as
+* much at 0.1 MHz as at 100 MHz: the solver refines the edges by itself.
+*
+* A stage-3 node that stays between 30 and 70 % of VDD for about
+* 0.5 ns is lost: the watch stops the run there and it fails. Without it, runs
+* at 125 C that were losing their state ended in 'timestep too small', the
+* kit's PSP model giving NaN at the CLK pin in such a state.
 
 * ----------------------------------------------------------------------------
 * Cells
 * ----------------------------------------------------------------------------
 
-* Gear integration: the trapezoidal rule stopped with 'timestep too small'
-* at the CLK pin in fmin runs at ff, 125 C
+* Gear integration: the trapezoidal rule rang and stopped runs at ff, 125 C
 .option method=gear
 
 .param origin = 0
@@ -82,6 +86,9 @@ XBACK_DUT D_DUT Q_DUT VDD_DUT 0 sg13g2_inv_1
 XLOAD_DUT Q_DUT DLOAD_DUT QLOAD_DUT VDD 0 tspc_dff_1
 XLOADBACK_DUT DLOAD_DUT QLOAD_DUT VDD 0 sg13g2_inv_1
 .ic v(xdut_DUT.qb) = {origin == 0 ? vdd : 0}
+BWATCH_DUT LOST_DUT 0 V = (v(xdut_DUT.qb) > 0.3 * {vdd}) * (v(xdut_DUT.qb) < 0.7 * {vdd})
+RWATCH_DUT LOST_DUT WATCH_DUT 1k
+CWATCH_DUT WATCH_DUT 0 5e-13
 
 * ----------------------------------------------------------------------------
 * Search
@@ -97,13 +104,13 @@ let far        = 100000
 let near       = 1e+08
 let resolution = 20
 
+echo "rate_search fmin_tspc_dff_1"
+
 * Frames start at the far end
 let rate_dut    = far
 let passing_dut = near
 let failing_dut = far
 let active_dut  = 1
-
-echo "rate_search fmin_tspc_dff_1"
 let step = 0
 while step lt steps + 2
   * Longest period sets the stop time, shortest the step cap
@@ -120,14 +127,25 @@ while step lt steps + 2
     alterparam period_dut = $&period_dut
     alterparam origin = $&origin
     reset
+    stop when v(watch_dut) > 0.5
     tran $&cap $&stop 0 $&cap
+    delete all
+
+    * Frame dut: a run cut short is judged only if the watch ended it
+    let points   = length(time)
+    let last     = points - 1
+    let before   = points - 2
+    let complete = time[$&last] ge stop - cap
+    let watched  = (complete eq 0) & (v(watch_dut)[$&last] gt 0.5)
+    let ones     = 0
+    let spacing  = 0
+    let swing    = 0
+    let passes   = 0
+    if complete
 
     * Frame dut: CLK crossing of each edge from the window on
     let rail     = v(vdd_dut)[0]
     let half     = rail / 2
-    let points   = length(time)
-    let last     = points - 1
-    let before   = points - 2
     let above    = v(q_dut) gt half
     let rise     = above[1, $&last] gt above[0, $&before]
     let fall     = above[0, $&before] gt above[1, $&last]
@@ -144,9 +162,6 @@ while step lt steps + 2
     end
 
     * Frame dut: rising Q crossings 2 edges apart, full swing between them
-    let ones     = 0
-    let spacing  = 0
-    let swing    = 0
     let previous = -1
     let j        = 0
     while j lt judged + 2
@@ -177,9 +192,9 @@ while step lt steps + 2
       let j = j + 1
     end
     let passes   = (ones eq judged / 2 + 1) & (spacing eq 0) & (swing eq 0)
-    let complete = time[$&last] ge stop - cap
+    end
     if active_dut
-      echo "rate_step dut step $&step origin $&origin rate $&rate_dut ones $&ones spacing $&spacing swing $&swing passes $&passes complete $&complete"
+      echo "rate_step dut step $&step origin $&origin rate $&rate_dut ones $&ones spacing $&spacing swing $&swing passes $&passes complete $&complete watched $&watched"
     end
     set passes_dut = "$&passes"
 

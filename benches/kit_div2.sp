@@ -30,8 +30,7 @@ kit_div2: sg13g2_dfrbp_1 as a divide-by-2
 * Cells
 * ----------------------------------------------------------------------------
 
-* Gear integration: the trapezoidal rule stopped with 'timestep too small'
-* at the CLK pin in fmin runs at ff, 125 C
+* Gear integration: the trapezoidal rule rang and stopped runs at ff, 125 C
 .option method=gear
 
 .param origin = 0
@@ -97,13 +96,13 @@ let far        = 1.6e+10
 let near       = 2.5e+08
 let resolution = 20
 
+echo "rate_search kit_div2"
+
 * Frames start at the far end
 let rate_kit    = far
 let passing_kit = near
 let failing_kit = far
 let active_kit  = 1
-
-echo "rate_search kit_div2"
 let step = 0
 while step lt steps + 2
   * Longest period sets the stop time, shortest the step cap
@@ -122,12 +121,21 @@ while step lt steps + 2
     reset
     tran $&cap $&stop 0 $&cap
 
-    * Frame kit: CLK crossing of each edge from the window on
-    let rail     = v(vdd_kit)[0]
-    let half     = rail / 2
+    * Frame kit: a run cut short is judged only if the watch ended it
     let points   = length(time)
     let last     = points - 1
     let before   = points - 2
+    let complete = time[$&last] ge stop - cap
+    let watched  = 0
+    let ones     = 0
+    let spacing  = 0
+    let swing    = 0
+    let passes   = 0
+    if complete
+
+    * Frame kit: CLK crossing of each edge from the window on
+    let rail     = v(vdd_kit)[0]
+    let half     = rail / 2
     let above    = v(q_kit) gt half
     let rise     = above[1, $&last] gt above[0, $&before]
     let fall     = above[0, $&before] gt above[1, $&last]
@@ -144,9 +152,6 @@ while step lt steps + 2
     end
 
     * Frame kit: rising Q crossings 2 edges apart, full swing between them
-    let ones     = 0
-    let spacing  = 0
-    let swing    = 0
     let previous = -1
     let j        = 0
     while j lt judged + 2
@@ -177,9 +182,9 @@ while step lt steps + 2
       let j = j + 1
     end
     let passes   = (ones eq judged / 2 + 1) & (spacing eq 0) & (swing eq 0)
-    let complete = time[$&last] ge stop - cap
+    end
     if active_kit
-      echo "rate_step kit step $&step origin $&origin rate $&rate_kit ones $&ones spacing $&spacing swing $&swing passes $&passes complete $&complete"
+      echo "rate_step kit step $&step origin $&origin rate $&rate_kit ones $&ones spacing $&spacing swing $&swing passes $&passes complete $&complete watched $&watched"
     end
     set passes_kit = "$&passes"
 
@@ -238,12 +243,21 @@ alterparam origin = 0
 reset
 tran $&cap $&stop 0 $&cap
 
-* Frame kit: CLK crossing of each edge from the window on
-let rail     = v(vdd_kit)[0]
-let half     = rail / 2
+* Frame kit: a run cut short is judged only if the watch ended it
 let points   = length(time)
 let last     = points - 1
 let before   = points - 2
+let complete = time[$&last] ge stop - cap
+let watched  = 0
+let ones     = 0
+let spacing  = 0
+let swing    = 0
+let passes   = 0
+if complete
+
+* Frame kit: CLK crossing of each edge from the window on
+let rail     = v(vdd_kit)[0]
+let half     = rail / 2
 let above    = v(q_kit) gt half
 let rise     = above[1, $&last] gt above[0, $&before]
 let fall     = above[0, $&before] gt above[1, $&last]
@@ -260,9 +274,6 @@ while j lt edges
 end
 
 * Frame kit: rising Q crossings 2 edges apart, full swing between them
-let ones     = 0
-let spacing  = 0
-let swing    = 0
 let previous = -1
 let j        = 0
 while j lt judged + 2
@@ -293,7 +304,6 @@ while j lt judged + 2
   let j = j + 1
 end
 let passes   = (ones eq judged / 2 + 1) & (spacing eq 0) & (swing eq 0)
-let complete = time[$&last] ge stop - cap
 
 * Frame kit: clock-to-Q of cycles with one Q edge, energy over the window
 let clock     = v(clk_kit)
@@ -336,6 +346,7 @@ let charge    = integ(-i(vdd_kit))
 let head      = cross[0]
 let tail      = cross[$&judged]
 let energy_fj = 1e15 * rail * (charge[$&tail] - charge[$&head]) / judged
+end
 echo "rate_measure kit rate $&compare ones $&ones spacing $&spacing swing $&swing passes $&passes complete $&complete rise_ps $&rise_ps rises $&rises fall_ps $&fall_ps falls $&falls energy_fj $&energy_fj"
 .endc
 

@@ -38,6 +38,9 @@ STEPS      = 8          # bisection steps after the two ends
 RESOLUTION = 20         # time step cap, in parts of the shortest period
 MEASURING  = 200        # the same for the run at the comparison rate
 COMPARE    = 1e9        # comparison rate of kit_div2 and cmp, Hz
+IDLE       = 1          # period of a frame parked while another searches, s
+WATCHED    = (0.3, 0.7) # a watched node between these shares of VDD is lost
+WATCH_TAU  = 0.5e-9     # for about this long
 LOW_SWING  = 0.1        # Q must fall below and rise above these shares of VDD
 HIGH_SWING = 0.9
 
@@ -70,6 +73,7 @@ class Divider:
     netlist: str
     states:  tuple      # start states, each a tuple of (inner node, level)
     moduli:  tuple      # (tie, N) for each frame
+    watch:   tuple = () # stage-3 nodes that the fmin runs watch
 
     @property
     def width(self):
@@ -82,7 +86,8 @@ DIVIDERS = {
         netlist="XDUT_{F} CLK_{F} Q_{F} VDD_{F} 0 tspc_div2_1\n"
                 "XLOAD_{F} Q_{F} QLOAD_{F} VDD 0 tspc_div2_1",
         states=((("qb", "vdd"),), (("qb", "0"),)),
-        moduli=((None, 2),)),
+        moduli=((None, 2),),
+        watch=("qb",)),
 
     # Toggle loop through a kit inverter, which counts as part of the divider
     "tspc_dff_1": Divider(
@@ -92,7 +97,8 @@ DIVIDERS = {
                 "XLOAD_{F} Q_{F} DLOAD_{F} QLOAD_{F} VDD 0 tspc_dff_1\n"
                 "XLOADBACK_{F} DLOAD_{F} QLOAD_{F} VDD 0 sg13g2_inv_1",
         states=((("qb", "vdd"),), (("qb", "0"),)),
-        moduli=((None, 2),)),
+        moduli=((None, 2),),
+        watch=("qb",)),
 
     # The kit's own divide-by-2: Q_N to D, RESET_B high. A static cell, so
     # the operating point is its one start state.
@@ -207,9 +213,14 @@ SEARCH_NOTE = {
 * The search tries {far} first and then {near}, and then bisects between them
 * on a logarithmic scale in {steps} steps, {resolution:.1f} % apart at the end. Each
 * log line rate_step is one run; benches/rate.py reduce prints the lowest
-* passing rate, the highest over the frames. The time step is capped at
-* 1/{cap} of the period, so a run costs about as much at 0.1 MHz as at
-* 100 MHz: the solver refines the edges by itself.""",
+* passing rate, the highest over the frames, searched one after the other.
+* The time step is capped at 1/{cap} of the period, so a run costs about as
+* much at 0.1 MHz as at 100 MHz: the solver refines the edges by itself.
+*
+* A stage-3 node that stays between {low:g} and {high:g} % of VDD for about
+* {tau:g} ns is lost: the watch stops the run there and it fails. Without it, runs
+* at 125 C that were losing their state ended in 'timestep too small', the
+* kit's PSP model giving NaN at the CLK pin in such a state.""",
 }
 
 MEASURE_NOTE = """\
@@ -224,7 +235,7 @@ def hertz(value):
     return f"{value / 1e9:g} GHz" if value >= 1e9 else f"{value / 1e6:g} MHz"
 
 
-def stimulus(frame):
+def stimulus(frame, watched=False):
     f, F = frame.name, frame.name.upper()
     tie = {None: "", 0: "0", 1: f"VDD_{F}"}[frame.tie]
     lines = [
@@ -249,19 +260,35 @@ def stimulus(frame):
         for origin in reversed(range(len(levels) - 1)):
             value = f"origin == {origin} ? {levels[origin]} : {value}"
         lines.append(f".ic v(xdut_{F}.{node}) = {{{value}}}")
+    if watched and frame.divider.watch:
+        low, high = WATCHED
+        lost = " + ".join(f"(v(xdut_{F}.{node}) > {low} * {{vdd}}) * (v(xdut_{F}.{node}) < {high} * {{vdd}})"
+                          for node in frame.divider.watch)
+        lines += [f"BWATCH_{F} LOST_{F} 0 V = {lost}",
+                  f"RWATCH_{F} LOST_{F} WATCH_{F} 1k",
+                  f"CWATCH_{F} WATCH_{F} 0 {WATCH_TAU / 1e3:g}"]
     return lines
 
 
-def judge(frame, record, measure=False):
+def judge(frame, record, measure=False, watched=False):
     """Nutmeg lines that judge one frame in the plot of the last run."""
     f, n = frame.name, frame.modulus
     lines = f"""\
-* Frame {f}: CLK crossing of each edge from the window on
-let rail     = v(vdd_{f})[0]
-let half     = rail / 2
+* Frame {f}: a run cut short is judged only if the watch ended it
 let points   = length(time)
 let last     = points - 1
 let before   = points - 2
+let complete = time[$&last] ge stop - cap
+let watched  = {f"(complete eq 0) & (v(watch_{f})[$&last] gt 0.5)" if watched else "0"}
+let ones     = 0
+let spacing  = 0
+let swing    = 0
+let passes   = 0
+if complete
+
+* Frame {f}: CLK crossing of each edge from the window on
+let rail     = v(vdd_{f})[0]
+let half     = rail / 2
 let above    = v(q_{f}) gt half
 let rise     = above[1, $&last] gt above[0, $&before]
 let fall     = above[0, $&before] gt above[1, $&last]
@@ -278,9 +305,6 @@ while j lt edges
 end
 
 * Frame {f}: rising Q crossings {n} edges apart, full swing between them
-let ones     = 0
-let spacing  = 0
-let swing    = 0
 let previous = -1
 let j        = 0
 while j lt judged + {n}
@@ -311,7 +335,6 @@ while j lt judged + {n}
   let j = j + 1
 end
 let passes   = (ones eq judged / {n} + 1) & (spacing eq 0) & (swing eq 0)
-let complete = time[$&last] ge stop - cap
 """
     if measure:
         lines += f"""
@@ -357,7 +380,7 @@ let head      = cross[0]
 let tail      = cross[$&judged]
 let energy_fj = 1e15 * rail * (charge[$&tail] - charge[$&head]) / judged
 """
-    lines += f'echo "{record}"\n'
+    lines += f'end\necho "{record}"\n'
     return lines.splitlines()
 
 
@@ -365,29 +388,16 @@ def indent(lines, depth):
     return [("  " * depth + line) if line else "" for line in lines]
 
 
-def control(bench):
-    search = bench.search
-    frames = bench.frames
+def search_block(bench, frames, idle, watched):
+    """Nutmeg lines of one search over frames in step, the idle frames parked."""
     names = [frame.name for frame in frames]
-    lines = [
-        ".control",
-        f"let settle     = {SETTLE}",
-        f"let judged     = {JUDGED}",
-        f"let extra      = {EXTRA}",
-        f"let steps      = {STEPS}",
-        f"let origins    = {bench.origins}",
-        f"let far        = {search.far:g}",
-        f"let near       = {search.near:g}",
-        f"let resolution = {RESOLUTION}",
-        "",
-        "* Frames start at the far end",
-    ]
+    lines = ["* Frames start at the far end"]
     for f in names:
         lines += [f"let rate_{f}    = far",
                   f"let passing_{f} = near",
                   f"let failing_{f} = far",
                   f"let active_{f}  = 1"]
-    lines += ["", f'echo "rate_search {bench.name}"', "let step = 0", "while step lt steps + 2"]
+    lines += ["let step = 0", "while step lt steps + 2"]
 
     body = ["* Longest period sets the stop time, shortest the step cap"]
     body += [f"let period_{f} = 1 / rate_{f}" for f in names]
@@ -400,12 +410,19 @@ def control(bench):
     body += [f"let verdict_{f} = 1" for f in names]
     body += ["", "* Every start state", "let origin = 0", "while origin lt origins"]
     run = [f"alterparam period_{f} = $&period_{f}" for f in names]
-    run += ["alterparam origin = $&origin", "reset", "tran $&cap $&stop 0 $&cap"]
+    run += [f"alterparam period_{frame.name} = {IDLE:g}" for frame in idle]
+    run += ["alterparam origin = $&origin", "reset"]
+    if watched:
+        run += [f"stop when v(watch_{frame.name}) > 0.5" for frame in frames if frame.divider.watch]
+    run += ["tran $&cap $&stop 0 $&cap"]
+    if watched:
+        run += ["delete all"]
     for frame in frames:
         f = frame.name
         record = (f"rate_step {f} step $&step origin $&origin rate $&rate_{f} "
-                  "ones $&ones spacing $&spacing swing $&swing passes $&passes complete $&complete")
-        judged = judge(frame, record)
+                  "ones $&ones spacing $&spacing swing $&swing passes $&passes complete $&complete "
+                  "watched $&watched")
+        judged = judge(frame, record, watched=watched and bool(frame.divider.watch))
         # Records of a frame whose search is over are left out
         judged[-1:] = [f"if active_{f}", "  " + judged[-1], "end", f'set passes_{f} = "$&passes"']
         run += [""] + judged
@@ -448,7 +465,33 @@ def control(bench):
     body += ["if pace eq 0", "  let step = steps + 2", "end"]
     for f in names:
         body += [f"if active_{f} eq 0", f"  let rate_{f} = pace", "end"]
-    lines += indent(body, 1) + ["end"]
+    return lines + indent(body, 1) + ["end"]
+
+
+def control(bench):
+    search = bench.search
+    frames = bench.frames
+    names = [frame.name for frame in frames]
+    lines = [
+        ".control",
+        f"let settle     = {SETTLE}",
+        f"let judged     = {JUDGED}",
+        f"let extra      = {EXTRA}",
+        f"let steps      = {STEPS}",
+        f"let origins    = {bench.origins}",
+        f"let far        = {search.far:g}",
+        f"let near       = {search.near:g}",
+        f"let resolution = {RESOLUTION}",
+        "",
+        f'echo "rate_search {bench.name}"',
+    ]
+    if bench.kind == "fmin":
+        # One frame at a time, since the watch of one frame ends the run
+        for frame in frames:
+            idle = [other for other in frames if other is not frame]
+            lines += [""] + search_block(bench, [frame], idle, watched=True)
+    else:
+        lines += [""] + search_block(bench, frames, [], watched=False)
 
     if bench.measures:
         lines += ["", "* Comparison rate, from the operating point",
@@ -473,7 +516,8 @@ def deck(bench):
     span = math.log2(search.near / search.far) if search.near > search.far else math.log2(search.far / search.near)
     resolution = 100 * (2 ** (span / 2 ** STEPS) - 1)
     note = SEARCH_NOTE["fmin" if bench.kind == "fmin" else "fmax"].format(
-        far=hertz(search.far), near=hertz(search.near), steps=STEPS, resolution=resolution, cap=RESOLUTION)
+        far=hertz(search.far), near=hertz(search.near), steps=STEPS, resolution=resolution, cap=RESOLUTION,
+        low=100 * WATCHED[0], high=100 * WATCHED[1], tau=WATCH_TAU * 1e9)
     lines = [
         f"{bench.name}: {bench.title}",
         BANNER,
@@ -491,14 +535,13 @@ def deck(bench):
     if bench.measures:
         lines += ["*"] + MEASURE_NOTE.format(compare=COMPARE / 1e9).splitlines()
     lines += ["", BANNER, "* Cells", BANNER, "",
-              "* Gear integration: the trapezoidal rule stopped with 'timestep too small'",
-              "* at the CLK pin in fmin runs at ff, 125 C",
+              "* Gear integration: the trapezoidal rule rang and stopped runs at ff, 125 C",
               ".option method=gear",
               "",
               ".param origin = 0",
               "VDD VDD 0 {vdd}"]
     for frame in bench.frames:
-        lines += [""] + stimulus(frame)
+        lines += [""] + stimulus(frame, watched=bench.kind == "fmin")
     lines += ["", BANNER, "* Search", BANNER, ""]
     lines += control(bench)
     lines += ["", ".end"]
@@ -520,7 +563,7 @@ class RateError(Exception):
 
 STEP_LINE = re.compile(
     r"^rate_step (\S+) step (\S+) origin (\S+) rate (\S+) ones (\S+) spacing (\S+) swing (\S+) "
-    r"passes (\S+) complete (\S+)\s*$")
+    r"passes (\S+) complete (\S+) watched (\S+)\s*$")
 MEASURE_LINE = re.compile(
     r"^rate_measure (\S+) rate (\S+) ones (\S+) spacing (\S+) swing (\S+) passes (\S+) complete (\S+) "
     r"rise_ps (\S+) rises (\S+) fall_ps (\S+) falls (\S+) energy_fj (\S+)\s*$")
@@ -563,9 +606,14 @@ def verdict(frame, ones, spacing, swing, passes, where):
     return bool(passes)
 
 
-def finished(text, where):
-    if count(text, where) != 1:
-        raise RateError(f"{where}: the transient stopped before its end")
+def finished(text, where, watch="0"):
+    """A run ends at its stop time, or earlier only when the watch ended it."""
+    complete, watched = count(text, where), count(watch, where)
+    if complete == 1 and watched == 0:
+        return False
+    if complete == 0 and watched == 1:
+        return True
+    raise RateError(f"{where}: the transient stopped before its end")
 
 
 def read_log(bench, text):
@@ -585,9 +633,11 @@ def read_log(bench, text):
                 raise RateError(f"{where}: garbled record {line!r}")
             frame = frames[found.group(1)]
             fields = found.groups()
-            finished(fields[8], where)
+            lost = finished(fields[8], where, fields[9])
             passes = verdict(frame, count(fields[4], where), count(fields[5], where),
                              count(fields[6], where), count(fields[7], where), where)
+            if lost and passes:
+                raise RateError(f"{where}: a run that the watch ended passes")
             runs.append(Run(frame.name, count(fields[1], where), count(fields[2], where),
                             number(fields[3], where), passes))
         elif line.startswith("rate_measure"):

@@ -37,7 +37,7 @@ def synthetic(name, frames, kind):
     built = []
     for frame, modulus, states in frames:
         divider = rate.Divider(cell=f"synthetic_{frame}", netlist="", states=((),) * states,
-                               moduli=((None, modulus),))
+                               moduli=((None, modulus),), watch=("synthetic",))
         built.append(rate.Frame(frame, divider, None, modulus))
     return rate.Bench(name, kind, tuple(built), "synthetic", "Synthetic")
 
@@ -73,9 +73,10 @@ def q_source(name, f, pattern, modulus, origin, rise, fall, high, low):
 
 
 def frame_circuit(frame, modulus, origins, inside=(0, UNBOUNDED), outside="by1", rise=40e-12,
-                  fall=40e-12, high=1.0, low=0.0, current=0.0, modulus_inside=None):
-    """Nodes VDD_F, CLK_F and Q_F of one synthetic frame. Q divides by the
-    modulus while the rate is inside the band, and follows outside beyond it."""
+                  fall=40e-12, high=1.0, low=0.0, current=0.0, modulus_inside=None, watch=False):
+    """Nodes VDD_F, CLK_F, Q_F and WATCH_F of one synthetic frame. Q divides by
+    the modulus while the rate is inside the band, and follows outside beyond
+    it; with watch, WATCH_F rises there after five cycles."""
     f, F = frame, frame.upper()
     cycles = rate.SETTLE + rate.JUDGED + rate.EXTRA
     clock = ["0 0"] + [f"{{{k} * period_{f}}} 0 {{{k} * period_{f} + {RAMP}}} {{vdd}} "
@@ -94,6 +95,11 @@ def frame_circuit(frame, modulus, origins, inside=(0, UNBOUNDED), outside="by1",
     for origin in reversed(range(origins - 1)):
         choice = f"(origin == {origin} ? v(qgood{origin}_{f}) : {choice})"
     lines.append(f"BQ_{F} Q_{F} 0 V = inside_{f} > 0.5 ? {choice} : v(qbad_{f})")
+    if watch:
+        lines.append(f"VWATCH_{F} WATCH_{F} 0 PWL(0 0 {{5 * period_{f}}} 0 {{5 * period_{f} + {RAMP}}} "
+                     f"{{1 - inside_{f}}})")
+    else:
+        lines.append(f"VWATCH_{F} WATCH_{F} 0 0")
     return lines
 
 
@@ -162,6 +168,21 @@ def test_fmin_takes_higher_modulus_in_both_orders(tmp_path, limits):
     figure = rate.figures(bench, text)["fmin_mhz"] * 1e6
 
     assert max(limits) <= figure <= max(limits) * FMIN_BRACKET
+
+
+# A watch that ends a run fails it, and the search goes on past it
+def test_watch_ends_run_as_failing(tmp_path):
+    bench = synthetic("fmin_synthetic", [("dut", 2, 2)], "fmin")
+    limit = 2.9e6
+    text = run_synthetic(tmp_path, bench, [frame_circuit("dut", 2, 2, inside=(limit, UNBOUNDED),
+                                                         outside="divide", watch=True)])
+
+    stopped = [record for record in step_records(text) if record[19] == "1"]
+    figure = rate.figures(bench, text)["fmin_mhz"] * 1e6
+
+    assert stopped and all(record[17] == "0" and record[15] == "0" for record in stopped)
+    assert all(float(record[7]) < limit for record in stopped)
+    assert limit <= figure <= limit * FMIN_BRACKET
 
 
 # Design-review finding R5: a correct divide-by-3 passes from every start state
@@ -254,7 +275,7 @@ def replay(bench, limits, far_end=None):
             ones = rate.JUDGED // frame.modulus + 1 if passes else 0
             for origin in range(bench.origins):
                 lines.append(f"rate_step {frame.name} step {step} origin {origin} rate {now['rate']:.6g} "
-                             f"ones {ones} spacing 0 swing 0 passes {int(passes)} complete 1")
+                             f"ones {ones} spacing 0 swing 0 passes {int(passes)} complete 1 watched 0")
             if step == 0:
                 now["active"] = not passes
                 now["rate"] = search.near
@@ -328,6 +349,9 @@ def test_reduction_of_good_log():
     (lambda lines: [line.replace("ones 13", "ones 1e") for line in lines], "not a number"),
     (lambda lines: lines[:4] + [lines[4].replace("swing 0", "swing")] + lines[5:], "garbled"),
     (lambda lines: lines[:4] + [lines[4].replace("complete 1", "complete 0")] + lines[5:], "stopped"),
+    (lambda lines: lines[:4] + [lines[4].replace("watched 0", "watched 1")] + lines[5:], "stopped"),
+    (lambda lines: lines[:4] + [lines[4].replace("complete 1 watched 0", "complete 0 watched 1")]
+     + lines[5:], "watch ended passes"),
     (lambda lines: [line.replace("passes 1", "passes 0") for line in lines], "does not follow"),
     (lambda lines: [line.replace(" dut ", " other ") for line in lines], "garbled"),
     (lambda lines: lines[1:], "no rate_search"),
