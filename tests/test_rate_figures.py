@@ -243,3 +243,122 @@ def test_energy_against_switched_capacitance(tmp_path, name):
 
     # Crowbar current and CLK coupling come on top of the capacitive charge
     assert 1.0 <= measured / estimate_fj <= 1.5
+
+
+# ----------------------------------------------------------------------------
+# Lowest rate against C dV / I
+# ----------------------------------------------------------------------------
+
+FAST_HOT = ("ff", 1.32, 125)
+
+
+def hold_sweep(folder, name, held, forced, swept, corner, sweep=(0.0, 0.6, 0.01)):
+    """Currents that the extracted cell drives into each forced node while
+    the swept node is stepped, the others held."""
+    path, inner = extracted(name)
+    process, vdd, temp = corner
+    lines = [f"hold leakage of {name}", f".lib {MODELS} mos_{process}", f".temp {temp}", f".param vdd = {vdd}",
+             "VDDS VDD 0 {vdd}"]
+    for line in inner.splitlines():
+        if line.strip() and not line.startswith("*"):
+            lines.append(" ".join("0" if word == "VSS" else word for word in line.split()))
+    for node, level in {**held, **forced}.items():
+        lines.append(f"VF_{node} {node} 0 DC {level * vdd}")
+    lines += [".control", "set num_threads=1", f"dc VF_{swept} {sweep[0]} {sweep[1]} {sweep[2]}"]
+    lines += [f"let into_{node} = i(vf_{node})" for node in forced]
+    lines += ["wrdata sweep.txt " + " ".join(f"into_{node}" for node in forced), ".endc", ".end"]
+
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(INIT, folder / ".spiceinit")
+    (folder / "hold.sp").write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2")
+    run = subprocess.run(["ngspice", "-b", "hold.sp"], cwd=folder, env=environment,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    rows = [[float(value) for value in line.split()] for line in (folder / "sweep.txt").read_text().splitlines()]
+    expected = round((sweep[1] - sweep[0]) / sweep[2]) + 1
+    assert len(rows) == expected and all(len(row) == 2 * len(forced) for row in rows)
+    # wrdata writes the sweep value before each vector
+    return [row[0] for row in rows], {node: [row[2 * k + 1] for row in rows] for k, node in enumerate(forced)}
+
+
+def hot_capacitances(folder, name, state, corner, frequency=1e9):
+    path, inner = extracted(name)
+    process, vdd, temp = corner
+    lines = [f"node capacitance of {name}", f".lib {MODELS} mos_{process}", f".temp {temp}",
+             f".param vdd = {vdd}", "VDDS VDD 0 {vdd}"]
+    for line in inner.splitlines():
+        if line.strip() and not line.startswith("*"):
+            lines.append(" ".join("0" if word == "VSS" else word for word in line.split()))
+    for node, level in state.items():
+        lines += [f".param ac_{node} = 0", f"VF_{node} {node} 0 DC {level * vdd} AC {{ac_{node}}}"]
+    lines += [".control", "set num_threads=1"]
+    for node in state:
+        lines += [f"alterparam ac_{node} = 1", "reset", f"ac lin 1 {frequency:g} {frequency:g}",
+                  f"let farad = -imag(i(vf_{node})) / (2 * pi * {frequency:g})",
+                  f'echo "node {node} $&farad"', f"alterparam ac_{node} = 0", "setplot const", "destroy all"]
+    lines += [".endc", ".end"]
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(INIT, folder / ".spiceinit")
+    (folder / "capacitance.sp").write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2")
+    run = subprocess.run(["ngspice", "-b", "capacitance.sp"], cwd=folder, env=environment,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    found = {line.split()[1]: float(line.split()[2]) for line in run.stdout.splitlines()
+             if line.startswith("node ")}
+    assert set(found) == set(state), run.stdout[-2000:]
+    return found
+
+
+def collapse_time(voltages, into_x, out_of_y, c_x, c_y, lost_y, step=1e-11, limit=1e-5):
+    """Time for X to leak up while Y discharges through the stage-2
+    pull-down that X opens, until Y has lost lost_y of charge."""
+    def at(values, v):
+        k = min(max(i for i in range(len(voltages)) if voltages[i] <= v), len(voltages) - 2)
+        share = (v - voltages[k]) / (voltages[k + 1] - voltages[k])
+        return values[k] + share * (values[k + 1] - values[k])
+
+    time, v_x, charge = 0.0, voltages[0], 0.0
+    while charge < lost_y:
+        assert time < limit, "Y holds: no collapse within the limit"
+        v_x = min(v_x + at(into_x, v_x) / c_x * step, voltages[-1])
+        charge += at(out_of_y, v_x) * step
+        time += step
+    return time
+
+
+def test_collapse_time_of_constant_currents():
+    voltages = [0.0, 1.0]
+    # X rises at 1 V/us under 1 nA on 1 fF; Y loses 10 nA whatever X does
+    time = collapse_time(voltages, [1e-9, 1e-9], [1e-8, 1e-8], 1e-15, 1e-15, 0.5e-15, step=1e-12)
+
+    assert time == pytest.approx(0.5e-15 / 1e-8, rel=1e-3)
+
+
+# The stage-1 node X of tspc_dff_1 floats low while CLK is high and D has
+# gone low behind the new Q. It leaks up through the CLK pMOS and opens the
+# stage-2 pull-down, and the held-high Y collapses: the lost state at the
+# lowest rate. CLK high lasts half a period.
+@pytest.mark.xfail(strict=True, reason="the fmin search of tspc_dff_1 at ff, 1.32 V, 125 C printed no "
+                   "figure: two of its runs ended in 'timestep too small' before the watch stopped them")
+def test_dff_fmin_against_leak_of_x(tmp_path):
+    corner = FAST_HOT
+    vdd = corner[1]
+    held = {"CLK": 1, "D": 0, "Q": 1, "qb": 0}
+    voltages, currents = hold_sweep(tmp_path / "sweep", "tspc_dff_1", held, {"x": 0, "y": 1}, "x", corner)
+    state = {**held, "x": 0, "y": 1, "sa": 1, "sc": 0, "sd": 0}
+    capacitances = hot_capacitances(tmp_path / "capacitance", "tspc_dff_1", state, corner)
+
+    # A source current is positive into its + node, which is the cell's drive
+    # into the node; Y's current comes out of the cell
+    into_x = currents["x"]
+    out_of_y = [-value for value in currents["y"]]
+    assert min(into_x) > 0 and min(out_of_y) > 0
+    time = collapse_time(voltages, into_x, out_of_y, capacitances["x"], capacitances["y"],
+                         capacitances["y"] * vdd / 2)
+    estimate = 1 / (2 * time)
+
+    measured = printed(FIXTURES / "fmin_tspc_dff_1.fast_1p32V_m40C.temp125.csv", "fmin_tspc_dff_1") * 1e6
+
+    assert 0.6 <= measured / estimate <= 1.4
