@@ -100,6 +100,15 @@ DIVIDERS = {
         moduli=((None, 2),),
         watch=("qb",)),
 
+    # Toggle loop through the merged NAND: A = Q and B high give Q+ = !Q
+    "tspc_nanddff_1": Divider(
+        cell="tspc_nanddff_1",
+        netlist="XDUT_{F} CLK_{F} Q_{F} VDD_{F} Q_{F} VDD_{F} 0 tspc_nanddff_1\n"
+                "XLOAD_{F} Q_{F} QLOAD_{F} VDD QLOAD_{F} VDD 0 tspc_nanddff_1",
+        states=((("qb", "vdd"),), (("qb", "0"),)),
+        moduli=((None, 2),),
+        watch=("qb",)),
+
     # The kit's own divide-by-2: Q_N to D, RESET_B high. A static cell, so
     # the operating point is its one start state.
     KIT: Divider(
