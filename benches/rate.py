@@ -17,7 +17,7 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -170,7 +170,7 @@ def benches():
             f"lowest input rate that {name} divides",
             f"Lowest input rate that {name} divides")
         # A prescaler is compared in its divide-by-2 frame, as the kit divides
-        cell = frames_of(divider, "cell")[0]
+        cell = replace(frames_of(divider)[0], name="cell")
         kit = frames_of(DIVIDERS[KIT], "kit")[0]
         found[f"cmp_{name}"] = Bench(
             f"cmp_{name}", "cmp", (cell, kit),

@@ -186,6 +186,14 @@ SWITCHED = {
 }
 
 
+@pytest.fixture(scope="module", autouse=True)
+def extraction():
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    run = subprocess.run(["signoff", "extract", "signoff/cells.toml", *sorted(SWITCHED)], cwd=ROOT,
+                         env=environment, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
 def extracted(name):
     path = ROOT / "build" / "extracted" / f"{name}.spice"
     assert path.exists(), f"{path} is missing: run signoff extract first"
