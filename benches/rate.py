@@ -3,13 +3,10 @@
 # Rate benches: their decks and their figures
 # ----------------------------------------------------------------------------
 
-"""Write the fmax, fmin, kit_div2 and cmp decks, and reduce their logs.
+"""Decks of the rate benches, and their figures from the logs.
 
-    python benches/rate.py write            decks of every bench below
-    python benches/rate.py reduce BENCH     figures from $SIGNOFF_DIR/run.log
-
-The decks run the searches; the reduction prints the figures, and refuses a
-log whose records are missing, garbled or out of the search's order.
+The decks run the searches. The reduction replays each search from its log
+lines and refuses a log whose lines are missing, garbled or out of order.
 """
 
 import argparse
@@ -397,7 +394,7 @@ def indent(lines, depth):
     return [("  " * depth + line) if line else "" for line in lines]
 
 
-def search_block(bench, frames, idle, watched):
+def search_block(frames, idle, watched):
     """Nutmeg lines of one search over frames in step, the idle frames parked."""
     names = [frame.name for frame in frames]
     lines = ["* Frames start at the far end"]
@@ -498,9 +495,9 @@ def control(bench):
         # One frame at a time, since the watch of one frame ends the run
         for frame in frames:
             idle = [other for other in frames if other is not frame]
-            lines += [""] + search_block(bench, [frame], idle, watched=True)
+            lines += [""] + search_block([frame], idle, watched=True)
     else:
-        lines += [""] + search_block(bench, frames, [], watched=False)
+        lines += [""] + search_block(frames, [], watched=False)
 
     if bench.measures:
         lines += ["", "* Comparison rate, from the operating point",
