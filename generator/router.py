@@ -175,6 +175,15 @@ class Graph:
         self.edges = []                       # (a, b, kind, length)
         self.build_edges()
 
+        # Geometry that every pass asks again, kept once per graph
+        self.legal_pads = {}
+        self.poly_clear = {}
+        self.pinches = {}
+        self.bridges = {}
+        self.pad_clashes = {}
+        self.close = self.spacing_neighbours()
+        self.pad_close = {}
+
     def rows(self, layer):
         if layer == METAL2 and self.problem.metal2_rows:
             return self.problem.metal2_rows
@@ -263,11 +272,117 @@ class Graph:
                 if layer == METAL1 and (METAL2, x, y) in self.index:
                     self.edges.append((a, self.index[(METAL2, x, y)], "via_" + turn, 0))
 
+    # spacing neighbours of each node, with the bucket order of the model's sweep
+    def spacing_neighbours(self):
+        close = [[] for _ in self.nodes]
+        for layer in LAYERS:
+            reach = 2 * HALF[layer] + SPACE[layer]
+            cells = {}
+            for i, (alayer, x, y) in enumerate(self.nodes):
+                if alayer == layer:
+                    cells.setdefault((x // reach, y // reach), []).append(i)
+            for i, (alayer, x, y) in enumerate(self.nodes):
+                if alayer != layer:
+                    continue
+                mine = square(x, y, HALF[layer])
+                order = 0
+                for cx in (x // reach - 1, x // reach, x // reach + 1):
+                    for cy in (y // reach - 1, y // reach, y // reach + 1):
+                        for j in cells.get((cx, cy), ()):
+                            _, xj, yj = self.nodes[j]
+                            if j > i and gap(mine, square(xj, yj, HALF[layer])) < SPACE[layer]:
+                                close[i].append((order, j))
+                        order += 1
+        return close
+
+    def pad_neighbours(self, kind, x, y):
+        """Nodes within spacing of a pad, each with its layer and bucket order."""
+        key = (kind, x, y)
+        if key not in self.pad_close:
+            reach = 1000
+            found = []
+            for place, (layer, mine) in enumerate(self.pad(kind, x, y).items()):
+                order = 0
+                for cx in (x // reach - 1, x // reach, x // reach + 1):
+                    for cy in (y // reach - 1, y // reach, y // reach + 1):
+                        for i in self.near_nodes(reach).get((layer, cx, cy), ()):
+                            _, xi, yi = self.nodes[i]
+                            if gap(mine, square(xi, yi, HALF[layer])) < SPACE[layer]:
+                                found.append((place, order, i))
+                        order += 1
+            self.pad_close[key] = found
+        return self.pad_close[key]
+
+    def near_nodes(self, reach):
+        if getattr(self, "buckets", None) is None:
+            self.buckets = {}
+            for i, (layer, x, y) in enumerate(self.nodes):
+                self.buckets.setdefault((layer, x // reach, y // reach), []).append(i)
+        return self.buckets
+
+    def pad_clash(self, kind, x, y, okind, ox, oy):
+        """Whether two pads of different nets, or two cuts of any nets, break spacing."""
+        key = (kind, x, y, okind, ox, oy)
+        if key not in self.pad_clashes:
+            boxes, oboxes = self.pad(kind, x, y), self.pad(okind, ox, oy)
+            spaced = any(gap(boxes[layer], oboxes[layer]) < SPACE[layer] for layer in boxes.keys() & oboxes.keys())
+            cut = False
+            if kind[:3] == okind[:3] == "con" and (ox, oy) != (x, y):
+                cut = gap(square(x, y, CUT_HALF), square(ox, oy, CUT_HALF)) < rule("Cnt.b")
+            if kind[:3] == okind[:3] == "via" and (ox, oy) != (x, y):
+                cut = gap(square(x, y, VIA_HALF), square(ox, oy, VIA_HALF)) < rule("V1.b")
+            self.pad_clashes[key] = (spaced, cut)
+        return self.pad_clashes[key]
+
+    def pinch(self, layer, first, second):
+        key = (layer, first, second)
+        if key not in self.pinches:
+            self.pinches[key] = pinched(first, second, layer)
+        return self.pinches[key]
+
+    def bridge(self, layer, first, second):
+        """Nodes that would join two pieces at full width, in sweep order."""
+        key = (layer, first, second)
+        if key not in self.bridges:
+            x1, y1 = min(first[0], second[0]), min(first[1], second[1])
+            x2, y2 = max(first[2], second[2]), max(first[3], second[3])
+            found = []
+            for x in self.problem.columns:
+                if not x1 <= x <= x2:
+                    continue
+                for y in self.problem.rows:
+                    if not y1 <= y <= y2:
+                        continue
+                    i = self.index.get((layer, x, y))
+                    if i is None:
+                        continue
+                    mine = square(x, y, HALF[layer])
+                    if all(gap(mine, piece) < SPACE[layer] and not pinched(mine, piece, layer)
+                           for piece in (first, second)):
+                        found.append(i)
+            self.bridges[key] = found
+        return self.bridges[key]
+
+    def poly_legal(self, e):
+        """A poly wire off its own gate keeps Gat.d from every Activ."""
+        if e not in self.poly_clear:
+            a, b, _, _ = self.edges[e]
+            (_, xa, ya), (_, xb, yb) = self.nodes[a], self.nodes[b]
+            rectangle = hull(square(xa, ya, HALF[POLY]), square(xb, yb, HALF[POLY]))
+            self.poly_clear[e] = all(gap(rectangle, active) >= rule("Gat.d") for active in self.problem.active)
+        return self.poly_clear[e]
+
     # pads of contacts, vias and pins, each as boxes per layer
     def pad(self, kind, x, y):
         return {layer: square(x, y, half) for layer, half in PADS[kind].items()}
 
     def pad_legal(self, net, kind, x, y):
+        key = (net, kind, x, y)
+        if key not in self.legal_pads:
+            self.legal_pads[key] = self.pad_allowed(net, kind, x, y)
+        return self.legal_pads[key]
+
+    def pad_allowed(self, net, kind, x, y):
         boxes = self.pad(kind, x, y)
         for layer, mine in boxes.items():
             if not within(mine, self.problem.bounds[layer]):
@@ -315,11 +430,8 @@ class Model:
                 (_, _, ya), (_, _, yb) = graph.nodes[a], graph.nodes[b]
                 if ya == yb and ya != track:
                     continue
-            if kind == POLY and not graph.joined(a, b):
-                (_, xa, ya), (_, xb, yb) = graph.nodes[a], graph.nodes[b]
-                rectangle = hull(square(xa, ya, HALF[POLY]), square(xb, yb, HALF[POLY]))
-                if any(gap(rectangle, active) < rule("Gat.d") for active in problem.active):
-                    continue
+            if kind == POLY and not graph.joined(a, b) and not graph.poly_legal(e):
+                continue
             if kind.startswith(("contact", "via")):
                 _, x, y = graph.nodes[a]
                 if not graph.pad_legal(net, kind, x, y):
@@ -455,66 +567,37 @@ class Model:
             else:
                 taken[i] = next(iter(literals.values()))
 
-        columns, rows = graph.problem.columns, graph.problem.rows
-        for layer in LAYERS:
-            reach = 2 * HALF[layer] + SPACE[layer]
-            members = [i for i in by_node if graph.nodes[i][0] == layer]
-            cells = {}
-            for i in members:
-                _, x, y = graph.nodes[i]
-                cells.setdefault((x // reach, y // reach), []).append(i)
-            for i in members:
-                _, x, y = graph.nodes[i]
-                mine = square(x, y, HALF[layer])
-                for cx in (x // reach - 1, x // reach, x // reach + 1):
-                    for cy in (y // reach - 1, y // reach, y // reach + 1):
-                        for j in cells.get((cx, cy), ()):
-                            if j <= i:
-                                continue
-                            _, xj, yj = graph.nodes[j]
-                            if gap(mine, square(xj, yj, HALF[layer])) >= SPACE[layer]:
-                                continue
-                            self.exclude(by_node[i], taken[j], by_node[j])
-                            self.exclude(by_node[j], taken[i], by_node[i])
+        rank = {i: number for number, i in enumerate(by_node)}
+        for i in sorted(by_node, key=lambda i: (LAYERS.index(graph.nodes[i][0]), rank[i])):
+            neighbours = sorted((order, rank[j], j) for order, j in graph.close[i] if j in by_node)
+            for _, _, j in neighbours:
+                self.exclude(by_node[i], taken[j], by_node[j])
+                self.exclude(by_node[j], taken[i], by_node[i])
 
         # pads against nodes, and pads against pads of other nets
         reach = 1000
-        nodes_near = {}
-        for i in by_node:
-            layer, x, y = graph.nodes[i]
-            nodes_near.setdefault((layer, x // reach, y // reach), []).append(i)
-        pad_boxes = [(net, kind, x, y, literal, graph.pad(kind, x, y)) for net, kind, x, y, literal in self.pads]
         pads_near = {}
-        for number, (net, kind, x, y, literal, boxes) in enumerate(pad_boxes):
+        for number, (net, kind, x, y, literal) in enumerate(self.pads):
             pads_near.setdefault((x // reach, y // reach), []).append(number)
 
-        for number, (net, kind, x, y, literal, boxes) in enumerate(pad_boxes):
-            for layer, mine in boxes.items():
-                for cx in (x // reach - 1, x // reach, x // reach + 1):
-                    for cy in (y // reach - 1, y // reach, y // reach + 1):
-                        for i in nodes_near.get((layer, cx, cy), ()):
-                            _, xi, yi = graph.nodes[i]
-                            if gap(mine, square(xi, yi, HALF[layer])) >= SPACE[layer]:
-                                continue
-                            own = by_node[i].get(net)
-                            model.AddBoolOr([literal.Not(), taken[i].Not()] + ([own] if own is not None else []))
+        for number, (net, kind, x, y, literal) in enumerate(self.pads):
+            close = sorted((place, order, rank[i], i) for place, order, i in graph.pad_neighbours(kind, x, y)
+                           if i in by_node)
+            for _, _, _, i in close:
+                own = by_node[i].get(net)
+                model.AddBoolOr([literal.Not(), taken[i].Not()] + ([own] if own is not None else []))
 
             for cx in (x // reach - 1, x // reach, x // reach + 1):
                 for cy in (y // reach - 1, y // reach, y // reach + 1):
                     for second in pads_near.get((cx, cy), ()):
                         if second <= number:
                             continue
-                        other, okind, ox, oy, oliteral, oboxes = pad_boxes[second]
+                        other, okind, ox, oy, oliteral = self.pads[second]
                         if (ox, oy) == (x, y) and other == net and kind[:3] == okind[:3]:
                             model.AddBoolOr([literal.Not(), oliteral.Not()])
                             continue
-                        clash = other != net and any(gap(boxes[layer], oboxes[layer]) < SPACE[layer]
-                                                     for layer in boxes.keys() & oboxes.keys())
-                        if kind[:3] == okind[:3] == "con" and (ox, oy) != (x, y):
-                            clash |= gap(square(x, y, CUT_HALF), square(ox, oy, CUT_HALF)) < rule("Cnt.b")
-                        if kind[:3] == okind[:3] == "via" and (ox, oy) != (x, y):
-                            clash |= gap(square(x, y, VIA_HALF), square(ox, oy, VIA_HALF)) < rule("V1.b")
-                        if clash:
+                        spaced, cut = graph.pad_clash(kind, x, y, okind, ox, oy)
+                        if cut or spaced and other != net:
                             model.AddBoolOr([literal.Not(), oliteral.Not()])
 
     # A net's own pieces that would meet in a notch or a neck need a corner node between them.
@@ -546,7 +629,7 @@ class Model:
                             olayer, oshape, oliteral, oplaces = items[other]
                             if literal is None and oliteral is None:
                                 continue
-                            if literal is oliteral or not pinched(shape, oshape, layer):
+                            if literal is oliteral or not graph.pinch(layer, shape, oshape):
                                 continue
                             clause = [term.Not() for term in (literal, oliteral) if term is not None]
                             if self.bridged(net, layer, shape, oshape, clause):
@@ -555,26 +638,13 @@ class Model:
     def bridged(self, net, layer, first, second, clause):
         """Add to the clause every node that would join both pieces at full width."""
         graph = self.graph
-        x1, y1 = min(first[0], second[0]), min(first[1], second[1])
-        x2, y2 = max(first[2], second[2]), max(first[3], second[3])
-        for x in graph.problem.columns:
-            if not x1 <= x <= x2:
+        for i in graph.bridge(layer, first, second):
+            owner = graph.owner.get(i)
+            if owner is not None and owner != net or owner is None and (net, i) not in self.node:
                 continue
-            for y in graph.problem.rows:
-                if not y1 <= y <= y2:
-                    continue
-                i = graph.index.get((layer, x, y))
-                if i is None:
-                    continue
-                owner = graph.owner.get(i)
-                if owner is not None and owner != net or owner is None and (net, i) not in self.node:
-                    continue
-                mine = square(x, y, HALF[layer])
-                if all(gap(mine, piece) < SPACE[layer] and not pinched(mine, piece, layer)
-                       for piece in (first, second)):
-                    if owner == net:
-                        return False
-                    clause.append(self.node[(net, i)])
+            if owner == net:
+                return False
+            clause.append(self.node[(net, i)])
         return True
 
     def exclude(self, mine, taken, theirs):
