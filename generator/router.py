@@ -51,10 +51,13 @@ CONTACT_COST     = 200
 VIA_COST         = 400
 METAL2_WEIGHT    = 1000000
 
+BLOCK            = 1000     # bucket of the fixed-shape index, nm
+
 SEED             = 1
 FEASIBLE_LIMIT   = 40.0     # deterministic time of each pass, not seconds
 TRIAL_LIMIT      = 10.0
 LENGTH_LIMIT     = 2.0
+MAZE_ROUNDS      = 48       # rounds of negotiation before a maze routing is given up
 
 
 class RoutingError(Exception):
@@ -89,6 +92,7 @@ class Problem:
     feasible_limit: float = FEASIBLE_LIMIT
     trial_limit:    float = TRIAL_LIMIT
     length_limit:   float = LENGTH_LIMIT
+    maze_rounds:    int = MAZE_ROUNDS
 
 
 @dataclass
@@ -118,11 +122,19 @@ def square(x, y, half):
 
 def gap(first, second):
     """Euclidean gap between two boxes, negative where they overlap."""
-    dx = max(first[0] - second[2], second[0] - first[2])
-    dy = max(first[1] - second[3], second[1] - first[3])
-    if dx < 0 and dy < 0:
-        return max(dx, dy)
-    return hypot(max(dx, 0), max(dy, 0))
+    dx = first[0] - second[2]
+    if second[0] - first[2] > dx:
+        dx = second[0] - first[2]
+    dy = first[1] - second[3]
+    if second[1] - first[3] > dy:
+        dy = second[1] - first[3]
+    if dx <= 0 and dy <= 0:
+        return dx if dx > dy else dy
+    if dx <= 0:
+        return dy
+    if dy <= 0:
+        return dx
+    return hypot(dx, dy)
 
 
 def pinched(first, second, layer):
@@ -183,6 +195,10 @@ class Graph:
         self.pad_clashes = {}
         self.close = self.spacing_neighbours()
         self.pad_close = {}
+        self.openings = {}
+        self.ends = {}
+        self.box_close = {}
+        self.pinched_by = {}
 
     def rows(self, layer):
         if layer == METAL2 and self.problem.metal2_rows:
@@ -192,7 +208,7 @@ class Graph:
     # ownership and legality
     def classify(self):
         problem = self.problem
-        blocking = {layer: [] for layer in LAYERS}
+        self.blocking_near = {}
         shape_nodes = []
         for shape in problem.fixed:
             owned = [i for i, (layer, x, y) in enumerate(self.nodes)
@@ -203,7 +219,10 @@ class Graph:
                     raise RoutingError(f"{problem.name}: fixed shapes of {previous} and {shape.net} overlap")
                 self.owner[i] = shape.net
             boxes = [shape.box] + [square(x, y, HALF[layer]) for layer, x, y in (self.nodes[i] for i in owned)]
-            blocking[shape.layer].append((shape.net, boxes))
+            for box in boxes:
+                for cx in range(box[0] // BLOCK, box[2] // BLOCK + 1):
+                    for cy in range(box[1] // BLOCK, box[3] // BLOCK + 1):
+                        self.blocking_near.setdefault((shape.layer, cx, cy), []).append((shape.net, box))
             shape_nodes.append((shape, set(owned)))
             self.fixed_boxes.setdefault(shape.net, []).append((shape.layer, shape.box, owned))
 
@@ -234,14 +253,22 @@ class Graph:
             mine = square(x, y, HALF[layer])
             if layer == POLY and any(gap(mine, active) < rule("Gat.d") for active in problem.active):
                 continue
-            near = {net for net, boxes in blocking[layer]
-                    if any(gap(mine, other) < SPACE[layer] for other in boxes)}
+            near = self.blockers(layer, mine)
             if len(near) > 1 or near & {"VDD", "VSS"} or near - wired:
                 continue
             for net in self.nets:
                 if not near or net in near:
                     self.legal[net].add(i)
-        self.blocking = blocking
+
+    def blockers(self, layer, box):
+        """Nets whose fixed shapes come closer to a box than the layer's spacing."""
+        near = set()
+        for cx in range(box[0] // BLOCK - 1, box[2] // BLOCK + 2):
+            for cy in range(box[1] // BLOCK - 1, box[3] // BLOCK + 2):
+                for net, other in self.blocking_near.get((layer, cx, cy), ()):
+                    if net not in near and gap(box, other) < SPACE[layer]:
+                        near.add(net)
+        return near
 
     def joined(self, a, b):
         """Both nodes lie in one terminal group, so the edge is drawn already."""
@@ -320,6 +347,34 @@ class Graph:
                 self.buckets.setdefault((layer, x // reach, y // reach), []).append(i)
         return self.buckets
 
+    def box_neighbours(self, layer, box):
+        """Nodes of a layer closer to a box than the layer's spacing."""
+        key = (layer, box)
+        if key not in self.box_close:
+            reach = 1000
+            buckets = self.near_nodes(reach)
+            found = []
+            for cx in range(box[0] // reach - 1, box[2] // reach + 2):
+                for cy in range(box[1] // reach - 1, box[3] // reach + 2):
+                    for i in buckets.get((layer, cx, cy), ()):
+                        _, x, y = self.nodes[i]
+                        if gap(box, square(x, y, HALF[layer])) < SPACE[layer]:
+                            found.append(i)
+            self.box_close[key] = sorted(found)
+        return self.box_close[key]
+
+    def pinching(self, layer, shape):
+        """Nodes of a layer whose squares nearly meet a shape, each with its square."""
+        key = (layer, shape)
+        if key not in self.pinched_by:
+            found = []
+            for j in self.box_neighbours(layer, shape):
+                other = square(*self.nodes[j][1:], HALF[layer])
+                if pinched(shape, other, layer):
+                    found.append((j, other))
+            self.pinched_by[key] = found
+        return self.pinched_by[key]
+
     def pad_clash(self, kind, x, y, okind, ox, oy):
         """Whether two pads of different nets, or two cuts of any nets, break spacing."""
         key = (kind, x, y, okind, ox, oy)
@@ -372,6 +427,56 @@ class Graph:
             self.poly_clear[e] = all(gap(rectangle, active) >= rule("Gat.d") for active in self.problem.active)
         return self.poly_clear[e]
 
+    # what each net may use
+    def allowed(self, net, metal2):
+        """Edges open to a net, with or without its Metal2 and vias."""
+        key = (net, bool(metal2))
+        if key not in self.openings:
+            self.openings[key] = list(self.open_edges(net, metal2))
+        return self.openings[key]
+
+    def open_edges(self, net, metal2):
+        legal = self.legal[net]
+        track = self.problem.tracks.get(net)
+        for e, (a, b, kind, length) in enumerate(self.edges):
+            if a not in legal or b not in legal:
+                continue
+            if kind == METAL2 or kind.startswith("via"):
+                if not metal2:
+                    continue
+            if kind == METAL1 and track is not None:
+                (_, _, ya), (_, _, yb) = self.nodes[a], self.nodes[b]
+                if ya == yb and ya != track:
+                    continue
+            if kind == POLY and not self.joined(a, b) and not self.poly_legal(e):
+                continue
+            if kind.startswith(("contact", "via")):
+                _, x, y = self.nodes[a]
+                if not self.pad_legal(net, kind, x, y):
+                    continue
+            yield e
+
+    def terminals(self, net):
+        """Terminal groups, root first, and the pin pads a pin net may take."""
+        if net not in self.ends:
+            problem = self.problem
+            groups = sorted((list(group) for group in self.groups[net]), key=lambda group: (len(group), group))
+            pin_points = []
+            if net in problem.pins:
+                for x, y in problem.pin_points:
+                    i = self.index.get((METAL1, x, y))
+                    if i is None or i not in self.legal[net]:
+                        continue
+                    for kind in ("pin_h", "pin_v"):
+                        if self.pad_legal(net, kind, x, y):
+                            pin_points.append((i, kind))
+                if not pin_points:
+                    raise RoutingError(f"{problem.name}: pin {net} has no free point on the pin grid")
+            if len(groups) + bool(pin_points) < 2 and not groups:
+                raise RoutingError(f"{problem.name}: net {net} has no terminal")
+            self.ends[net] = (groups, pin_points)
+        return self.ends[net]
+
     # pads of contacts, vias and pins, each as boxes per layer
     def pad(self, kind, x, y):
         return {layer: square(x, y, half) for layer, half in PADS[kind].items()}
@@ -387,9 +492,8 @@ class Graph:
         for layer, mine in boxes.items():
             if not within(mine, self.problem.bounds[layer]):
                 return False
-            for owner, others in self.blocking[layer]:
-                if owner != net and any(gap(mine, other) < SPACE[layer] for other in others):
-                    return False
+            if self.blockers(layer, mine) - {net}:
+                return False
         if kind.startswith("contact"):
             cut = square(x, y, CUT_HALF)
             for active in self.problem.active:
@@ -413,30 +517,10 @@ class Model:
         self.enable = {}
         self.length = []
         self.metal2_length = []
+        self.arcs = {}                        # (net, terminal, e) -> (forward, backward)
+        self.upper = {net: [] for net in self.metal2}     # net -> its Metal2 and via literals
+        self.taken = {}
         self.build()
-
-    def allowed_edges(self, net):
-        graph, problem = self.graph, self.graph.problem
-        legal = graph.legal[net]
-        metal2 = net in self.metal2
-        track = problem.tracks.get(net)
-        for e, (a, b, kind, length) in enumerate(graph.edges):
-            if a not in legal or b not in legal:
-                continue
-            if kind == METAL2 or kind.startswith("via"):
-                if not metal2:
-                    continue
-            if kind == METAL1 and track is not None:
-                (_, _, ya), (_, _, yb) = graph.nodes[a], graph.nodes[b]
-                if ya == yb and ya != track:
-                    continue
-            if kind == POLY and not graph.joined(a, b) and not graph.poly_legal(e):
-                continue
-            if kind.startswith(("contact", "via")):
-                _, x, y = graph.nodes[a]
-                if not graph.pad_legal(net, kind, x, y):
-                    continue
-            yield e
 
     def build(self):
         graph, model = self.graph, self.model
@@ -448,23 +532,10 @@ class Model:
             enable = model.NewBoolVar(f"route_{net}")
             self.enable[net] = enable
 
-            groups = [list(group) for group in graph.groups[net]]
-            pin_points = []
-            if net in problem.pins:
-                for x, y in problem.pin_points:
-                    i = graph.index.get((METAL1, x, y))
-                    if i is None or i not in graph.legal[net]:
-                        continue
-                    for kind in ("pin_h", "pin_v"):
-                        if graph.pad_legal(net, kind, x, y):
-                            pin_points.append((i, kind))
-                if not pin_points:
-                    raise RoutingError(f"{problem.name}: pin {net} has no free point on the pin grid")
+            groups, pin_points = graph.terminals(net)
             if len(groups) + bool(pin_points) < 2:
-                if not groups:
-                    raise RoutingError(f"{problem.name}: net {net} has no terminal")
                 continue
-            edges = list(self.allowed_edges(net))
+            edges = graph.allowed(net, net in self.metal2)
 
             def used(i):
                 if i in graph.owner:
@@ -475,7 +546,6 @@ class Model:
                 return self.node[key]
 
             # one path of arcs from the root group to each other terminal
-            groups.sort(key=lambda group: (len(group), group))
             terminals = [("group", group) for group in groups[1:]]
             if pin_points:
                 terminals.append(("pin", pin_points))
@@ -510,6 +580,7 @@ class Model:
                 self.length.append(cost * literal)
                 if kind == METAL2 or kind.startswith("via"):
                     self.metal2_length.append((length or VIA_COST) * literal)
+                    self.upper.setdefault(net, []).append(literal)
                 if kind.startswith(("contact", "via")):
                     _, x, y = graph.nodes[a]
                     self.pads.append((net, kind, x, y, literal))
@@ -517,11 +588,12 @@ class Model:
             # Free arcs join every node of a fixed group, so one node of each serves as its end
             root = groups[0][0]
             carried = {e: [] for e, literal in literals.items() if literal is not None}
-            for what, nodes in terminals:
+            for number, (what, nodes) in enumerate(terminals):
                 balance = {}
                 for e, literal in literals.items():
                     a, b, _, _ = graph.edges[e]
                     forward, backward = model.NewBoolVar(""), model.NewBoolVar("")
+                    self.arcs[(net, number, e)] = (forward, backward)
                     if literal is not None:
                         model.AddImplication(forward, literal)
                         model.AddImplication(backward, literal)
@@ -566,6 +638,7 @@ class Model:
                 model.Add(sum(literals.values()) == taken[i])
             else:
                 taken[i] = next(iter(literals.values()))
+        self.taken = taken
 
         rank = {i: number for number, i in enumerate(by_node)}
         for i in sorted(by_node, key=lambda i: (LAYERS.index(graph.nodes[i][0]), rank[i])):
@@ -574,12 +647,7 @@ class Model:
                 self.exclude(by_node[i], taken[j], by_node[j])
                 self.exclude(by_node[j], taken[i], by_node[i])
 
-        # pads against nodes, and pads against pads of other nets
-        reach = 1000
-        pads_near = {}
-        for number, (net, kind, x, y, literal) in enumerate(self.pads):
-            pads_near.setdefault((x // reach, y // reach), []).append(number)
-
+        # pads against nodes
         for number, (net, kind, x, y, literal) in enumerate(self.pads):
             close = sorted((place, order, rank[i], i) for place, order, i in graph.pad_neighbours(kind, x, y)
                            if i in by_node)
@@ -587,53 +655,75 @@ class Model:
                 own = by_node[i].get(net)
                 model.AddBoolOr([literal.Not(), taken[i].Not()] + ([own] if own is not None else []))
 
+        # pads against pads of other nets, and cuts against cuts of any net
+        reach = 1000
+        holders = {}
+        for net, kind, x, y, literal in self.pads:
+            holders.setdefault((kind, x, y), []).append((net, literal))
+        places = sorted(holders)
+        order = {key: number for number, key in enumerate(places)}
+        near = {}
+        for key in places:
+            near.setdefault((key[1] // reach, key[2] // reach), []).append(key)
+        for key in places:
+            kind, x, y = key
             for cx in (x // reach - 1, x // reach, x // reach + 1):
                 for cy in (y // reach - 1, y // reach, y // reach + 1):
-                    for second in pads_near.get((cx, cy), ()):
-                        if second <= number:
+                    for other in near.get((cx, cy), ()):
+                        if order[other] < order[key]:
                             continue
-                        other, okind, ox, oy, oliteral = self.pads[second]
-                        if (ox, oy) == (x, y) and other == net and kind[:3] == okind[:3]:
-                            model.AddBoolOr([literal.Not(), oliteral.Not()])
-                            continue
+                        okind, ox, oy = other
+                        twin = (ox, oy) == (x, y) and kind[:3] == okind[:3]
                         spaced, cut = graph.pad_clash(kind, x, y, okind, ox, oy)
-                        if cut or spaced and other != net:
-                            model.AddBoolOr([literal.Not(), oliteral.Not()])
+                        if not (twin or spaced or cut):
+                            continue
+                        for first, (net, literal) in enumerate(holders[key]):
+                            for second, (onet, oliteral) in enumerate(holders[other]):
+                                if other == key and second <= first:
+                                    continue
+                                if cut or spaced and net != onet or twin and net == onet and other != key:
+                                    model.AddBoolOr([literal.Not(), oliteral.Not()])
 
     # A net's own pieces that would meet in a notch or a neck need a corner node between them.
     def necks(self):
         graph, model = self.graph, self.model
         reach = 1000
-        for net in graph.nets:
-            items = []
-            for (owner, i), literal in self.node.items():
-                if owner == net:
-                    layer, x, y = graph.nodes[i]
-                    items.append((layer, square(x, y, HALF[layer]), literal, [(x, y)]))
-            for owner, kind, x, y, literal in self.pads:
-                if owner == net:
-                    for layer, shape in graph.pad(kind, x, y).items():
-                        items.append((layer, shape, literal, [(x, y)]))
-            for layer, shape, owned in graph.fixed_boxes.get(net, ()):
-                items.append((layer, shape, None, [graph.nodes[i][1:] for i in owned]))
+        nodes = {}
+        for (net, i), literal in self.node.items():
+            nodes.setdefault(net, []).append((i, literal))
+        pads = {}
+        for net, kind, x, y, literal in self.pads:
+            for layer, shape in graph.pad(kind, x, y).items():
+                pads.setdefault(net, []).append((layer, shape, literal))
 
+        for net in graph.nets:
+            mine = {i: literal for i, literal in nodes.get(net, ())}
+            fixed = [(layer, shape, None) for layer, shape, _ in graph.fixed_boxes.get(net, ())]
+            pairs = []
+            for i, literal in nodes.get(net, ()):
+                layer, x, y = graph.nodes[i]
+                shape = square(x, y, HALF[layer])
+                pairs.extend((layer, shape, literal, other, mine[j]) for j, other in graph.pinching(layer, shape)
+                             if j > i and j in mine)
+            for layer, shape, literal in pads.get(net, []) + fixed:
+                pairs.extend((layer, shape, literal, other, mine[j]) for j, other in graph.pinching(layer, shape)
+                             if j in mine)
+            boxes = pads.get(net, []) + fixed
             near = {}
-            for number, (layer, shape, _, _) in enumerate(items):
+            for number, (layer, shape, _) in enumerate(boxes):
                 near.setdefault((layer, shape[0] // reach, shape[1] // reach), []).append(number)
-            for number, (layer, shape, literal, places) in enumerate(items):
+            for number, (layer, shape, literal) in enumerate(boxes):
                 for cx in (shape[0] // reach - 1, shape[0] // reach, shape[0] // reach + 1):
                     for cy in (shape[1] // reach - 1, shape[1] // reach, shape[1] // reach + 1):
                         for other in near.get((layer, cx, cy), ()):
-                            if other <= number:
-                                continue
-                            olayer, oshape, oliteral, oplaces = items[other]
-                            if literal is None and oliteral is None:
-                                continue
-                            if literal is oliteral or not graph.pinch(layer, shape, oshape):
-                                continue
-                            clause = [term.Not() for term in (literal, oliteral) if term is not None]
-                            if self.bridged(net, layer, shape, oshape, clause):
-                                model.AddBoolOr(clause)
+                            _, oshape, oliteral = boxes[other]
+                            if other > number and (literal is not None or oliteral is not None) \
+                                    and literal is not oliteral and graph.pinch(layer, shape, oshape):
+                                pairs.append((layer, shape, literal, oshape, oliteral))
+            for layer, shape, literal, oshape, oliteral in pairs:
+                clause = [term.Not() for term in (literal, oliteral) if term is not None]
+                if self.bridged(net, layer, shape, oshape, clause):
+                    model.AddBoolOr(clause)
 
     def bridged(self, net, layer, first, second, clause):
         """Add to the clause every node that would join both pieces at full width."""
@@ -682,6 +772,77 @@ def hint_from(model, engine):
         model.model.AddHint(model.model.GetIntVarFromProtoIndex(index), solution[index])
 
 
+def hint_sketch(model, sketch):
+    """Start a pass from a maze routing, with a value for every variable."""
+    graph = model.graph
+    values = [0] * len(model.model.Proto().variables)
+    for literal in model.enable.values():
+        values[literal.Index()] = 1
+
+    def set_node(net, i):
+        literal = model.node.get((net, i))
+        if literal is not None:
+            values[literal.Index()] = 1
+
+    for net, used in sketch.edges.items():
+        links = {}
+        for e in used:
+            literal = model.edge.get((net, e))
+            if literal is None:
+                return False
+            values[literal.Index()] = 1
+            a, b, _, _ = graph.edges[e]
+            set_node(net, a)
+            set_node(net, b)
+            links.setdefault(a, []).append((e, b))
+            links.setdefault(b, []).append((e, a))
+        for e in graph.allowed(net, net in model.metal2):
+            a, b, kind, _ = graph.edges[e]
+            if kind in (POLY, METAL1, METAL2) and graph.joined(a, b):
+                links.setdefault(a, []).append((e, b))
+                links.setdefault(b, []).append((e, a))
+        pin = sketch.pins.get(net)
+        if pin is not None:
+            literal = model.pin.get((net,) + pin)
+            if literal is None:
+                return False
+            values[literal.Index()] = 1
+            set_node(net, pin[0])
+
+        # each terminal's arcs along the tree from the root
+        groups, pin_points = graph.terminals(net)
+        ends = [group[0] for group in groups[1:]] + ([pin[0]] if pin_points and pin else [])
+        before = {groups[0][0]: None}
+        queue = [groups[0][0]]
+        for node in queue:
+            for e, other in sorted(links.get(node, ())):
+                if other not in before:
+                    before[other] = (node, e)
+                    queue.append(other)
+        for number, end in enumerate(ends):
+            if end not in before:
+                return False
+            node = end
+            while before[node] is not None:
+                previous, e = before[node]
+                arcs = model.arcs.get((net, number, e))
+                if arcs is None:
+                    return False
+                forward = graph.edges[e][0] == previous
+                values[arcs[0 if forward else 1].Index()] = 1
+                node = previous
+
+    occupied = {i for (net, i), literal in model.node.items() if values[literal.Index()]}
+    for i, literal in model.taken.items():
+        if i in occupied:
+            values[literal.Index()] = 1
+
+    model.model.ClearHints()
+    for index, value in enumerate(values):
+        model.model.AddHint(model.model.GetIntVarFromProtoIndex(index), value)
+    return True
+
+
 def within_solution(model, engine):
     """Keep the length pass to the wires and nodes that the feasible routing used.
 
@@ -716,24 +877,28 @@ def result(model, engine, passes):
 
 def route(problem, report=print):
     """Metal1 and poly first; Metal2 on the fewest nets only once that is proven impossible."""
+    from generator.maze import Maze           # the maze imports this module
+
     passes = []
     graph = Graph(problem)
 
-    def attempt(name, metal2, limit, objective=False, hint=None, tolerate=False):
+    def attempt(name, metal2, limit, sketch=None, tolerate=False):
         model = Model(graph, metal2)
         model.model.AddAssumptions(list(model.enable.values()))
-        if objective:
-            model.model.Minimize(METAL2_WEIGHT * sum(model.metal2_length) + sum(model.length))
-        if hint is not None:
-            hint_from(model, hint)
-            within_solution(model, hint)
+        if sketch is not None:
+            hint_sketch(model, sketch)
         engine = solver(limit)
         status = engine.Solve(model.model)
+        note = f" from a maze routing of {sketch.rounds} rounds" if sketch is not None else ""
+        record(name, engine, status, limit, tolerate, note=note)
+        return model, engine, status
+
+    def record(name, engine, status, limit, tolerate=False, objective=False, note=""):
         entry = Pass(name, STATUS.get(status, str(status)))
         if objective and status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             entry.objective, entry.bound = engine.ObjectiveValue(), engine.BestObjectiveBound()
         passes.append(entry)
-        text = f"{problem.name}: routing pass {name}: {entry.status}"
+        text = f"{problem.name}: routing pass {name}{note}: {entry.status}"
         if entry.objective is not None:
             text += f", objective {entry.objective:.0f}, bound {entry.bound:.0f}"
         report(text)
@@ -742,32 +907,107 @@ def route(problem, report=print):
                                f"of {limit} deterministic units")
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE, cp_model.INFEASIBLE, cp_model.UNKNOWN):
             raise RoutingError(f"{problem.name}: routing pass {name} ended {entry.status}")
-        return model, engine, status
 
-    def finish(metal2, found):
-        model, engine, _ = attempt("length", metal2, problem.length_limit, objective=True, hint=found)
+    def finish(model, found):
+        """Shorten the found routing within its own wires, on the same model."""
+        model.model.Minimize(METAL2_WEIGHT * sum(model.metal2_length) + sum(model.length))
+        hint_from(model, found)
+        within_solution(model, found)
+        engine = solver(problem.length_limit)
+        status = engine.Solve(model.model)
+        record("length", engine, status, problem.length_limit, objective=True)
         routing = result(model, engine, passes)
         report(f"{problem.name}: Metal2 on {', '.join(routing.metal2) or 'no net'}")
         return routing
 
+    def trial(model, name, nets, limit):
+        closed = [literal.Not() for net in model.metal2 - set(nets) - set(problem.metal2)
+                  for literal in model.upper[net]]
+        model.model.ClearAssumptions()
+        model.model.AddAssumptions(list(model.enable.values()) + closed)
+        engine = solver(limit)
+        status = engine.Solve(model.model)
+        record(name, engine, status, limit, tolerate=True)
+        model.model.ClearAssumptions()
+        model.model.AddAssumptions(list(model.enable.values()))
+        return engine, status
+
+    def lighten(model, found):
+        """Take Metal2 off one net at a time while every other net keeps its wires."""
+        owned = {}
+        for key, literal in list(model.node.items()) + list(model.edge.items()) + list(model.pin.items()):
+            owned.setdefault(key[0], []).append(literal)
+        for (net, _, _), arcs in model.arcs.items():
+            owned.setdefault(net, []).extend(arcs)
+        kept = [net for net in sorted(model.metal2) if any(found.Value(literal) for literal in model.upper[net])]
+        for net in list(kept):
+            if len(kept) == 1:
+                break
+            fixed = [literal if found.Value(literal) else literal.Not()
+                     for other, literals in owned.items() if other != net for literal in literals]
+            model.model.ClearAssumptions()
+            model.model.AddAssumptions(list(model.enable.values()) + fixed
+                                       + [literal.Not() for literal in model.upper[net]])
+            hint_from(model, found)
+            engine = solver(problem.trial_limit)
+            status = engine.Solve(model.model)
+            record(f"metal2 off {net}", engine, status, problem.trial_limit, tolerate=True)
+            if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+                found = engine
+                kept.remove(net)
+        model.model.ClearAssumptions()
+        model.model.AddAssumptions(list(model.enable.values()))
+        return found
+
+    def settled(metal2=(), rounds=None):
+        sketch = Maze(graph, metal2).route(rounds or problem.maze_rounds)
+        if sketch is None or sketch.conflicts:
+            return None
+        return sketch
+
     # Metal1 and poly, feasibility only
-    model, engine, status = attempt("feasibility", (), problem.feasible_limit)
+    model, engine, status = attempt("feasibility", (), problem.feasible_limit, sketch=settled())
     if status != cp_model.INFEASIBLE:
-        return finish((), engine)
+        return finish(model, engine)
     core = sorted(net for net, literal in model.enable.items()
                   if literal.Index() in engine.SufficientAssumptionsForInfeasibility())
 
-    # Metal2 on one net of the conflict at a time, where that is decided at a
-    # shorter limit, then on the whole conflict, then on every net
-    for net in core:
-        model, engine, status = attempt(f"metal2 on {net}", (net,), problem.trial_limit, tolerate=True)
+    # Metal2 where a maze routing settles with it, open first to the conflict
+    # and then to every net. Where that takes more than one net onto Metal2,
+    # a maze with Metal2 on one of them alone may settle too, and the solver
+    # then takes Metal2 off each net that can do without while the rest stay.
+    for opened in (core, graph.nets):
+        sketch = settled(opened)
+        if sketch is None:
+            continue
+        if len(sketch.metal2) > 1:
+            for net in sketch.metal2:
+                single = settled((net,), problem.maze_rounds // 2)
+                if single is not None:
+                    sketch = single
+                    break
+        model, engine, status = attempt(f"metal2 on {' '.join(sketch.metal2)}", sketch.metal2,
+                                        problem.feasible_limit, sketch=sketch, tolerate=True)
         if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            return finish((net,), engine)
-    for metal2 in (tuple(core), tuple(graph.nets)):
-        model, engine, status = attempt(f"metal2 on {' '.join(metal2)}", metal2, problem.feasible_limit)
-        if status != cp_model.INFEASIBLE:
-            return finish(metal2, engine)
-        last = sorted(net for net, literal in model.enable.items()
-                      if literal.Index() in engine.SufficientAssumptionsForInfeasibility())
+            return finish(model, lighten(model, engine))
+
+    # Otherwise the solver alone, with Metal2 on one net of the conflict at a
+    # time where that is decided at a shorter limit, then on the whole
+    # conflict, then on every net. One model serves the conflict, and each
+    # trial closes the Metal2 of the other nets by assumptions.
+    model = Model(graph, core)
+    for net in core:
+        engine, status = trial(model, f"metal2 on {net}", (net,), problem.trial_limit)
+        if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            return finish(model, engine)
+    if len(core) > 1:
+        engine, status = trial(model, f"metal2 on {' '.join(core)}", core, problem.feasible_limit)
+        if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            return finish(model, lighten(model, engine))
+    model, engine, status = attempt(f"metal2 on {' '.join(graph.nets)}", graph.nets, problem.feasible_limit)
+    if status != cp_model.INFEASIBLE:
+        return finish(model, lighten(model, engine))
+    last = sorted(net for net, literal in model.enable.items()
+                  if literal.Index() in engine.SufficientAssumptionsForInfeasibility())
     raise RoutingError(f"{problem.name}: no routing even with Metal2; conflict among nets "
                        f"{', '.join(last) or 'not found'}")

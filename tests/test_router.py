@@ -96,7 +96,16 @@ def test_proven_infeasible_names_the_nets():
 
 def test_undecided_at_a_tiny_limit_fails():
     with pytest.raises(RoutingError, match="routing pass feasibility undecided"):
-        router.route(problem(CROSSING, feasible_limit=1e-6), report=quiet)
+        router.route(problem(CROSSING, feasible_limit=1e-6, maze_rounds=0), report=quiet)
+
+
+def test_maze_routing_decides_a_tiny_limit():
+    lines = []
+
+    routing = router.route(problem(CROSSING, feasible_limit=1e-6), report=lines.append)
+
+    assert lines[0].startswith("case: routing pass feasibility from a maze routing of ")
+    assert routing.passes[0].status in ("OPTIMAL", "FEASIBLE")
 
 
 def test_net_without_terminal_fails():
