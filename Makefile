@@ -30,8 +30,9 @@ MATRICES  := $(wildcard cells/*/*.mtx tests/cases/*.mtx tests/cases/chapter/*.mt
 # Kept out of the stage call below, whose arguments split at commas
 WALKED_CHECKS := drc,lvs
 
-# Test cases the unit tests count; the benchmark's own case is left out
-CASE_MATRICES := $(filter-out tests/cases/presc23_rough.mtx,$(wildcard tests/cases/*.mtx tests/cases/chapter/*.mtx))
+# Test cases the unit tests count; the benchmark's own cases are left out
+BENCHMARK_MATRICES := tests/cases/presc23_rough.mtx tests/cases/presc23_draft.mtx
+CASE_MATRICES      := $(filter-out $(BENCHMARK_MATRICES),$(wildcard tests/cases/*.mtx tests/cases/chapter/*.mtx))
 CASE_GDS      := $(CASE_MATRICES:tests/cases/%.mtx=build/cases/%.gds)
 CASE_SITES    := 40
 
