@@ -398,18 +398,26 @@ signoff/pending.
 :Severity: medium
 :Fix: The generator's wiring step is a grid graph solved by OR-Tools CP-SAT in
    passes. A first pass asks only for a feasible routing on Metal1 and poly.
-   Only when that pass is proven infeasible do later passes allow Metal2,
-   first on one net of the conflict at a time, then on the whole conflict and
-   then on every net. A single-net trial still undecided at its shorter limit
-   is skipped, and its status is printed. A last pass shortens the chosen
-   routing within that routing's own wires. Each pass prints its status,
-   objective and bound. A pass that must decide and ends undecided fails the
-   build, and a model proven infeasible fails it with the nets of the conflict
-   found.
+   Only when that pass is proven infeasible do later passes allow Metal2. A
+   negotiated maze routing with Metal2 open to the conflict, and then to every
+   net, names the nets that take it, and the solver then tries to take Metal2
+   off each of them while the other nets keep their wires. Where no maze
+   routing settles, Metal2 is tried on one net of the conflict at a time, then
+   on the whole conflict and then on every net. A single-net trial still
+   undecided at its shorter limit is skipped, and its status is printed. A
+   settled maze routing is the starting point of its pass. A last pass
+   shortens the chosen routing within that routing's own wires. Each pass
+   prints its status, objective and bound. A pass that must decide and ends
+   undecided fails the build, and a model proven infeasible fails it with the
+   nets of the conflict found.
 :Test: tests/test_router.py routes a crossing without Metal2, a case that
    needs Metal2 and one that does not. It fails a proven infeasible case with
-   its nets named and a case left undecided at a tiny limit, and it checks that
-   the routing does not depend on the order of the nets.
+   its nets named and a case left undecided at a tiny limit without a maze
+   routing, and it checks that the routing does not depend on the order of
+   the nets. tests/test_maze.py checks that a settled maze routing is a
+   solution of the model at once, that it is the same twice, and that a
+   routing with conflicts left, no round, an unreachable terminal or an edge
+   the model lacks is refused.
 :Status: done.
 
 7.4 R4, CI budget rows from estimates

@@ -6,7 +6,7 @@ Divider and prescaler cells for IHP SG13G2, drawn on the row template of the kit
 
 Each cell is written as a layout matrix in the notation of CMOS Logic Building Blocks, section 5.5. The project's generator, written in Python 3.12 on KLayout's Python module, compiles the matrix into GDS and a LEF abstract. A hand-written CDL schematic beside each matrix is the LVS reference. The command `signoff` judges the result against the specification's limits in signoff/cells.limits.toml.
 
-The generator places the matrix columns and then wires every net of the cell at once on a grid graph of GatPoly, Metal1 and Metal2, solved by OR-Tools CP-SAT with one worker and a fixed seed. Metal2 is allowed only once a pass on Metal1 and poly alone is proven infeasible, and the build prints each pass's status and the nets that take Metal2.
+The generator places the matrix columns and then wires every net of the cell at once on a grid graph of GatPoly, Metal1 and Metal2, solved by OR-Tools CP-SAT with one worker and a fixed seed. Before each pass a negotiated maze routing on the same graph looks for a routing that breaks none of the model's rules, and where one settles it is the solver's starting point. Metal2 is allowed only once a pass on Metal1 and poly alone is proven infeasible, and the build prints each pass's status and the nets that take Metal2.
 
 The library today holds tspc_dff_1 and tspc_div2_1. Every other part of the plan is a row of signoff/pending.
 
