@@ -419,12 +419,12 @@ def wiring(cell, placement, gates, routing, problem, fixed_metal):
             candidate.metal.insert(node_box(router.METAL1, x, y, router.PADS[kind][router.METAL1]))
             candidate.pin = (x, y)
 
-        # close notches and slots between pieces of one net
-        candidate.metal = candidate.metal.merged().sized(rule("M1.b") // 2).sized(-(rule("M1.b") // 2))
-        candidate.poly = candidate.poly.merged().sized(rule("Gat.b") // 2).sized(-(rule("Gat.b") // 2))
-        candidate.metal2 = candidate.metal2.merged().sized(rule("M2.b") // 2 + 1).sized(-(rule("M2.b") // 2 + 1))
+        candidate.metal = close_notches(candidate.metal, NOTCH_HALF["metal"])
+        candidate.poly = close_notches(candidate.poly, NOTCH_HALF["poly"])
+        candidate.metal2 = close_notches(candidate.metal2, NOTCH_HALF["metal2"])
 
-    # minimum areas, grown only into free room
+    # Grow minimum areas into free room only. A grown piece may end beside
+    # another piece of its own net, so its notches are closed again.
     result = [pieces[net] for net in problem.nets]
     frame_metal = rails(placement.width) + fixed_metal
     inside = margins(placement.width)
@@ -436,7 +436,8 @@ def wiring(cell, placement, gates, routing, problem, fixed_metal):
                     others += getattr(other, layer)
             if layer == "metal":
                 others += frame_metal
-            setattr(candidate, layer, grow_to_area(getattr(candidate, layer), area, others, space, inside[layer]))
+            grown = grow_to_area(getattr(candidate, layer), area, others, space, inside[layer])
+            setattr(candidate, layer, close_notches(grown, NOTCH_HALF[layer]))
     for candidate in result:
         candidate.boxes = rectangles(candidate.metal)
         candidate.boxes2 = rectangles(candidate.metal2)
@@ -455,6 +456,20 @@ def margins(width):
 def rails(width):
     return (db.Region(box(0, -RAIL_HALF, width, RAIL_HALF))
             + db.Region(box(0, ROW_HEIGHT - RAIL_HALF, width, ROW_HEIGHT + RAIL_HALF)))
+
+
+# Half of each spacing rule. Metal2 keeps the one nanometre more that its
+# gaps have been closed with since the first router.
+NOTCH_HALF = {
+    "metal":  rule("M1.b") // 2,
+    "poly":   rule("Gat.b") // 2,
+    "metal2": rule("M2.b") // 2 + 1,
+}
+
+
+def close_notches(region, half):
+    """Fill notches and slots up to twice half wide between pieces of one net."""
+    return region.merged().sized(half).sized(-half)
 
 
 def grow_to_area(region, area, others, space, inside):
