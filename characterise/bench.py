@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 from characterise import ngspice
 from characterise.library import STEPS, WIDEN, WINDOW_PS
+from characterise.logic import MAX_RISES, LogicError, evaluate, parse, spelled
 
 # Full swing of a straight ramp whose 20 % to 80 % time is the slew
 RAMP_PER_SLEW = 1 / 0.6
@@ -16,6 +17,11 @@ RAMP_PER_SLEW = 1 / 0.6
 PUSH_OUT = 0.02
 
 TMAX = "10p"
+
+# A search's transient runs this far past its last measurement. ngspice can
+# end a run one rounding step short of its stop time, and a measurement at
+# exactly that time then fails (seen at 10.5 ns).
+TAIL = 0.1
 
 # Q load of the searches
 SEARCH_LOAD_PF = 0.001
@@ -48,6 +54,18 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
+def netlist(cell):
+    return cell.netlist or ngspice.netlist(cell.name)
+
+
+def source(pin, text):
+    return f"v{pin.lower()} {pin.lower()} 0 {text}"
+
+
+def clock_source(changes, slew_ns):
+    return source("CLK", edges("0", changes, slew_ns))
+
+
 def instance(cell):
     nets = [port.lower() for port in cell.ports]
     return f"xdut {' '.join(nets)} {cell.name}"
@@ -62,7 +80,7 @@ def start_lines(cell):
 
 def frame(cell, corner, title, sources, extra=(), load_pf=SEARCH_LOAD_PF):
     lines = [ngspice.header(corner, title).rstrip()]
-    lines.append(f'.include "{ngspice.netlist(cell.name)}"')
+    lines.append(f'.include "{netlist(cell)}"')
     lines.append(instance(cell))
     lines.append("vvdd vdd 0 {vdd}")
     lines.append("vvss vss 0 0")
@@ -77,11 +95,12 @@ def frame(cell, corner, title, sources, extra=(), load_pf=SEARCH_LOAD_PF):
 # Delay, slew, energy and capacitance
 # ----------------------------------------------------------------------------
 
-# CLK rises at 1, 6 and 11 ns and falls 2.5 ns later. D moves at 4.5 and
-# 9.5 ns, 1.5 ns before the rises that capture it.
+# CLK rises at 1, 6 and 11 ns and falls 2.5 ns later. The first data pin
+# moves at 4.5 and 9.5 ns, 1.5 ns before the rises that capture it, and a
+# second one 0.5 ns earlier, clear of the CLK fall at the last slew.
 PERIOD     = 5.0
 FIRST      = 1.0
-DATA_LEAD  = 1.5
+DATA_LEADS = (1.5, 2.0)
 END        = 13.5
 
 # Measurement windows around a CLK rise, before and after it
@@ -91,11 +110,35 @@ QUIET      = (1.0, 0.55)    # leakage baseline, both ends before the rise
 CHARGE     = (0.02, 0.1)    # input charge around a ramp
 
 
+def delay_levels(cell):
+    """Data levels at the three rises of the delay deck, and Q after each.
+
+    Every data pin moves before the second rise and back before the third,
+    so that its charge is measured on both edges. The first levels in binary
+    order that move Q at both of those rises are taken.
+    """
+    machine = cell.machine
+    for vector in machine.vectors():
+        moved_back = tuple(1 - bit for bit in vector)
+        qs = [machine.known_q(states) for states in machine.run(machine.start, [vector, moved_back, vector])]
+        if None not in qs and qs[0] != qs[1] != qs[2]:
+            return vector, qs
+    raise BenchError(f"{cell.name}: no data levels move Q at two CLK rises in a row")
+
+
 def delay_edges(cell):
     """Measured CLK rises and the Q edge each one gives."""
-    if cell.divider:
-        return [(FIRST + PERIOD, "fall"), (FIRST + 2 * PERIOD, "rise")]
-    return [(FIRST + PERIOD, "rise"), (FIRST + 2 * PERIOD, "fall")]
+    _, qs = delay_levels(cell)
+    return [(FIRST + k * PERIOD, "rise" if qs[k] else "fall") for k in (1, 2)]
+
+
+def data_edges(cell, rises):
+    """Each data pin's first level and its two edges, as (time, level)."""
+    if len(cell.data) > len(DATA_LEADS):
+        raise BenchError(f"{cell.name}: the delay deck times {len(DATA_LEADS)} data pins, not {len(cell.data)}")
+    vector, _ = delay_levels(cell)
+    return [(pin, bit, [(rises[1] - lead, 1 - bit), (rises[2] - lead, bit)])
+            for pin, bit, lead in zip(cell.data, vector, DATA_LEADS)]
 
 
 def delay_deck(cell, corner, slew_ns, loads_pf, data_slew_ns):
@@ -104,10 +147,11 @@ def delay_deck(cell, corner, slew_ns, loads_pf, data_slew_ns):
     clock = []
     for rise in rises:
         clock += [(ns(rise), "{vdd}"), (ns(rise + PERIOD / 2), "0")]
-    sources = [f"vclk clk 0 {edges('0', clock[:-1], slew_ns)}"]
-    if cell.data:
-        data = [(ns(rises[1] - DATA_LEAD), "{vdd}"), (ns(rises[2] - DATA_LEAD), "0")]
-        sources.append(f"vd d 0 {edges('0', data, data_slew_ns)}")
+    sources = [clock_source(clock[:-1], slew_ns)]
+    data = data_edges(cell, rises)
+    for pin, bit, changes in data:
+        steps = [(ns(time), level(value)) for time, value in changes]
+        sources.append(source(pin, edges(level(bit), steps, data_slew_ns)))
     ramp = slew_ns * RAMP_PER_SLEW
     half = vdd / 2
     control = [".control", "set noaskquit"]
@@ -134,10 +178,11 @@ def delay_deck(cell, corner, slew_ns, loads_pf, data_slew_ns):
             f"to={ns(edge + PERIOD / 2 + ramp / 2 + CHARGE[1])}",
         ]
         names += ["c_clkr", "c_clkf"]
-        if cell.data:
-            dramp = data_slew_ns * RAMP_PER_SLEW
-            for tag, time in (("c_dr", rises[1] - DATA_LEAD), ("c_df", rises[2] - DATA_LEAD)):
-                control.append(f"meas tran {tag} integ i(vd) from={ns(time - dramp / 2 - CHARGE[0])} "
+        dramp = data_slew_ns * RAMP_PER_SLEW
+        for pin, _, changes in data:
+            for time, value in changes:
+                tag = f"c_{pin.lower()}{'r' if value else 'f'}"
+                control.append(f"meas tran {tag} integ i(v{pin.lower()}) from={ns(time - dramp / 2 - CHARGE[0])} "
                                f"to={ns(time + dramp / 2 + CHARGE[1])}")
                 names.append(tag)
         control.append(f"echo \"char: point {load} " + " ".join(f"$&{name}" for name in names) + '"')
@@ -156,10 +201,10 @@ class Point:
     energy_rise: float
     energy_fall: float
     clk_charge: tuple
-    data_charge: tuple
+    data_charge: dict       # each data pin's charge on its rise and its fall
 
 
-def read_points(records, loads_pf, names, vdd, folder):
+def read_points(records, loads_pf, names, vdd, folder, pins=()):
     points = []
     rows = [values for key, values in records if key == "point"]
     if len(rows) != len(loads_pf):
@@ -168,6 +213,10 @@ def read_points(records, loads_pf, names, vdd, folder):
         if len(row) != len(names) + 1 or abs(row[0] - load) > 1e-9:
             raise ngspice.RunError(f"{folder}: garbled delay point for load {load} pF")
         value = dict(zip(names, row[1:]))
+        charges = [f"c_{pin.lower()}{edge}" for pin in pins for edge in "rf"]
+        missing = [name for name in charges if name not in value]
+        if missing:
+            raise ngspice.RunError(f"{folder}: no {', '.join(missing)} in the delay point for load {load} pF")
         window = (WINDOW[0] + WINDOW[1]) * 1e-9
         cv2 = load * 1e-12 * vdd * vdd
 
@@ -180,7 +229,7 @@ def read_points(records, loads_pf, names, vdd, folder):
             slew_rise=value["s_rise"], slew_fall=value["s_fall"],
             energy_rise=energy("rise"), energy_fall=energy("fall"),
             clk_charge=(value["c_clkr"], -value["c_clkf"]),
-            data_charge=(value.get("c_dr", 0.0), -value.get("c_df", 0.0))))
+            data_charge={pin: (value[f"c_{pin.lower()}r"], -value[f"c_{pin.lower()}f"]) for pin in pins}))
         for name in ("delay_rise", "delay_fall", "slew_rise", "slew_fall"):
             if not 0 < getattr(points[-1], name) < 5e-9:
                 raise ngspice.RunError(f"{folder}: {name} {getattr(points[-1], name)} s at {load} pF is out of range")
@@ -197,23 +246,30 @@ class Search:
     sense:    str          # rise or fall: the data edge, or the pulse's first edge
     clk_slew: float        # ns
     data_slew: float       # ns
-    data:     int = 1      # value captured in a pulse search
+    data:     int = 1      # pulse search: Q captured, or a divider's held inputs
     load:     float = SEARCH_LOAD_PF
+    pin:      str = ""     # setup and hold: the data pin, if the cell has several
+    state:    str = ""     # setup and hold: where to search, if not the pin's when
 
 
-# Flip-flop searches. A first CLK pulse loads a known state, D presets,
-# and the searched CLK edge captures.
+# Flip-flop searches. CLK pulses load a known state, the data presets,
+# and the searched CLK edge captures. A cell whose Q shows the captured
+# value only later gets further CLK pulses after it.
 LOAD_RISE        = 1.0
 LOAD_FALL        = 2.5
 PRESET           = 3.0
 CAPTURE          = 4.5
 
+LOAD_HIGH        = LOAD_FALL - LOAD_RISE
+LOAD_SPACING     = CAPTURE - LOAD_RISE
+PRESET_LEAD      = CAPTURE - PRESET
+
 # A low-pulse search moves D inside the first high phase, which ends at the
 # searched pulse
 PULSE_LOW_DATA   = 1.6
 
-# Divider searches: a high pulse from its first rise, or a low pulse ending
-# at the rise that captures
+# Divider searches: a high pulse from the first rise that moves Q, or a
+# low pulse ending at the next rise that moves it
 DIVIDER_HIGH     = 2.0
 DIVIDER_LOW      = 4.0
 
@@ -221,52 +277,203 @@ DIVIDER_LOW      = 4.0
 SETTLE           = 3.0
 SETTLE_HIGH      = 4.0
 
+# Expected outcomes at which Q holds its level rather than moving
+HOLDS            = ("low", "high")
+
 
 def moved(time_ns, sign):
     """A time shifted by the searched parameter pvar."""
     return f"{ns(time_ns)}{sign}pvar"
 
 
-def search_waveforms(cell, search, corner):
-    """Sources, capture time, expected Q edge and the end of a run, in ns."""
+def outcome(before, after):
+    if before == after:
+        return "high" if after else "low"
+    return "rise" if after else "fall"
+
+
+def pulses(count, first=LOAD_RISE):
+    """CLK changes of count load pulses, one every LOAD_SPACING."""
+    changes = []
+    for k in range(count):
+        rise = first + k * LOAD_SPACING
+        changes += [(ns(rise), "{vdd}"), (ns(rise + LOAD_HIGH), "0")]
+    return changes
+
+
+# ----------------------------------------------------------------------------
+# Setup and hold: where the searched pin is captured and how Q shows it
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Capture:
+    loads:    int          # CLK rises before the capturing one
+    inputs:   tuple        # data pins at the capture, the searched one at its captured level
+    captured: int
+    observed: int          # CLK rises after the capturing one until Q shows the value
+    expected: str          # rise or fall, or low or high where Q holds
+
+
+def search_pin(cell, search):
+    if search.pin:
+        if search.pin not in cell.data:
+            raise BenchError(f"{cell.name} has no data pin {search.pin}")
+        return search.pin
+    if len(cell.data) != 1:
+        raise BenchError(f"{cell.name}: a {search.kind} search must name one of {', '.join(cell.data)}")
+    return cell.data[0]
+
+
+def capture(cell, search):
+    """The CLK history of a setup or hold search, from the definition.
+
+    The search runs where the pin's when holds, or search.state where
+    given, and is refused where the pin changes no next state. The other
+    data pins take the first levels in binary order at which the searched
+    one counts: for tspc_nanddff_1 that is the other input at 1, the NAND's
+    non-controlling level.
+    """
+    machine = cell.machine
+    pin = search_pin(cell, search)
+    condition = search.state or next(entry.when for entry in cell.definition.pins if entry.name == pin)
+    try:
+        test = parse(condition) if condition else None
+
+        def holds(state, vector):
+            return test is None or bool(evaluate(test, machine.values(state, vector)))
+
+        places = [(state, vector) for state in sorted(machine.reachable()) for vector in machine.vectors()
+                  if holds(state, vector)]
+    except LogicError as error:
+        raise BenchError(f"{cell.name}: state {condition!r} of a {pin} search: {error}") from None
+    where = f"in the state {condition}" if condition else "in any state"
+    if not any(machine.matters(pin, state, vector) for state, vector in places):
+        seen = ", ".join(sorted({spelled(machine, state) for state, _ in places})) or "none reachable"
+        raise BenchError(f"{cell.name}: {pin} changes no next state {where} ({seen}), "
+                         f"so a {search.kind} search there measures nothing")
+
+    after = 1 if search.sense == "rise" else 0
+    captured = after if search.kind == "setup" else 1 - after
+    for vector in machine.vectors():
+        if vector[cell.data.index(pin)]:
+            continue
+        at_load, at_capture, later = (machine.with_pin(vector, pin, value) for value in (1 - captured, captured, after))
+        for loads in range(1, MAX_RISES + 1):
+            reached = machine.run(machine.start, [at_load] * loads)[-1]
+            if len(reached) != 1:
+                continue
+            state = next(iter(reached))
+            if not holds(state, at_capture) or not machine.matters(pin, state, vector):
+                continue
+            paths = [machine.run(reached, [machine.with_pin(vector, pin, value)] + [later] * MAX_RISES)
+                     for value in (captured, 1 - captured)]
+            shown = [[machine.known_q(states) for states in path] for path in paths]
+            differs = [k for k in range(len(shown[0])) if shown[0][k] != shown[1][k]]
+            if not differs:
+                continue
+            observed = differs[0]
+            before = machine.q(state) if observed == 0 else shown[0][observed - 1]
+            return Capture(loads, at_capture, captured, observed, outcome(before, shown[0][observed]))
+    raise BenchError(f"{cell.name}: no CLK history of up to {MAX_RISES} rises reaches a state {where} "
+                     f"in which {pin} counts and Q shows it within {MAX_RISES} more")
+
+
+def constraint_waveforms(cell, search):
+    s = search
+    plan = capture(cell, s)
+    pin = search_pin(cell, s)
+    capture_at = LOAD_RISE + plan.loads * LOAD_SPACING
+    observed_at = capture_at + plan.observed * LOAD_SPACING
+    clock = pulses(plan.loads) + pulses(plan.observed, capture_at) + [(ns(observed_at), "{vdd}")]
+
+    after = 1 if s.sense == "rise" else 0
+    data = []
+    if s.kind == "hold":
+        data.append((ns(capture_at - PRESET_LEAD), level(plan.captured)))
+    data.append((moved(capture_at, "-" if s.kind == "setup" else "+"), level(after)))
+    sources = [clock_source(clock, s.clk_slew)]
+    for name, bit in zip(cell.data, plan.inputs):
+        if name == pin:
+            sources.append(source(name, edges(level(1 - plan.captured), data, s.data_slew)))
+        else:
+            sources.append(source(name, level(bit)))
+    return sources, observed_at, plan.expected, observed_at + SETTLE
+
+
+# ----------------------------------------------------------------------------
+# Pulse widths
+# ----------------------------------------------------------------------------
+
+def giving(cell, q):
+    """First data levels in binary order that a flip-flop captures as Q = q."""
+    machine = cell.machine
+    for vector in machine.vectors():
+        if machine.known_q(machine.run(machine.start, [vector])[-1]) == q:
+            return vector
+    raise BenchError(f"{cell.name}: no data levels capture Q = {q}")
+
+
+def divider_moves(cell, held):
+    """Q at the start and after each of MAX_RISES rises with the inputs held,
+    and the rises that move it."""
+    machine = cell.machine
+    qs = [machine.known_q(machine.start)]
+    qs += [machine.known_q(states) for states in machine.run(machine.start, [held] * MAX_RISES)]
+    moves = [] if None in qs else [k for k in range(1, len(qs)) if qs[k] != qs[k - 1]]
+    if len(moves) < 2:
+        raise BenchError(f"{cell.name}: Q does not move twice in {MAX_RISES} rises from the start state")
+    return qs, moves
+
+
+def held_inputs(cell, search):
+    vectors = cell.machine.vectors()
+    if not 0 <= search.data < len(vectors):
+        raise BenchError(f"{cell.name}: no held inputs number {search.data}")
+    return vectors[search.data]
+
+
+def held_sources(cell, vector):
+    return [source(pin, level(bit)) for pin, bit in zip(cell.data, vector)]
+
+
+def pulse_waveforms(cell, search):
     s = search
     if cell.divider:
+        held = held_inputs(cell, s)
+        qs, moves = divider_moves(cell, held)
+        first, second = moves[:2]
         if s.kind == "pulse_high":
-            clock = edges("0", [(ns(DIVIDER_HIGH), "{vdd}"), (moved(DIVIDER_HIGH, "+"), "0")], s.clk_slew)
-            return [f"vclk clk 0 {clock}"], DIVIDER_HIGH, "rise", DIVIDER_HIGH + SETTLE_HIGH
-        if s.kind == "pulse_low":
-            clock = edges("0", [(ns(LOAD_RISE), "{vdd}"), (moved(DIVIDER_LOW, "-"), "0"),
-                                (ns(DIVIDER_LOW), "{vdd}")], s.clk_slew)
-            return [f"vclk clk 0 {clock}"], DIVIDER_LOW, "fall", DIVIDER_LOW + SETTLE
-        raise BenchError(f"{cell.name} has no {s.kind} search")
+            searched = DIVIDER_HIGH + (first - 1) * LOAD_SPACING
+            clock = pulses(first - 1) + [(ns(searched), "{vdd}"), (moved(searched, "+"), "0")]
+            sources = [clock_source(clock, s.clk_slew)] + held_sources(cell, held)
+            return sources, searched, outcome(qs[first - 1], qs[first]), searched + SETTLE_HIGH
+        searched = DIVIDER_LOW + (second - 2) * LOAD_SPACING
+        clock = pulses(second - 2) + [(ns(LOAD_RISE + (second - 2) * LOAD_SPACING), "{vdd}"),
+                                      (moved(searched, "-"), "0"), (ns(searched), "{vdd}")]
+        sources = [clock_source(clock, s.clk_slew)] + held_sources(cell, held)
+        return sources, searched, outcome(qs[second - 1], qs[second]), searched + SETTLE
 
-    if s.kind in ("setup", "hold"):
-        after = 1 if s.sense == "rise" else 0
-        initial = 1 - after if s.kind == "setup" else after
-        before = initial if s.kind == "setup" else 1 - after
-        expected = "rise" if (after if s.kind == "setup" else before) else "fall"
-        time = moved(CAPTURE, "-") if s.kind == "setup" else moved(CAPTURE, "+")
-        data = []
-        if before != initial:
-            data.append((ns(PRESET), level(before)))
-        data.append((time, level(after)))
-        clock = edges("0", [(ns(LOAD_RISE), "{vdd}"), (ns(LOAD_FALL), "0"), (ns(CAPTURE), "{vdd}")],
-                      s.clk_slew)
-        sources = [f"vclk clk 0 {clock}", f"vd d 0 {edges(level(initial), data, s.data_slew)}"]
-        return sources, CAPTURE, expected, CAPTURE + SETTLE
+    loaded, captured = giving(cell, 1 - s.data), giving(cell, s.data)
+    expected = "rise" if s.data else "fall"
     if s.kind == "pulse_high":
-        clock = edges("0", [(ns(LOAD_RISE), "{vdd}"), (ns(LOAD_FALL), "0"), (ns(CAPTURE), "{vdd}"),
-                            (moved(CAPTURE, "+"), "0")], s.clk_slew)
-        data = edges(level(1 - s.data), [(ns(PRESET), level(s.data))], s.data_slew)
-        expected = "rise" if s.data else "fall"
-        return [f"vclk clk 0 {clock}", f"vd d 0 {data}"], CAPTURE, expected, CAPTURE + SETTLE_HIGH
-    if s.kind == "pulse_low":
-        clock = edges("0", [(ns(LOAD_RISE), "{vdd}"), (moved(CAPTURE, "-"), "0"), (ns(CAPTURE), "{vdd}")],
-                      s.clk_slew)
-        data = edges(level(1 - s.data), [(ns(PULSE_LOW_DATA), level(s.data))], s.data_slew)
-        expected = "rise" if s.data else "fall"
-        return [f"vclk clk 0 {clock}", f"vd d 0 {data}"], CAPTURE, expected, CAPTURE + SETTLE
-    raise BenchError(f"unknown search {s.kind}")
+        clock = pulses(1) + [(ns(CAPTURE), "{vdd}"), (moved(CAPTURE, "+"), "0")]
+        preset, end = PRESET, CAPTURE + SETTLE_HIGH
+    else:
+        clock = [(ns(LOAD_RISE), "{vdd}"), (moved(CAPTURE, "-"), "0"), (ns(CAPTURE), "{vdd}")]
+        preset, end = PULSE_LOW_DATA, CAPTURE + SETTLE
+    sources = [clock_source(clock, s.clk_slew)]
+    for pin, first, last in zip(cell.data, loaded, captured):
+        sources.append(source(pin, edges(level(first), [(ns(preset), level(last))], s.data_slew)))
+    return sources, CAPTURE, expected, end
+
+
+def search_waveforms(cell, search, corner):
+    """Sources, observed CLK rise, expected Q and the end of a run, in ns."""
+    if search.kind in ("setup", "hold"):
+        return constraint_waveforms(cell, search)
+    if search.kind in ("pulse_high", "pulse_low"):
+        return pulse_waveforms(cell, search)
+    raise BenchError(f"unknown search {search.kind}")
 
 
 def search_window(estimate_ps, widened=False, floor_ps=None):
@@ -285,15 +492,31 @@ def floor_ps(cell, search):
     return None
 
 
+def ends_high(expected):
+    return expected in ("rise", "high")
+
+
+def bounds(vdd, expected):
+    """Bounds on Q at the limit, after it and at the end of a run.
+
+    Q that holds its level may not leave the 10 % band of its rail at all,
+    the counterpart of the push-out allowed to an edge.
+    """
+    high = ends_high(expected)
+    half, far = vdd / 2, (0.9 * vdd if high else 0.1 * vdd)
+    return half, (far if expected in HOLDS else half), far
+
+
 def check_lines(vdd, expected, limit, end):
-    half, far = vdd / 2, (0.9 * vdd if expected == "rise" else 0.1 * vdd)
-    compare = "gt" if expected == "rise" else "lt"
-    extreme = "min" if expected == "rise" else "max"
+    high = ends_high(expected)
+    at_limit, after, at_end = bounds(vdd, expected)
+    compare = "gt" if high else "lt"
+    extreme = "min" if high else "max"
     return [
         f"meas tran qlim find v(q) at=$limit",
         f"meas tran qrest {extreme} v(q) from=$limit to={ns(end)}",
         f"meas tran qend find v(q) at={ns(end)}",
-        f"let ok = (qlim {compare} {half}) and (qrest {compare} {half}) and (qend {compare} {far})",
+        f"let ok = (qlim {compare} {at_limit}) and (qrest {compare} {after}) and (qend {compare} {at_end})",
     ]
 
 
@@ -306,7 +529,7 @@ def trial(tag, value, vdd, expected, end):
     return [
         f"alterparam pvar = $&{value}",
         "reset",
-        f"tran 1p {ns(end)} 0 {TMAX}",
+        f"tran 1p {ns(end + TAIL)} 0 {TMAX}",
         *check_lines(vdd, expected, None, end),
         f'echo "char: {tag} $&{value} $&qlim $&qrest $&qend $&ok"',
         'set verdict = "$&ok"',
@@ -368,25 +591,38 @@ def search_deck(cell, corner, search, estimate_ps, reference_ps):
     sources, capture, expected, end = search_waveforms(cell, search, corner)
     vdd = corner.vdd
     floor = floor_ps(cell, search)
-    control = [
-        ".control", "set noaskquit",
-        f"let reference = {reference_ps}e-12",
-        "alterparam pvar = $&reference", "reset",
-        f"tran 1p {ns(end)} 0 {TMAX}",
-        f"meas tran tq when v(q)={vdd / 2} {expected}=1 td={ns(capture)}",
-        f"let tcq = tq - {capture}e-9",
-        'echo "char: reference $&reference $&tcq"',
-        f"let tlim = {capture}e-9 + tcq * {1 + PUSH_OUT}",
-        'set limit = "$&tlim"',
-        "destroy all",
-    ]
+    control = [".control", "set noaskquit", f"let reference = {reference_ps}e-12"]
+    if expected in HOLDS:
+        # No edge to time: Q must hold from the observed rise on, as it does
+        # in the reference run
+        control += [
+            f"let tlim = {capture}e-9",
+            'set limit = "$&tlim"',
+            "alterparam pvar = $&reference", "reset",
+            f"tran 1p {ns(end + TAIL)} 0 {TMAX}",
+            *check_lines(vdd, expected, None, end),
+            'echo "char: reference $&reference $&qlim $&qrest $&qend $&ok"',
+            "destroy all",
+        ]
+    else:
+        control += [
+            "alterparam pvar = $&reference", "reset",
+            f"tran 1p {ns(end + TAIL)} 0 {TMAX}",
+            f"meas tran tq when v(q)={vdd / 2} {expected}=1 td={ns(capture)}",
+            f"let tcq = tq - {capture}e-9",
+            'echo "char: reference $&reference $&tcq"',
+            f"let tlim = {capture}e-9 + tcq * {1 + PUSH_OUT}",
+            'set limit = "$&tlim"',
+            "destroy all",
+        ]
     checks = []
     if floor is not None and search_window(estimate_ps, floor_ps=floor)[0] <= floor + 0.01:
         # The cell works at the narrowest pulse that the ramps allow
         checks = ["if okl eq 1", '  echo "char: floor $&lo"', "  quit", "end"]
     control += bisection(lambda tag, value: trial(tag, value, vdd, expected, end), estimate_ps, floor, checks)
     control += ["quit", ".endc", ".end"]
-    title = f"{search.kind} {search.sense} search of {cell.name} at {corner.name}"
+    subject = f"{search_pin(cell, search)} of {cell.name}" if len(cell.data) > 1 and search.pin else cell.name
+    title = f"{search.kind} {search.sense} search of {subject} at {corner.name}"
     deck = frame(cell, corner, title, sources, [".param pvar=0"], load_pf=search.load)
     return deck + "\n".join(control) + "\n", expected
 
@@ -394,11 +630,11 @@ def search_deck(cell, corner, search, estimate_ps, reference_ps):
 def judge(values, vdd, expected):
     """Recompute a trial's verdict from what ngspice printed."""
     _, qlim, qrest, qend, flag = values
-    half = vdd / 2
-    if expected == "rise":
-        passed = qlim > half and qrest > half and qend > 0.9 * vdd
+    at_limit, after, at_end = bounds(vdd, expected)
+    if ends_high(expected):
+        passed = qlim > at_limit and qrest > after and qend > at_end
     else:
-        passed = qlim < half and qrest < half and qend < 0.1 * vdd
+        passed = qlim < at_limit and qrest < after and qend < at_end
     if flag not in (0.0, 1.0) or bool(flag) != passed:
         raise ngspice.RunError(f"verdict {flag} disagrees with the printed values {values}")
     return passed
@@ -458,11 +694,19 @@ def read_search(records, vdd, expected, folder):
         if len(ends) != 1 or len(floor) != 1 or not judge(ends[0], vdd, expected):
             fail("a floor line without a passing low end")
         return floor[0][0] * 1e12, None, 0
-    if keys.count("reference") != 1 or len(records[keys.index("reference")][1]) != 2:
+    if keys.count("reference") != 1:
         fail("no reference capture")
-    reference = records[keys.index("reference")][1][1]
-    if not 0 < reference < 5e-9:
-        fail(f"reference clock-to-Q {reference} s is out of range")
+    reference = records[keys.index("reference")][1]
+    if expected in HOLDS:
+        if len(reference) != 5 or not judge(reference, vdd, expected):
+            fail(f"Q does not stay {expected} in the reference run: {reference}")
+        reference = None
+    else:
+        if len(reference) != 2:
+            fail("no reference capture")
+        reference = reference[1]
+        if not 0 < reference < 5e-9:
+            fail(f"reference clock-to-Q {reference} s is out of range")
 
     hi, widened = read_bisection(records, lambda values: judge(values, vdd, expected),
                                  fail, "the edge", fields=5)
@@ -479,13 +723,27 @@ PERIOD_CYCLES = 8
 PERIOD_START  = 1.0
 
 
-def period_deck(cell, corner, clk_slew, load_pf, estimate_ps):
+def period_samples(cell, held):
+    """Q after each CLK rise of a period search, with the inputs held."""
+    machine = cell.machine
+    qs = [machine.known_q(states) for states in machine.run(machine.start, [held] * PERIOD_CYCLES)]
+    if None in qs:
+        raise BenchError(f"{cell.name}: Q is not known after every rise from the start state")
+    return qs
+
+
+def held_text(cell, held):
+    return " ".join(f"{pin}={bit}" for pin, bit in zip(cell.data, held))
+
+
+def period_deck(cell, corner, clk_slew, load_pf, estimate_ps, held=()):
     vdd = corner.vdd
+    expected = period_samples(cell, held)
     changes = []
     for k in range(PERIOD_CYCLES):
         changes.append((f"{ns(PERIOD_START)}+{k}*pvar", "{vdd}"))
         changes.append((f"{ns(PERIOD_START)}+{k}*pvar+pvar/2", "0"))
-    sources = [f"vclk clk 0 {edges('0', changes, clk_slew)}"]
+    sources = [clock_source(changes, clk_slew)] + held_sources(cell, held)
     floor = 2 * clk_slew * RAMP_PER_SLEW * 1000 + 2
 
     def trial_lines(tag, value):
@@ -495,8 +753,8 @@ def period_deck(cell, corner, clk_slew, load_pf, estimate_ps):
                  "let ok = 1"]
         samples = []
         for k in range(PERIOD_CYCLES):
-            # Q after k + 1 toggles, sampled at the next rising edge
-            compare = "gt" if (k + 1) % 2 else "lt"
+            # Q after k + 1 rises, sampled at the next rising edge
+            compare = "gt" if expected[k] else "lt"
             lines += [f"let ts = {ns(PERIOD_START)} + {k + 1} * {value}",
                       f"meas tran q{k} find v(q) at=$&ts",
                       f"let ok = ok and (q{k} {compare} {vdd / 2})"]
@@ -506,26 +764,27 @@ def period_deck(cell, corner, clk_slew, load_pf, estimate_ps):
         return lines
 
     control = [".control", "set noaskquit", *bisection(trial_lines, estimate_ps, floor), "quit", ".endc", ".end"]
-    title = f"minimum period of {cell.name} at {corner.name}"
+    title = f"minimum period of {cell.name}" + (f" with {held_text(cell, held)}" if held else "")
+    title += f" at {corner.name}"
     text = frame(cell, corner, title, sources, [".param pvar=1n"], load_pf=load_pf)
     return text + "\n".join(control) + "\n"
 
 
-def judge_period(values, vdd):
+def judge_period(values, vdd, expected):
     samples, flag = values[1:-1], values[-1]
-    if len(samples) != PERIOD_CYCLES:
+    if len(samples) != PERIOD_CYCLES or len(expected) != PERIOD_CYCLES:
         raise ngspice.RunError(f"{len(samples)} period samples, expected {PERIOD_CYCLES}")
-    passed = all((q > vdd / 2) if (k + 1) % 2 else (q < vdd / 2) for k, q in enumerate(samples))
+    passed = all((q > vdd / 2) if bit else (q < vdd / 2) for bit, q in zip(expected, samples))
     if flag not in (0.0, 1.0) or bool(flag) != passed:
         raise ngspice.RunError(f"verdict {flag} disagrees with the printed samples {values}")
     return passed
 
 
-def read_period(records, vdd, folder):
+def read_period(records, vdd, folder, expected):
     def fail(reason):
         raise ngspice.RunError(f"{folder}: {reason}")
 
-    hi, widened = read_bisection(records, lambda values: judge_period(values, vdd),
+    hi, widened = read_bisection(records, lambda values: judge_period(values, vdd, expected),
                                  fail, "the least period")
     return hi * 1e12, widened
 
@@ -538,7 +797,8 @@ def read_period(records, vdd, folder):
 LEAKAGE_OPTIONS = ".option klu abstol=1e-9 vntol=1e-5 itl1=1000"
 
 # State-setting transient. CLK pulses rise every 2 ns from 1 ns and stay
-# high 1 ns, D takes its value at 7 ns, and the nodes are saved at 10 ns.
+# high 1 ns, the data pins take their values at 7 ns, and the nodes are
+# saved at 10 ns. Up to MAX_RISES pulses fit before 7 ns.
 STATE_FIRST     = 1.0
 STATE_SPACING   = 2.0
 STATE_HIGH      = 1.0
@@ -547,20 +807,25 @@ STATE_END       = 10.0
 STATE_SLEW      = 0.02
 
 
+def leakage_history(cell, clk, q):
+    """Fewest CLK rises, and the data held through them, that leave Q = q."""
+    machine = cell.machine
+    for rises in range(1 if clk else 0, MAX_RISES + 1):
+        for vector in machine.vectors():
+            states = machine.run(machine.start, [vector] * rises)
+            if machine.known_q(states[-1] if states else machine.start) == q:
+                return rises, vector
+    raise BenchError(f"{cell.name}: no CLK history of {MAX_RISES} rises leaves Q = {q} with CLK = {clk}")
+
+
 def leakage_states(cell):
     """Input and state values, and a CLK history that sets them."""
     states = []
-    if cell.divider:
-        # Q starts at 0; each CLK rise toggles it
-        for clk in (0, 1):
-            for q in (0, 1):
-                rises = {(0, 0): 0, (0, 1): 1, (1, 1): 1, (1, 0): 2}[(clk, q)]
-                states.append({"CLK": clk, "Q": q, "rises": rises})
-        return states
     for clk in (0, 1):
-        for d in (0, 1):
+        for vector in cell.machine.vectors():
             for q in (0, 1):
-                states.append({"CLK": clk, "D": d, "Q": q, "rises": 1})
+                rises, held = leakage_history(cell, clk, q)
+                states.append({"CLK": clk, **dict(zip(cell.data, vector)), "Q": q, "rises": rises, "held": held})
     return states
 
 
@@ -577,22 +842,19 @@ def leakage_decks(cell, corner, states):
         for k in range(state["rises"]):
             rise = STATE_FIRST + STATE_SPACING * k
             clock += [(ns(rise), "{vdd}"), (ns(rise + STATE_HIGH), "0")]
-        if state["CLK"] == 1 and clock:
+        if state["CLK"] == 1:
             clock.pop()
-        if state["CLK"] == 1 and not clock:
-            clock = [(ns(STATE_FIRST), "{vdd}")]
         lines = [f".subckt state{index}", instance(cell), "vvdd vdd 0 {vdd}", "vvss vss 0 0",
-                 f"vclk clk 0 {edges('0', clock, STATE_SLEW)}"]
-        if cell.data:
-            data = [(ns(STATE_DATA), level(state["D"]))]
-            lines.append(f"vd d 0 {edges(level(state['Q']), data, STATE_SLEW)}")
+                 clock_source(clock, STATE_SLEW)]
+        for pin, bit in zip(cell.data, state["held"]):
+            lines.append(source(pin, edges(level(bit), [(ns(STATE_DATA), level(state[pin]))], STATE_SLEW)))
         lines.append(".ends")
         lines.append(f"x{index} state{index}")
         for node, value in cell.start.items():
             lines.append(f".ic v(x{index}.xdut.{node.lower()})={{{value}}}")
         copies.append("\n".join(lines))
     header = ngspice.header(corner, f"leakage states of {cell.name} at {corner.name}")
-    include = f'.include "{ngspice.netlist(cell.name)}"\n'
+    include = f'.include "{netlist(cell)}"\n'
     transient = header + include + "\n".join(copies) + "\n" + "\n".join([
         ".control", "set noaskquit", f"tran 1p {ns(STATE_END)} 0 {TMAX}", "wrnodev states.nodes",
         "quit", ".endc", ".end"]) + "\n"
@@ -604,8 +866,7 @@ def operating_deck(cell, corner, states, nodes_text):
     for index, state in enumerate(states):
         lines = [f".subckt op{index}", instance(cell), "vvdd vdd 0 {vdd}", "vvss vss 0 0",
                  f"vclk clk 0 {level(state['CLK'])}"]
-        if cell.data:
-            lines.append(f"vd d 0 {level(state['D'])}")
+        lines += [source(pin, level(state[pin])) for pin in cell.data]
         lines += [".ends", f"x{index} op{index}"]
         copies.append("\n".join(lines))
     nodesets = []
@@ -621,13 +882,12 @@ def operating_deck(cell, corner, states, nodes_text):
         # Every source, inputs included, as signoff's arcs check sums them
         terms = [f"- {corner.vdd} * i(v.x{index}.vvdd)",
                  f"- {corner.vdd * state['CLK']} * i(v.x{index}.vclk)"]
-        if cell.data:
-            terms.append(f"- {corner.vdd * state['D']} * i(v.x{index}.vd)")
+        terms += [f"- {corner.vdd * state[pin]} * i(v.x{index}.v{pin.lower()})" for pin in cell.data]
         control.append(f"let p{index} = {' '.join(terms)}")
         control.append(f'echo "char: leakage {index} $&p{index}"')
     control += ["quit", ".endc", ".end"]
     header = ngspice.header(corner, f"leakage of {cell.name} at {corner.name}", options=LEAKAGE_OPTIONS)
-    include = f'.include "{ngspice.netlist(cell.name)}"\n'
+    include = f'.include "{netlist(cell)}"\n'
     return header + include + "\n".join(copies) + "\n" + "\n".join(nodesets) + "\n" + "\n".join(control) + "\n"
 
 

@@ -6,13 +6,14 @@
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from characterise import bench, liberty, ngspice, verilog
 from characterise.library import (CLOCK_SLEW_SHARES, DATA_SLEWS_NS, LOADS_PF, ROOT, STEPS,
                                   TRANSIENT_CAP, check_clk_index, clk_index, read_cells, read_corners,
                                   read_max_transition)
+from generator.rules import ROW_HEIGHT, SITE
 
 # Transients of one search: reference, both window ends and the steps
 SEARCH_RUNS = 1 + 2 + STEPS
@@ -50,17 +51,26 @@ class PlanRow:
         return self.delays + self.searches + self.widths + self.period + self.leakage
 
 
+def held(cell):
+    """Inputs held through a divider's pulse and period searches."""
+    return cell.machine.vectors() if cell.divider else []
+
+
 def chains(cell):
-    """Searches of a cell, each a chain over its slew grid."""
+    """Searches of a cell, each a chain over its slew grid.
+
+    A pulse search's data is the Q that a flip-flop captures, or the index
+    of the inputs that a divider holds.
+    """
     found = []
     for pin in cell.data:
         for kind in ("setup", "hold"):
             for sense in ("rise", "fall"):
-                found.append((kind, sense, None))
-    values = (None,) if cell.divider else (0, 1)
+                found.append((kind, sense, pin, None))
+    values = range(len(held(cell))) if cell.divider else (0, 1)
     for data in values:
-        found.append(("pulse_high", "rise", data))
-        found.append(("pulse_low", "fall", data))
+        found.append(("pulse_high", "rise", None, data))
+        found.append(("pulse_low", "fall", None, data))
     return found
 
 
@@ -68,14 +78,14 @@ def plan_rows(cells, corners):
     rows = []
     for corner in corners:
         for cell in cells:
-            constraints = sum(1 for kind, _, _ in chains(cell) if kind in ("setup", "hold"))
-            widths = sum(1 for kind, _, _ in chains(cell) if kind.startswith("pulse"))
+            constraints = sum(1 for kind, *_ in chains(cell) if kind in ("setup", "hold"))
+            widths = sum(1 for kind, *_ in chains(cell) if kind.startswith("pulse"))
             rows.append(PlanRow(
                 cell=cell.name, corner=corner.name,
                 delays=len(CLOCK_SLEW_SHARES_DELAY()) * len(LOADS_PF),
                 searches=constraints * len(DATA_SLEWS_NS) * len(CLOCK_SLEW_SHARES) * SEARCH_RUNS,
                 widths=widths * len(CLOCK_SLEW_SHARES) * SEARCH_RUNS,
-                period=PERIOD_RUNS if cell.divider else 0))
+                period=PERIOD_RUNS * len(held(cell))))
     return rows
 
 
@@ -92,13 +102,14 @@ def check_cap(rows, cap=TRANSIENT_CAP):
 
 
 def format_plan(rows):
-    lines = [f"{'cell':<14}{'corner':<18}{'delays':>8}{'searches':>10}{'widths':>8}"
+    width = max([14] + [len(row.cell) + 2 for row in rows])
+    lines = [f"{'cell':<{width}}{'corner':<18}{'delays':>8}{'searches':>10}{'widths':>8}"
              f"{'period':>8}{'leakage':>9}{'total':>8}"]
     for row in rows:
-        lines.append(f"{row.cell:<14}{row.corner:<18}{row.delays:>8}{row.searches:>10}{row.widths:>8}"
+        lines.append(f"{row.cell:<{width}}{row.corner:<18}{row.delays:>8}{row.searches:>10}{row.widths:>8}"
                      f"{row.period:>8}{row.leakage:>9}{row.total:>8}")
     total = sum(row.total for row in rows)
-    lines.append(f"{'library':<32}{'':>43}{total:>8}")
+    lines.append(f"{'library':<{width + 18}}{'':>43}{total:>8}")
     lines.append(f"cap {TRANSIENT_CAP}")
     return "\n".join(lines)
 
@@ -107,9 +118,13 @@ def format_plan(rows):
 # Jobs
 # ----------------------------------------------------------------------------
 
-def cell_area(cell):
+def cell_area(cell, schematic=False):
+    if schematic:
+        # No layout yet: the width budget on the kit's row
+        return cell.definition.budget * SITE * ROW_HEIGHT * 1e-6
+
     # Size of the abstract that the generator draws from the layout
-    path = ROOT / "build" / "lef" / f"{cell}.lef"
+    path = ROOT / "build" / "lef" / f"{cell.name}.lef"
     if not path.exists():
         raise PlanError(f"{path} is missing: run make gds lef first")
     match = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", path.read_text())
@@ -128,7 +143,8 @@ def count_transients(folder):
 def run_delays(cell, corner, slew, folder):
     deck, names = bench.delay_deck(cell, corner, slew, LOADS_PF, DATA_SLEWS_NS[0])
     log = ngspice.run(folder, deck, "delay")
-    return bench.read_points(ngspice.parse(log, folder), LOADS_PF, names, corner.vdd, folder), len(LOADS_PF)
+    points = bench.read_points(ngspice.parse(log, folder), LOADS_PF, names, corner.vdd, folder, cell.data)
+    return points, len(LOADS_PF)
 
 
 def run_leakage(cell, corner, folder):
@@ -146,14 +162,14 @@ def run_leakage(cell, corner, folder):
     return [(bench.when(cell, state), value) for state, value in zip(states, values)], 1
 
 
-def run_chain(cell, corner, kind, sense, data, clock_index, folder):
+def run_chain(cell, corner, kind, sense, pin, data, clock_index, folder):
     """One search per grid point, each estimate taken from the last result."""
     estimate = ESTIMATES[(kind, sense)]
     results, runs = {}, 0
     data_slews = DATA_SLEWS_NS if kind in ("setup", "hold") else (DATA_SLEWS_NS[0],)
     for data_slew in data_slews:
         for clk_slew in clock_index:
-            search = bench.Search(kind, sense, clk_slew, data_slew, data if data is not None else 1)
+            search = bench.Search(kind, sense, clk_slew, data_slew, data if data is not None else 1, pin=pin or "")
             where = Path(folder, f"d{data_slew:g}_c{clk_slew:g}")
             deck, expected = bench.search_deck(cell, corner, search, estimate, REFERENCE_PS[kind])
             log = ngspice.run(where, deck, "search")
@@ -168,11 +184,28 @@ def count_runs(log):
     return log.count("Doing analysis at TEMP") if "Doing analysis at TEMP" in log else 0
 
 
-def run_period(cell, corner, clk_slew, load, estimate, folder):
-    deck = bench.period_deck(cell, corner, clk_slew, load, estimate)
+def run_period(cell, corner, clk_slew, load, estimate, inputs, folder):
+    deck = bench.period_deck(cell, corner, clk_slew, load, estimate, inputs)
     log = ngspice.run(folder, deck, "period")
-    value, widened = bench.read_period(ngspice.parse(log, folder), corner.vdd, folder)
+    expected = bench.period_samples(cell, inputs)
+    value, widened = bench.read_period(ngspice.parse(log, folder), corner.vdd, folder, expected)
     return value, count_runs(log)
+
+
+def worst_period(cell, periods):
+    """The larger least period over every held input, in ps.
+
+    periods maps the index of the held inputs to its least period; for
+    presc23_1 these are the two moduli, MC = 0 and MC = 1.
+    """
+    wanted = range(len(held(cell)))
+    missing = [bench.held_text(cell, held(cell)[index]) or "its inputs" for index in wanted if index not in periods]
+    if missing or not wanted:
+        raise PlanError(f"{cell.name}: no least period measured with {', '.join(missing) or 'any inputs'}")
+    for index, value in periods.items():
+        if not isinstance(value, (int, float)) or not 0 < value < 1e6:
+            raise PlanError(f"{cell.name}: least period {value!r} ps is out of range")
+    return max(periods[index] for index in wanted)
 
 
 # ----------------------------------------------------------------------------
@@ -186,10 +219,21 @@ class Outcome:
     seconds:  float = 0.0
 
 
-def characterise(cell_names, jobs, out_lib, out_verilog, log=print):
+def characterise(cell_names, jobs, out_lib, out_verilog, log=print, cells_dir=None, corner_names=None,
+                 schematic=False):
     corners = read_corners()
-    library = read_cells()
+    if corner_names:
+        unknown = sorted(set(corner_names) - {corner.name for corner in corners})
+        if unknown:
+            raise PlanError(f"unknown corners: {' '.join(unknown)}")
+        corners = [corner for corner in corners if corner.name in corner_names]
+    library = read_cells(cells_dir) if cells_dir else read_cells()
     cells = [library[name] for name in cell_names]
+    if schematic:
+        cells = [replace(cell, netlist=Path(cell.definition.path).resolve().with_suffix(".cdl")) for cell in cells]
+        for cell in cells:
+            if not cell.netlist.exists():
+                raise PlanError(f"{cell.netlist} is missing")
     rows = plan_rows(cells, corners)
     planned = check_cap(rows)
     max_transition, note = read_max_transition()
@@ -200,7 +244,7 @@ def characterise(cell_names, jobs, out_lib, out_verilog, log=print):
     log(f"characterise: {planned} transients planned, max_transition {max_transition} ns ({note}), {jobs} workers")
 
     started = time.monotonic()
-    base = ROOT / "build" / "char"
+    base = ROOT / "build" / ("schematic" if schematic else "char")
     outcome = Outcome()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         first = {}
@@ -212,29 +256,28 @@ def characterise(cell_names, jobs, out_lib, out_verilog, log=print):
                         run_delays, cell, corner, slew, where / f"delay_{slew:g}")
                 first[(cell.name, corner.name, "leakage")] = pool.submit(
                     run_leakage, cell, corner, where / "leakage")
-                for kind, sense, data in chains(cell):
-                    tag = f"{kind}_{sense}" + ("" if data is None else f"_d{data}")
-                    first[(cell.name, corner.name, "chain", kind, sense, data)] = pool.submit(
-                        run_chain, cell, corner, kind, sense, data, constraint_index, where / tag)
+                for kind, sense, pin, data in chains(cell):
+                    tag = f"{kind}_{sense}" + ("" if pin is None else f"_{pin}") + ("" if data is None else f"_d{data}")
+                    first[(cell.name, corner.name, "chain", kind, sense, pin, data)] = pool.submit(
+                        run_chain, cell, corner, kind, sense, pin, data, constraint_index, where / tag)
         done = {key: future.result() for key, future in first.items()}
 
+        # Least period at the last load for every held input, from the sharpest CLK edge
         second = {}
         for corner in corners:
             for cell in cells:
-                if not cell.divider:
-                    continue
                 points = done[(cell.name, corner.name, "delay", delay_index[0])][0]
                 slowest = max(points[-1].delay_rise, points[-1].delay_fall)
                 estimate = round(1.2 * slowest * 1e12 + 0.3 * max(points[-1].slew_rise, points[-1].slew_fall) * 1e12)
-                second[(cell.name, corner.name)] = pool.submit(
-                    run_period, cell, corner, delay_index[0], LOADS_PF[-1], estimate,
-                    base / cell.name / corner.name / "period")
+                for index, inputs in enumerate(held(cell)):
+                    folder = base / cell.name / corner.name / ("period" if index == 0 else f"period_{index}")
+                    second[(cell.name, corner.name, index)] = pool.submit(
+                        run_period, cell, corner, delay_index[0], LOADS_PF[-1], estimate, inputs, folder)
         periods = {key: future.result() for key, future in second.items()}
 
     runs = 0
     for corner in corners:
         for cell in cells:
-            key = (cell.name, corner.name)
             rows_of_points = []
             for slew in delay_index:
                 points, count = done[(cell.name, corner.name, "delay", slew)]
@@ -245,37 +288,49 @@ def characterise(cell_names, jobs, out_lib, out_verilog, log=print):
             all_points = [p for row in rows_of_points for p in row]
             clk_cap = sum(abs(c) for p in all_points for c in p.clk_charge) / (2 * len(all_points)) / corner.vdd
             result = {"cell": cell, "points": rows_of_points, "leakage": leakage,
-                      "area": cell_area(cell.name), "clk_cap": clk_cap}
+                      "area": cell_area(cell, schematic), "clk_cap": clk_cap}
             if cell.data:
-                result["data_cap"] = sum(abs(c) for p in all_points for c in p.data_charge) / (2 * len(all_points)) / corner.vdd
+                result["data_cap"] = {
+                    pin: sum(abs(c) for p in all_points for c in p.data_charge[pin]) / (2 * len(all_points)) / corner.vdd
+                    for pin in cell.data}
                 for kind in ("setup", "hold"):
-                    result[kind] = {}
-                    for sense in ("rise", "fall"):
-                        values, count = done[(cell.name, corner.name, "chain", kind, sense, None)]
-                        runs += count
-                        result[kind][sense] = [[values[(d, c)] for c in constraint_index] for d in DATA_SLEWS_NS]
+                    result[kind] = {pin: {} for pin in cell.data}
+                    for pin in cell.data:
+                        for sense in ("rise", "fall"):
+                            values, count = done[(cell.name, corner.name, "chain", kind, sense, pin, None)]
+                            runs += count
+                            result[kind][pin][sense] = [[values[(d, c)] for c in constraint_index]
+                                                        for d in DATA_SLEWS_NS]
             for kind, sense in (("pulse_high", "rise"), ("pulse_low", "fall")):
                 per_data = []
-                for data in ((None,) if cell.divider else (0, 1)):
-                    values, count = done[(cell.name, corner.name, "chain", kind, sense, data)]
+                for chain_kind, chain_sense, _, data in chains(cell):
+                    if (chain_kind, chain_sense) != (kind, sense):
+                        continue
+                    values, count = done[(cell.name, corner.name, "chain", kind, sense, None, data)]
                     runs += count
                     per_data.append([values[(DATA_SLEWS_NS[0], c)] for c in constraint_index])
-                # Worst of both captured values at each CLK slew
+                # Worst of both captured values, or of every held input, at each CLK slew
                 result[kind] = [max(column) for column in zip(*per_data)]
-            if key in periods:
-                result["min_period"], count = periods[key]
-                runs += count
+            if cell.divider:
+                measured = {}
+                for index in range(len(held(cell))):
+                    measured[index], count = periods[(cell.name, corner.name, index)]
+                    runs += count
+                result["periods"] = measured
+                result["min_period"] = worst_period(cell, measured)
             outcome.results.setdefault(corner.name, {})[cell.name] = result
     outcome.seconds = time.monotonic() - started
     outcome.runs = {"planned": planned, "measured": runs}
 
+    source = "the schematic cells/NAME/NAME.cdl, with the area of the site budget" if schematic else None
     for corner in corners:
         path = Path(out_lib) / f"decimator_{corner.name}.lib"
         liberty.write(path, corner, outcome.results[corner.name], delay_index, constraint_index,
-                      max_transition, note)
-    typical = corners[0].name
+                      max_transition, note, source=source)
+    first_corner = corners[0].name
+    library_path = Path(out_lib) / f"decimator_{first_corner}.lib" if schematic else f"lib/decimator_{first_corner}.lib"
     for cell in cells:
-        verilog.write(Path(out_verilog) / f"{cell.name}.v", cell, f"lib/decimator_{typical}.lib",
-                      outcome.results[typical][cell.name])
+        verilog.write(Path(out_verilog) / f"{cell.name}.v", cell, library_path,
+                      outcome.results[first_corner][cell.name])
     log(f"characterise: {runs} transients run in {outcome.seconds:.0f} s on {jobs} workers")
     return outcome

@@ -8,6 +8,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from characterise.logic import LogicError, Machine
 from generator import definition
 from generator.definition import Definition, DefinitionError
 
@@ -176,26 +177,29 @@ class Cell:
     name:        str
     ports:       tuple            # in the order of the extracted subcircuit
     data:        tuple            # data pins with setup and hold
-    next_state:  str
     start:       dict = field(default_factory=dict)
-    divider:     bool = False
+    divider:     bool = False     # a next state depends on the cell's own state
     function:    str = ""
     definition:  Definition = None
+    machine:     Machine = None
+    netlist:     Path = None      # in place of build/extracted/NAME.spice
 
 
 def cell_from(source):
-    if len(source.ffs) != 1:
-        raise LibraryError(f"{source.path}: the characteriser handles one ff group, "
-                           f"not {len(source.ffs)}")
+    try:
+        machine = Machine(source)
+        machine.check_when()
+    except LogicError as error:
+        raise LibraryError(f"{source.path}: {error}") from None
     return Cell(
         name=source.name,
         ports=source.ports,
         data=source.data,
-        next_state=source.ffs[0].next_state,
         start=dict(source.start),
-        divider=not source.data,
+        divider=machine.divider,
         function=source.function,
-        definition=source)
+        definition=source,
+        machine=machine)
 
 
 def read_cells(cells_dir=definition.CELLS_DIR):

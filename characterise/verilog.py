@@ -39,15 +39,16 @@ def figures(result):
         "width_low":  printed(item(result, "pulse_low", MIDDLE_CONSTRAINT[1]) / 1000),
     }
 
-    # Larger of the two data edges
+    # Larger of the two data edges, for each data pin
     row, column = MIDDLE_CONSTRAINT
-    if item(result, "cell").data:
+    for pin in item(result, "cell").data:
         for kind in ("setup", "hold"):
             edges = []
             for sense in ("rise", "fall"):
-                check_shape(item(result, kind, sense), DATA_SLEWS_NS, CLOCK_SLEW_SHARES, f"{name} {kind} {sense}")
-                edges.append(printed(item(result, kind, sense, row, column) / 1000))
-            values[kind] = max(edges)
+                check_shape(item(result, kind, pin, sense), DATA_SLEWS_NS, CLOCK_SLEW_SHARES,
+                            f"{name} {kind} {pin} {sense}")
+                edges.append(printed(item(result, kind, pin, sense, row, column) / 1000))
+            values[(kind, pin)] = max(edges)
 
     if "min_period" in result:
         values["period"] = printed(result["min_period"] / 1000)
@@ -87,7 +88,8 @@ def write(path, cell, library_path, result):
     for pin in source.pins:
         if pin.direction == "input" and not pin.clock:
             edge = f"posedge {clock} &&& {pin.when}" if pin.when else f"posedge {clock}"
-            out.append(f"        $setuphold({edge}, {pin.name}, {f['setup']:.4f}, {f['hold']:.4f});")
+            setup, hold = f[("setup", pin.name)], f[("hold", pin.name)]
+            out.append(f"        $setuphold({edge}, {pin.name}, {setup:.4f}, {hold:.4f});")
     out.append(f"        $width(posedge {clock}, {f['width_high']:.4f});")
     out.append(f"        $width(negedge {clock}, {f['width_low']:.4f});")
     if "period" in f:

@@ -8,9 +8,10 @@ from pathlib import Path
 import pytest
 
 from characterise import bench, build, liberty, ngspice
-from characterise.library import (LibraryError, STEPS, check_clk_index, clk_index,
+from characterise.library import (LibraryError, STEPS, cell_from, check_clk_index, clk_index,
                                   max_transition_from, read_cells, read_corners, read_max_transition,
                                   worst_slope)
+from generator import definition
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "fixtures" / "characterise"
@@ -162,8 +163,9 @@ def test_period_result_line_disagrees():
         records.append(("step", [middle, *(samples if passed else failed), float(passed)]))
         low, high = (low, middle) if passed else (middle, high)
     records.append(("result", [low, high + 1e-12]))
+    expected = [(k + 1) % 2 for k in range(bench.PERIOD_CYCLES)]
     with pytest.raises(ngspice.RunError, match="result line"):
-        bench.read_period(records, 1.2, "case")
+        bench.read_period(records, 1.2, "case", expected)
 
 
 # ----------------------------------------------------------------------------
@@ -346,3 +348,171 @@ def test_slope_run_garbled_where(tmp_path, where):
     path.write_text(f"cell,clk_slew_ps,where\ntspc_div2_1,300.0,{where}\n")
     with pytest.raises(LibraryError, match="slope_figures.csv:2"):
         read_max_transition(path)
+
+
+# ----------------------------------------------------------------------------
+# Benches from the definition
+# ----------------------------------------------------------------------------
+
+DEFINITIONS = ROOT / "tests" / "cases" / "definitions"
+
+
+def form(name):
+    return cell_from(definition.read(name, DEFINITIONS))
+
+
+def shift_register(stages):
+    # Q shows a captured D after stages - 1 further rises
+    pins = [{"name": "CLK", "direction": "input", "clock": True}, {"name": "D", "direction": "input"},
+            {"name": "Q", "direction": "output", "function": f"S{stages}"}]
+    ffs = [{"state": f"S{k}", "inverse": f"SN{k}", "clocked_on": "CLK",
+            "next_state": "D" if k == 1 else f"S{k - 1}"} for k in range(1, stages + 1)]
+    table = {"name": "shift", "function": "shift register", "budget": 40, "pin": pins, "ff": ffs,
+             "initial": {f"S{k}": 0 for k in range(1, stages + 1)}}
+    return cell_from(definition.parse(table, Path("shift.toml"), "shift"))
+
+
+def test_mc_search_in_state_q0_refused():
+    search = bench.Search("setup", "rise", 0.02, 0.02, state="!Q")
+    with pytest.raises(bench.BenchError, match=r"MC changes no next state in the state !Q "
+                                               r"\(IQ1=0 IQ2=0, IQ1=1 IQ2=0\)"):
+        bench.search_waveforms(form("presc23_form"), search, read_corners()[0])
+
+
+@pytest.mark.parametrize("kind, sense, expected", [
+    ("setup", "rise", "low"), ("setup", "fall", "rise"), ("hold", "rise", "rise"), ("hold", "fall", "low")])
+def test_mc_search_where_q_is_1(kind, sense, expected):
+    # Two rises reach S1,S2 = 01, and Q shows the captured MC one rise later
+    plan = bench.capture(form("presc23_form"), bench.Search(kind, sense, 0.02, 0.02))
+    assert (plan.loads, plan.observed, plan.expected) == (2, 1, expected)
+
+
+def test_mc_search_observes_the_next_rise():
+    sources, observed, expected, end = bench.search_waveforms(
+        form("presc23_form"), bench.Search("setup", "fall", 0.02, 0.02), read_corners()[0])
+    assert (observed, expected, end) == (11.5, "rise", 14.5)
+    assert "{8e-9-pvar" in sources[1]
+
+
+@pytest.mark.parametrize("pin, other", [("A", "vb b 0 {vdd}"), ("B", "va a 0 {vdd}")])
+def test_nand_search_holds_the_other_pin_at_1(pin, other):
+    sources, *_ = bench.search_waveforms(form("nanddff_form"), bench.Search("setup", "rise", 0.02, 0.02, pin=pin),
+                                         read_corners()[0])
+    assert other in sources
+
+
+def test_search_of_two_data_pins_names_one():
+    with pytest.raises(bench.BenchError, match="must name one of A, B"):
+        bench.capture(form("nanddff_form"), bench.Search("setup", "rise", 0.02, 0.02))
+
+
+def test_garbled_search_state_refused():
+    with pytest.raises(bench.BenchError, match="state 'Q &'"):
+        bench.capture(form("presc23_form"), bench.Search("setup", "rise", 0.02, 0.02, state="Q &"))
+
+
+def test_capture_shown_at_the_last_allowed_rise():
+    plan = bench.capture(shift_register(bench.MAX_RISES + 1), bench.Search("setup", "rise", 0.02, 0.02))
+    assert plan.observed == bench.MAX_RISES
+
+
+def test_capture_shown_past_the_last_allowed_rise_refused():
+    with pytest.raises(bench.BenchError, match="Q shows it within"):
+        bench.capture(shift_register(bench.MAX_RISES + 2), bench.Search("setup", "rise", 0.02, 0.02))
+
+
+def test_delay_levels_of_the_nand():
+    levels, qs = bench.delay_levels(form("nanddff_form"))
+    assert levels == (0, 0) and qs == [1, 0, 1]
+
+
+def test_delay_edges_of_the_prescaler_divide_by_2():
+    # 10 to 01 at the second rise, 01 to 10 with MC = 0 at the third
+    assert bench.delay_levels(form("presc23_form")) == ((0,), [0, 1, 0])
+    assert bench.delay_edges(form("presc23_form")) == [(6.0, "rise"), (11.0, "fall")]
+
+
+def test_period_samples_of_both_moduli():
+    prescaler = form("presc23_form")
+    assert bench.period_samples(prescaler, (0,)) == [0, 1] * 4
+    assert bench.period_samples(prescaler, (1,)) == [0, 1, 0, 0, 1, 0, 0, 1]
+
+
+def test_nand_leakage_states():
+    states = bench.leakage_states(form("nanddff_form"))
+    assert len(states) == 16
+    assert all(state["rises"] == 1 and form("nanddff_form").machine.step((0,), state["held"]) == (state["Q"],)
+               for state in states)
+
+
+# ----------------------------------------------------------------------------
+# Least period over both moduli
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("periods", [{0: 310.0, 1: 355.0}, {0: 355.0, 1: 310.0}])
+def test_worst_period_takes_the_larger_modulus(periods):
+    assert build.worst_period(form("presc23_form"), periods) == 355.0
+
+
+def test_worst_period_missing_modulus_refused():
+    with pytest.raises(build.PlanError, match="MC=1"):
+        build.worst_period(form("presc23_form"), {0: 310.0})
+
+
+def test_worst_period_garbled_refused():
+    with pytest.raises(build.PlanError, match="out of range"):
+        build.worst_period(form("presc23_form"), {0: 310.0, 1: float("nan")})
+
+
+# ----------------------------------------------------------------------------
+# Searches where Q holds
+# ----------------------------------------------------------------------------
+
+def held_trial(tag, value, passed):
+    q = 0.0 if passed else 1.2
+    return (tag, [value, q, q, q, 1.0 if passed else 0.0])
+
+
+def held_records(reference):
+    records = reference + [held_trial("low", 0.0, False), held_trial("high", 128e-12, True)]
+    low, high = 0.0, 128e-12
+    for _ in range(STEPS):
+        middle = (low + high) / 2
+        passed = middle >= 37e-12
+        records.append(held_trial("step", middle, passed))
+        low, high = (low, middle) if passed else (middle, high)
+    return records + [("result", [low, high])]
+
+
+def test_search_where_q_holds_low():
+    records = held_records([held_trial("reference", 1e-9, True)])
+    value, reference, _ = bench.read_search(records, 1.2, "low", "case")
+    assert value == pytest.approx(37.0) and reference is None
+
+
+def test_search_where_q_holds_without_reference_refused():
+    with pytest.raises(ngspice.RunError, match="no reference capture"):
+        bench.read_search(held_records([]), 1.2, "low", "case")
+
+
+def test_search_where_q_moves_in_the_reference_refused():
+    with pytest.raises(ngspice.RunError, match="does not stay low"):
+        bench.read_search(held_records([held_trial("reference", 1e-9, False)]), 1.2, "low", "case")
+
+
+def test_missing_data_charge_refused():
+    names = ["d_rise", "s_rise", "c_mcr"]
+    with pytest.raises(ngspice.RunError, match="no c_mcf"):
+        bench.read_points(ngspice.parse("char: point 0.001 1e-10 2e-11 1e-15\n", "case"), (0.001,), names,
+                          1.2, "case", pins=("MC",))
+
+
+@pytest.mark.parametrize("rest, passed", [(0.119, True), (0.121, False)])
+def test_held_q_within_its_rail_band(rest, passed):
+    # 10 % of 1.2 V is 0.12 V
+    assert bench.judge([0.0, 0.0, rest, 0.0, float(passed)], 1.2, "low") is passed
+
+
+@pytest.mark.parametrize("rest, passed", [(1.081, True), (1.079, False)])
+def test_held_high_q_within_its_rail_band(rest, passed):
+    assert bench.judge([0.0, 1.2, rest, 1.2, float(passed)], 1.2, "high") is passed

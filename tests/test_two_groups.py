@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from characterise import liberty, verilog
-from characterise.library import CLOCK_SLEW_SHARES, Cell, LOADS_PF, clk_index, read_corners
+from characterise.library import CLOCK_SLEW_SHARES, LOADS_PF, cell_from, clk_index, read_corners
 from generator import definition
 from test_views import grid, point
 
@@ -26,9 +26,7 @@ ENVIRONMENT    = dict(os.environ, PDK="ihp-sg13g2")
 
 
 def form():
-    source = definition.read("presc23_form", CASES)
-    return Cell(name=source.name, ports=source.ports, data=source.data, next_state="",
-                function=source.function, definition=source)
+    return cell_from(definition.read("presc23_form", CASES))
 
 
 def result(cell):
@@ -38,11 +36,11 @@ def result(cell):
         "leakage":    [("!CLK", 1e-6), ("CLK", 2e-6)],
         "area":       63.2,
         "clk_cap":    3.5e-15,
-        "data_cap":   2.5e-15,
+        "data_cap":   {"MC": 2.5e-15},
         "pulse_high": [100.0, 120.0, 140.0],
         "pulse_low":  [90.0, 110.0, 130.0],
-        "setup":      {"rise": grid(3, 3, 40.0), "fall": grid(3, 3, 30.0)},
-        "hold":       {"rise": grid(3, 3, -20.0), "fall": grid(3, 3, -10.0)},
+        "setup":      {"MC": {"rise": grid(3, 3, 40.0), "fall": grid(3, 3, 30.0)}},
+        "hold":       {"MC": {"rise": grid(3, 3, -20.0), "fall": grid(3, 3, -10.0)}},
         "min_period": 260.0,
     }
 

@@ -13,8 +13,9 @@ import pytest
 
 from characterise import liberty, verilog
 from characterise.bench import Point
-from characterise.library import (CLOCK_SLEW_SHARES, DATA_SLEWS_NS, LOADS_PF, clk_index, read_cells,
-                                  read_corners)
+from characterise.library import (CLOCK_SLEW_SHARES, DATA_SLEWS_NS, LOADS_PF, cell_from, clk_index,
+                                  read_cells, read_corners)
+from generator import definition
 
 CELLS     = read_cells()
 ROOT      = Path(__file__).resolve().parent.parent
@@ -38,7 +39,7 @@ def point(row, column):
     delay = (100 + 10 * row + column) * 1e-12
     return Point(delay_rise=delay, delay_fall=delay + 5e-12, slew_rise=40e-12 + column * 1e-12,
                  slew_fall=30e-12 + column * 1e-12, energy_rise=2e-15, energy_fall=1e-15,
-                 clk_charge=(4e-15, 4e-15), data_charge=(3e-15, 3e-15))
+                 clk_charge=(4e-15, 4e-15), data_charge={"D": (3e-15, 3e-15)})
 
 
 def grid(rows, columns, first):
@@ -59,10 +60,10 @@ def results(clk_cap=3.5e-15, data_cap=2.5e-15, leakage=(1e-6, 2e-6)):
             "pulse_low":  [90.0, 110.0, 130.0],
         }
         if cell.data:
-            result["data_cap"] = data_cap
-            result["setup"] = {"rise": grid(3, 3, 40.0), "fall": grid(3, 3, 30.0)}
-            result["hold"] = {"rise": grid(3, 3, -20.0), "fall": grid(3, 3, -10.0)}
-        else:
+            result["data_cap"] = {pin: data_cap for pin in cell.data}
+            result["setup"] = {pin: {"rise": grid(3, 3, 40.0), "fall": grid(3, 3, 30.0)} for pin in cell.data}
+            result["hold"] = {pin: {"rise": grid(3, 3, -20.0), "fall": grid(3, 3, -10.0)} for pin in cell.data}
+        if cell.divider:
             result["min_period"] = 230.0
         found[cell.name] = result
     return found
@@ -232,7 +233,7 @@ def test_short_delay_row_refused(tmp_path):
 
 def test_not_a_number_refused(tmp_path):
     found = results()
-    found["tspc_dff_1"]["setup"]["fall"][1][1] = math.nan
+    found["tspc_dff_1"]["setup"]["D"]["fall"][1][1] = math.nan
     with pytest.raises(liberty.LibertyError, match="finite"):
         write_liberty(tmp_path / "x.lib", found)
 
@@ -289,8 +290,8 @@ def test_verilog_period_of_a_divider(tmp_path):
 def test_verilog_setup_and_hold_larger_edge(tmp_path, larger):
     result = results()["tspc_dff_1"]
     smaller = "fall" if larger == "rise" else "rise"
-    result["setup"][larger][1][1], result["setup"][smaller][1][1] = 52.0, 47.0
-    result["hold"][larger][1][1], result["hold"][smaller][1][1] = -8.0, -15.0
+    result["setup"]["D"][larger][1][1], result["setup"]["D"][smaller][1][1] = 52.0, 47.0
+    result["hold"]["D"][larger][1][1], result["hold"]["D"][smaller][1][1] = -8.0, -15.0
     assert write_model(tmp_path, result)["setuphold"] == (0.052, -0.008)
 
 
@@ -333,3 +334,36 @@ def test_verilog_results_of_another_cell_refused(tmp_path):
     found = results()
     with pytest.raises(liberty.LibertyError, match="tspc_div2_1"):
         verilog.write(tmp_path / "x.v", CELLS["tspc_dff_1"], "lib/x.lib", found["tspc_div2_1"])
+
+
+# ----------------------------------------------------------------------------
+# Two data pins
+# ----------------------------------------------------------------------------
+
+def nand_result(caps, setups):
+    cell = cell_from(definition.read("nanddff_form", ROOT / "tests" / "cases" / "definitions"))
+    result = results()["tspc_dff_1"]
+    result["cell"] = cell
+    result["data_cap"] = dict(zip("AB", caps))
+    result["setup"] = {pin: {"rise": grid(3, 3, first), "fall": grid(3, 3, first - 10)}
+                       for pin, first in zip("AB", setups)}
+    result["hold"] = {pin: {"rise": grid(3, 3, -20.0), "fall": grid(3, 3, -10.0)} for pin in "AB"}
+    return result
+
+
+@pytest.mark.parametrize("caps", [(2.5e-15, 4.5e-15), (4.5e-15, 2.5e-15)])
+def test_each_data_pin_its_own_capacitance(tmp_path, caps):
+    text = write_liberty(tmp_path / "x.lib", {"nanddff_form": nand_result(caps, (40.0, 60.0))})
+    (_, body), = groups(text, "cell")
+    pins = dict(groups(body, "pin"))
+    assert [float(attributes(pins[pin])["capacitance"]) for pin in "AB"] == pytest.approx([c * 1e12 for c in caps])
+    assert float(header(text)["default_input_pin_cap"]) == pytest.approx(0.0045)
+
+
+def test_each_data_pin_its_own_setup_in_verilog(tmp_path):
+    result = nand_result((2.5e-15, 2.5e-15), (40.0, 60.0))
+    path = tmp_path / "nanddff_form.v"
+    verilog.write(path, result["cell"], "lib/x.lib", result)
+    text = path.read_text()
+    assert "$setuphold(posedge CLK, A, 0.0510, 0.0010);" in text
+    assert "$setuphold(posedge CLK, B, 0.0710, 0.0010);" in text
