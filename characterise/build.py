@@ -316,13 +316,16 @@ def characterise(cell_names, jobs, out_lib, out_verilog, log=print, cells_dir=No
                 for index in range(len(held(cell))):
                     measured[index], count = periods[(cell.name, corner.name, index)]
                     runs += count
-                result["periods"] = measured
                 result["min_period"] = worst_period(cell, measured)
+                if len(measured) > 1:
+                    each = ", ".join(f"{measured[index]:g} ps with {bench.held_text(cell, inputs)}"
+                                     for index, inputs in enumerate(held(cell)))
+                    log(f"characterise: least period of {cell.name} at {corner.name}: {each}")
             outcome.results.setdefault(corner.name, {})[cell.name] = result
     outcome.seconds = time.monotonic() - started
     outcome.runs = {"planned": planned, "measured": runs}
 
-    source = "the schematic cells/NAME/NAME.cdl, with the area of the site budget" if schematic else None
+    source = "the schematic cells/NAME/NAME.cdl (areas from the site budgets)" if schematic else None
     for corner in corners:
         path = Path(out_lib) / f"decimator_{corner.name}.lib"
         liberty.write(path, corner, outcome.results[corner.name], delay_index, constraint_index,

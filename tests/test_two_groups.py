@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from characterise import liberty, verilog
+from characterise import bench, liberty, verilog
 from characterise.library import CLOCK_SLEW_SHARES, LOADS_PF, cell_from, clk_index, read_corners
 from generator import definition
 from test_views import grid, point
@@ -33,7 +33,7 @@ def result(cell):
     return {
         "cell":       cell,
         "points":     [[point(row, column) for column in range(len(LOADS_PF))] for row in range(5)],
-        "leakage":    [("!CLK", 1e-6), ("CLK", 2e-6)],
+        "leakage":    [(bench.when(cell, state), (k + 1) * 1e-6) for k, state in enumerate(bench.leakage_states(cell))],
         "area":       63.2,
         "clk_cap":    3.5e-15,
         "data_cap":   {"MC": 2.5e-15},

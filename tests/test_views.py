@@ -16,6 +16,7 @@ from characterise.bench import Point
 from characterise.library import (CLOCK_SLEW_SHARES, DATA_SLEWS_NS, LOADS_PF, cell_from, clk_index,
                                   read_cells, read_corners)
 from generator import definition
+from liberty_shape import attributes, groups
 
 CELLS     = read_cells()
 ROOT      = Path(__file__).resolve().parent.parent
@@ -74,31 +75,6 @@ def write_liberty(path, found, max_transition=MAX_TRANSITION):
     liberty.write(path, corner, found, clk_index(max_transition), clk_index(max_transition, CLOCK_SLEW_SHARES),
                   max_transition, "test")
     return path.read_text()
-
-
-def groups(text, kind):
-    """Name and body of every group of one kind, braces matched."""
-    found = []
-    for match in re.finditer(rf"\b{kind}\s*\(\s*([^)]*?)\s*\)\s*\{{", text):
-        depth, position = 1, match.end()
-        while depth:
-            if position >= len(text):
-                raise ValueError(f"{kind} ({match.group(1)}) is not closed")
-            depth += {"{": 1, "}": -1}.get(text[position], 0)
-            position += 1
-        found.append((match.group(1), text[match.end():position - 1]))
-    return found
-
-
-def attributes(body):
-    """Simple attributes of a group, its nested groups left out."""
-    flat, depth = [], 0
-    for character in body:
-        depth += {"{": 1, "}": -1}.get(character, 0)
-        if depth == 0 and character != "}":
-            flat.append(character)
-    text = re.sub(r"/\*.*?\*/", "", "".join(flat), flags=re.S)
-    return dict(re.findall(r"(\w+)\s*:\s*([^;]+?)\s*;", text))
 
 
 def header(text):

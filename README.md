@@ -30,6 +30,8 @@ Both commands run from the checkout's root and set PDK=ihp-sg13g2 themselves, wh
 
 `make routing` prints the routing time on one core and the solver passes of every matrix in cells/ and tests/cases/. It is a benchmark and gates nothing.
 
+`.venv/bin/python -m characterise plan` prints the transients that characterisation will run, by cell and corner, against the cap of 6,000. A cell that has a schematic but no layout yet is characterised from cells/NAME/NAME.cdl with `.venv/bin/python -m characterise build NAME --schematic --corner typ_1p20V_25C --lib build/schematic-views/lib --verilog build/schematic-views/verilog`. Its Liberty takes the area from the site budget and says so in its header, and such views are for development only: lib/ and verilog/ are written from extracted layouts.
+
 `make check` never writes lef/, lib/ or verilog/. signoff's rebuilt check then compares the committed views with freshly built ones, so a matrix change needs `make` and a commit of those folders before it passes. Each stage of `make check` prints its time. `make -j` is safe.
 
 CI runs .ci/run, which installs missing tools, makes the venv and calls `make check`. It keeps pip's cache under build/ and passes with an empty HOME.
