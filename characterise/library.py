@@ -189,6 +189,7 @@ def cell_from(source):
     try:
         machine = Machine(source)
         machine.check_when()
+        machine.check_start()
     except LogicError as error:
         raise LibraryError(f"{source.path}: {error}") from None
     return Cell(

@@ -210,3 +210,16 @@ class Machine:
                     if self.matters(pin, state, vector) and not evaluate(tree, self.values(state, vector)):
                         raise LogicError(f"{self.name}: the when of {pin} leaves out {spelled(self, state)}, "
                                          f"where {pin} changes the next state")
+
+    def check_start(self):
+        """Refuse a divider's start that is not one state it comes back to."""
+        if not self.divider:
+            return
+        if len(self.start) != 1:
+            raise LogicError(f"{self.name}: a divider needs an initial value for each of {', '.join(self.states)}")
+        every = product((0, 1), repeat=len(self.states))
+        returns = {self.step(state, vector) for state in every for vector in self.vectors()}
+        stray = sorted(self.start - returns)
+        if stray:
+            raise LogicError(f"{self.name}: the initial state {spelled(self, stray[0])} "
+                             f"is one the cell never comes back to")

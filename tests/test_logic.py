@@ -123,3 +123,20 @@ def test_output_of_inputs_refused(tmp_path):
     (folder / "nanddff_form.toml").write_text(text.replace('function  = "IQ"', 'function  = "IQ & A"'))
     with pytest.raises(LibraryError, match="Q must follow the ff variables alone"):
         cell_from(definition.read("nanddff_form", tmp_path))
+
+
+@pytest.mark.parametrize("initial, message", [
+    ("initial  = {IQ1 = 1, IQ2 = 1}", "initial state IQ1=1 IQ2=1 is one the cell never comes back to"),
+    ("initial  = {IQ1 = 0}",          "needs an initial value for each of IQ1, IQ2"),
+])
+def test_divider_start_outside_its_cycles_refused(tmp_path, initial, message):
+    folder = tmp_path / "presc23_form"
+    folder.mkdir()
+    text = (CASES / "presc23_form" / "presc23_form.toml").read_text()
+    (folder / "presc23_form.toml").write_text(text.replace("initial  = {IQ1 = 0, IQ2 = 0}", initial))
+    with pytest.raises(LibraryError, match=message):
+        cell_from(definition.read("presc23_form", tmp_path))
+
+
+def test_divider_start_on_its_cycles_reads():
+    assert cell_from(definition.read("presc23_form", CASES)).machine.start == {(0, 0)}
