@@ -115,7 +115,10 @@ def delay_levels(cell):
 
     Every data pin moves before the second rise and back before the third,
     so that its charge is measured on both edges. The first levels in binary
-    order that move Q at both of those rises are taken.
+    order that move Q at both of those rises are taken. For presc23_1 they
+    are MC = 0, 1, 0: the second rise moves S1,S2 from 10 to 01, which MC
+    does not change, and the third from 01 to 10 with MC = 0, so both Q
+    edges are those of the divide-by-2 cycle.
     """
     machine = cell.machine
     for vector in machine.vectors():

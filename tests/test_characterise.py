@@ -78,6 +78,13 @@ def test_plan_just_over_cap():
         build.check_cap(rows_totalling(6001))
 
 
+def test_plan_of_each_kind():
+    cells = [read_cells()["tspc_dff_1"], read_cells()["tspc_div2_1"], form("nanddff_form"), form("presc23_form")]
+    rows = build.plan_rows(cells, read_corners()[:1])
+    assert [(row.searches, row.widths, row.period, row.total) for row in rows] == [
+        (360, 120, 0, 506), (0, 60, 9, 95), (720, 120, 0, 866), (360, 120, 18, 524)]
+
+
 def test_library_plan_under_cap():
     rows = build.plan_rows(list(read_cells().values()), read_corners())
     assert build.check_cap(rows) == sum(row.total for row in rows)
