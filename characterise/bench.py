@@ -253,11 +253,13 @@ class Search:
     load:     float = SEARCH_LOAD_PF
     pin:      str = ""     # setup and hold: the data pin, if the cell has several
     state:    str = ""     # setup and hold: where to search, if not the pin's when
+    period:   float = 0.0  # setup and hold: CLK period in ns up to a later rise that shows Q
 
 
 # Flip-flop searches. CLK pulses load a known state, the data presets,
 # and the searched CLK edge captures. A cell whose Q shows the captured
-# value only later gets further CLK pulses after it.
+# value only at a later rise is clocked on at search.period, so that the
+# captured state must settle as fast as the cell runs.
 LOAD_RISE        = 1.0
 LOAD_FALL        = 2.5
 PRESET           = 3.0
@@ -368,17 +370,35 @@ def capture(cell, search):
             state = next(iter(reached))
             if not holds(state, at_capture) or not machine.matters(pin, state, vector):
                 continue
-            paths = [machine.run(reached, [machine.with_pin(vector, pin, value)] + [later] * MAX_RISES)
-                     for value in (captured, 1 - captured)]
-            shown = [[machine.known_q(states) for states in path] for path in paths]
+            shown = [show(machine, reached, vector, pin, value, later) for value in (captured, 1 - captured)]
             differs = [k for k in range(len(shown[0])) if shown[0][k] != shown[1][k]]
             if not differs:
                 continue
             observed = differs[0]
+
+            # A hold search may move the pin only after the rise that shows it
+            late = show(machine, reached, vector, pin, captured, at_capture)
+            if late[:observed + 1] != shown[0][:observed + 1]:
+                raise BenchError(f"{cell.name}: Q after a {pin} capture depends on when {pin} moves on")
             before = machine.q(state) if observed == 0 else shown[0][observed - 1]
             return Capture(loads, at_capture, captured, observed, outcome(before, shown[0][observed]))
     raise BenchError(f"{cell.name}: no CLK history of up to {MAX_RISES} rises reaches a state {where} "
                      f"in which {pin} counts and Q shows it within {MAX_RISES} more")
+
+
+def observing_period(least_ps, clk_slew):
+    """CLK period in ns from a capture to the rise that shows it.
+
+    The cell's least period, or the shortest whose CLK ramps reach the rails
+    at this slew, as in the period search.
+    """
+    return round(max(least_ps / 1000, period_floor(clk_slew) / 1000), 4)
+
+
+def show(machine, reached, vector, pin, value, later):
+    """Q after a capture of the pin at value and MAX_RISES rises more."""
+    path = machine.run(reached, [machine.with_pin(vector, pin, value)] + [later] * MAX_RISES)
+    return [machine.known_q(states) for states in path]
 
 
 def constraint_waveforms(cell, search):
@@ -386,8 +406,13 @@ def constraint_waveforms(cell, search):
     plan = capture(cell, s)
     pin = search_pin(cell, s)
     capture_at = LOAD_RISE + plan.loads * LOAD_SPACING
-    observed_at = capture_at + plan.observed * LOAD_SPACING
-    clock = pulses(plan.loads) + pulses(plan.observed, capture_at) + [(ns(observed_at), "{vdd}")]
+    if plan.observed and not s.period > 0:
+        raise BenchError(f"{cell.name}: Q shows a {pin} capture only at a later rise, and no CLK period is given")
+    observed_at = capture_at + plan.observed * s.period
+    clock = pulses(plan.loads)
+    for k in range(plan.observed + 1):
+        rise = capture_at + k * s.period
+        clock += [(ns(rise), "{vdd}")] + ([(ns(rise + s.period / 2), "0")] if k < plan.observed else [])
 
     after = 1 if s.sense == "rise" else 0
     data = []
@@ -726,6 +751,11 @@ PERIOD_CYCLES = 8
 PERIOD_START  = 1.0
 
 
+def period_floor(clk_slew):
+    """Least period in ps whose CLK ramps still reach the rails."""
+    return 2 * clk_slew * RAMP_PER_SLEW * 1000 + 2
+
+
 def period_samples(cell, held):
     """Q after each CLK rise of a period search, with the inputs held."""
     machine = cell.machine
@@ -747,7 +777,7 @@ def period_deck(cell, corner, clk_slew, load_pf, estimate_ps, held=()):
         changes.append((f"{ns(PERIOD_START)}+{k}*pvar", "{vdd}"))
         changes.append((f"{ns(PERIOD_START)}+{k}*pvar+pvar/2", "0"))
     sources = [clock_source(changes, clk_slew)] + held_sources(cell, held)
-    floor = 2 * clk_slew * RAMP_PER_SLEW * 1000 + 2
+    floor = period_floor(clk_slew)
 
     def trial_lines(tag, value):
         lines = [f"alterparam pvar = $&{value}", "reset",

@@ -162,14 +162,23 @@ def run_leakage(cell, corner, folder):
     return [(bench.when(cell, state), value) for state, value in zip(states, values)], 1
 
 
-def run_chain(cell, corner, kind, sense, pin, data, clock_index, folder):
+def shown_later(cell, kind, sense, pin):
+    """True where Q shows a setup or hold capture only at a later rise."""
+    if kind not in ("setup", "hold"):
+        return False
+    return bench.capture(cell, bench.Search(kind, sense, 0.0, 0.0, pin=pin)).observed > 0
+
+
+def run_chain(cell, corner, kind, sense, pin, data, clock_index, folder, least_ps=None):
     """One search per grid point, each estimate taken from the last result."""
     estimate = ESTIMATES[(kind, sense)]
     results, runs = {}, 0
     data_slews = DATA_SLEWS_NS if kind in ("setup", "hold") else (DATA_SLEWS_NS[0],)
     for data_slew in data_slews:
         for clk_slew in clock_index:
-            search = bench.Search(kind, sense, clk_slew, data_slew, data if data is not None else 1, pin=pin or "")
+            period = bench.observing_period(least_ps, clk_slew) if least_ps else 0.0
+            search = bench.Search(kind, sense, clk_slew, data_slew, data if data is not None else 1, pin=pin or "",
+                                  period=period)
             where = Path(folder, f"d{data_slew:g}_c{clk_slew:g}")
             deck, expected = bench.search_deck(cell, corner, search, estimate, REFERENCE_PS[kind])
             log = ngspice.run(where, deck, "search")
@@ -247,7 +256,7 @@ def characterise(cell_names, jobs, out_lib, out_verilog, log=print, cells_dir=No
     base = ROOT / "build" / ("schematic" if schematic else "char")
     outcome = Outcome()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        first = {}
+        first, later = {}, []
         for corner in corners:
             for cell in cells:
                 where = base / cell.name / corner.name
@@ -258,7 +267,11 @@ def characterise(cell_names, jobs, out_lib, out_verilog, log=print, cells_dir=No
                     run_leakage, cell, corner, where / "leakage")
                 for kind, sense, pin, data in chains(cell):
                     tag = f"{kind}_{sense}" + ("" if pin is None else f"_{pin}") + ("" if data is None else f"_d{data}")
-                    first[(cell.name, corner.name, "chain", kind, sense, pin, data)] = pool.submit(
+                    key = (cell.name, corner.name, "chain", kind, sense, pin, data)
+                    if shown_later(cell, kind, sense, pin):
+                        later.append((key, cell, corner, where / tag))
+                        continue
+                    first[key] = pool.submit(
                         run_chain, cell, corner, kind, sense, pin, data, constraint_index, where / tag)
         done = {key: future.result() for key, future in first.items()}
 
@@ -274,6 +287,22 @@ def characterise(cell_names, jobs, out_lib, out_verilog, log=print, cells_dir=No
                     second[(cell.name, corner.name, index)] = pool.submit(
                         run_period, cell, corner, delay_index[0], LOADS_PF[-1], estimate, inputs, folder)
         periods = {key: future.result() for key, future in second.items()}
+        least = {}
+        for corner in corners:
+            for cell in cells:
+                if cell.divider:
+                    measured = {index: periods[(cell.name, corner.name, index)][0] for index in range(len(held(cell)))}
+                    least[(cell.name, corner.name)] = worst_period(cell, measured)
+
+        # Searches whose Q shows the capture one or more rises later, clocked at the least period
+        third = {}
+        for key, cell, corner, folder in later:
+            if (cell.name, corner.name) not in least:
+                raise PlanError(f"{cell.name}: {key[5]} shows at Q only at a later rise, and the cell has no period")
+            _, _, _, kind, sense, pin, data = key
+            third[key] = pool.submit(run_chain, cell, corner, kind, sense, pin, data, constraint_index, folder,
+                                     least[(cell.name, corner.name)])
+        done.update({key: future.result() for key, future in third.items()})
 
     runs = 0
     for corner in corners:
@@ -316,7 +345,7 @@ def characterise(cell_names, jobs, out_lib, out_verilog, log=print, cells_dir=No
                 for index in range(len(held(cell))):
                     measured[index], count = periods[(cell.name, corner.name, index)]
                     runs += count
-                result["min_period"] = worst_period(cell, measured)
+                result["min_period"] = least[(cell.name, corner.name)]
                 if len(measured) > 1:
                     each = ", ".join(f"{measured[index]:g} ps with {bench.held_text(cell, inputs)}"
                                      for index, inputs in enumerate(held(cell)))

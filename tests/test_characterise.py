@@ -394,11 +394,33 @@ def test_mc_search_where_q_is_1(kind, sense, expected):
     assert (plan.loads, plan.observed, plan.expected) == (2, 1, expected)
 
 
-def test_mc_search_observes_the_next_rise():
+def test_mc_search_observes_the_next_rise_one_period_on():
     sources, observed, expected, end = bench.search_waveforms(
-        form("presc23_form"), bench.Search("setup", "fall", 0.02, 0.02), read_corners()[0])
-    assert (observed, expected, end) == (11.5, "rise", 14.5)
-    assert "{8e-9-pvar" in sources[1]
+        form("presc23_form"), bench.Search("setup", "fall", 0.02, 0.02, period=0.3), read_corners()[0])
+    assert (observed, expected, end) == (8.3, "rise", 11.3)
+    assert "{8e-9-pvar" in sources[1] and "{8.15e-9-" in sources[0] and "{8.3e-9-" in sources[0]
+
+
+def test_mc_search_without_a_period_refused():
+    with pytest.raises(bench.BenchError, match="no CLK period is given"):
+        bench.search_waveforms(form("presc23_form"), bench.Search("setup", "fall", 0.02, 0.02), read_corners()[0])
+
+
+@pytest.mark.parametrize("least_ps, slew, period", [(270.0, 0.0228, 0.27), (70.0, 0.0228, 0.078)])
+def test_observing_period_least_or_ramp_floor(least_ps, slew, period):
+    # The ramps of a 0.0228 ns slew need 78 ps
+    assert bench.observing_period(least_ps, slew) == pytest.approx(period)
+
+
+def test_capture_whose_q_depends_on_a_late_pin_refused():
+    pins = [{"name": "CLK", "direction": "input", "clock": True}, {"name": "D", "direction": "input"},
+            {"name": "Q", "direction": "output", "function": "S2"}]
+    ffs = [{"state": "S1", "inverse": "SN1", "clocked_on": "CLK", "next_state": "!D"},
+           {"state": "S2", "inverse": "SN2", "clocked_on": "CLK", "next_state": "S1 & D"}]
+    table = {"name": "late", "function": "late", "budget": 9, "pin": pins, "ff": ffs, "initial": {"S1": 0, "S2": 0}}
+    cell = cell_from(definition.parse(table, Path("late.toml"), "late"))
+    with pytest.raises(bench.BenchError, match="depends on when D moves on"):
+        bench.capture(cell, bench.Search("hold", "rise", 0.02, 0.02))
 
 
 @pytest.mark.parametrize("pin, other", [("A", "vb b 0 {vdd}"), ("B", "va a 0 {vdd}")])
