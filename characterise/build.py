@@ -256,7 +256,7 @@ def characterise(cell_names, jobs, out_lib, out_verilog, log=print, cells_dir=No
     base = ROOT / "build" / ("schematic" if schematic else "char")
     outcome = Outcome()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        first, later = {}, []
+        first, deferred = {}, []
         for corner in corners:
             for cell in cells:
                 where = base / cell.name / corner.name
@@ -269,7 +269,7 @@ def characterise(cell_names, jobs, out_lib, out_verilog, log=print, cells_dir=No
                     tag = f"{kind}_{sense}" + ("" if pin is None else f"_{pin}") + ("" if data is None else f"_d{data}")
                     key = (cell.name, corner.name, "chain", kind, sense, pin, data)
                     if shown_later(cell, kind, sense, pin):
-                        later.append((key, cell, corner, where / tag))
+                        deferred.append((key, cell, corner, where / tag))
                         continue
                     first[key] = pool.submit(
                         run_chain, cell, corner, kind, sense, pin, data, constraint_index, where / tag)
@@ -296,10 +296,10 @@ def characterise(cell_names, jobs, out_lib, out_verilog, log=print, cells_dir=No
 
         # Searches whose Q shows the capture one or more rises later, clocked at the least period
         third = {}
-        for key, cell, corner, folder in later:
-            if (cell.name, corner.name) not in least:
-                raise PlanError(f"{cell.name}: {key[5]} shows at Q only at a later rise, and the cell has no period")
+        for key, cell, corner, folder in deferred:
             _, _, _, kind, sense, pin, data = key
+            if (cell.name, corner.name) not in least:
+                raise PlanError(f"{cell.name}: {pin} shows at Q only at a later rise, and the cell has no period")
             third[key] = pool.submit(run_chain, cell, corner, kind, sense, pin, data, constraint_index, folder,
                                      least[(cell.name, corner.name)])
         done.update({key: future.result() for key, future in third.items()})
