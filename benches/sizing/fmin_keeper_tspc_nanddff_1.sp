@@ -78,10 +78,14 @@ let figure  = -1
 while attempt lt steps + 2
   let period  = 1 / rate
   let longest = period / 50
+  let first   = longest
+  if first gt 10e-12
+    let first = 10e-12
+  end
   let stop    = (settle + judged + 2) * period
   alterparam period = $&period
   reset
-  tran $&longest $&stop 0 $&longest
+  tran $&first $&stop 0 $&longest
 
   * Samples as edges settle - 1 to settle + judged start
   let rail    = v(vdd)[0]
