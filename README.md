@@ -8,7 +8,7 @@ Each cell is written as a layout matrix in the notation of CMOS Logic Building B
 
 The generator places the matrix columns and then wires every net of the cell at once on a grid graph of GatPoly, Metal1 and Metal2, solved by OR-Tools CP-SAT with one worker and a fixed seed. Before each pass a negotiated maze routing on the same graph looks for a routing that breaks none of the model's rules, and where one settles it is the solver's starting point. Metal2 is allowed only once a pass on Metal1 and poly alone is proven infeasible, and the build prints each pass's status and the nets that take Metal2.
 
-The library today holds tspc_dff_1 and tspc_div2_1. Every cell and check not built yet is a row of signoff/pending.
+The library today holds the four central cells, tspc_dff_1, tspc_div2_1, tspc_nanddff_1 and presc23_1. Every cell and check not built yet is a row of signoff/pending.
 
 Each cell is defined once, in cells/NAME/NAME.toml: its pins in schematic order, the Liberty ff groups with their next state, the function of each output, the width budget in sites and the power-up state used in sign-off. The Makefile's cell list, the generator's budget, the characteriser and the tests all read that file, and a unit test compares it with signoff/cells.toml and the CDL. The widths the generator gave the cells on the 0.48 um site are listed below.
 
@@ -16,6 +16,8 @@ Each cell is defined once, in cells/NAME/NAME.toml: its pins in schematic order,
 |---|---|---|
 | tspc_dff_1 | 10 sites, 4.80 um | 18.144 um2 |
 | tspc_div2_1 | 10 sites, 4.80 um | 18.144 um2 |
+| tspc_nanddff_1 | 12 sites, 5.76 um | 21.773 um2 |
+| presc23_1 | 19 sites, 9.12 um | 34.474 um2 |
 
 The area figures are those of signoff's lvs check in the run of `make check`.
 
