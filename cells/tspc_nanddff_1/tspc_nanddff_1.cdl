@@ -4,9 +4,9 @@
 * ----------------------------------------------------------------------------
 
 .SUBCKT tspc_nanddff_1 CLK A B Q VDD VSS
-XpA sa A VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-XpB sa B VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-XpC X CLK sa VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XpA sa A VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
+XpB sa B VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
+XpC X CLK sa VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
 XnA X A sn VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
 XnB sn B VSS VSS sg13_lv_nmos w=0.96u l=0.13u ng=1
 Xp3 Y CLK VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
