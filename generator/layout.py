@@ -195,16 +195,30 @@ def diffusion(cell, rows, columns, width, devices):
                 if kind == "n" and high > NMOS_TOP_LIMIT or kind == "p" and low < PMOS_BOTTOM_MIN:
                     raise LayoutError(f"{cell.name}: device {element.name} too wide for its row")
                 edges = []
-                for step, ((nwhat, _), nx) in zip((-1, 1), [elements[index - 1], elements[index + 1]]):
+                for step, ((nwhat, neighbour), nx) in zip((-1, 1), [elements[index - 1], elements[index + 1]]):
                     if nwhat == "node":
                         edges.append(nx - step * HALF_ACTIVE)
                     else:
+                        if nm(neighbour.width) != w:
+                            raise LayoutError(
+                                f"{cell.name}: {element.name} and {neighbour.name} share an uncontacted node "
+                                f"at different widths, which leaves the wider short of Act.c; give them one width")
                         edges.append((x + nx) // 2)
                 active.insert(box(edges[0], low, edges[1], high))
             else:
-                widths = [nm(e[0][1].width) for e in neighbours if e[0][0] == "device"]
+                sides = [(e[0][1], e[1]) for e in neighbours if e[0][0] == "device"]
+                widths = [nm(device.width) for device, _ in sides]
                 low, high = device_span(kind, min(widths))
                 active.insert(box(x - HALF_ACTIVE, low, x + HALF_ACTIVE, high))
+
+                # Carry the wider device's diffusion Act.c past its gate at a width step.
+                # The cuts stay within the narrower width.
+                if len(set(widths)) > 1:
+                    wide, gate_x = max(sides, key=lambda side: nm(side[0].width))
+                    reach = rule("Gat.a") // 2 + rule("Act.c")
+                    end = gate_x + reach if gate_x < x else gate_x - reach
+                    wide_low, wide_high = device_span(kind, nm(wide.width))
+                    active.insert(box(min(gate_x, end), wide_low, max(gate_x, end), wide_high))
                 site = Site(element, kind, x, low, high)
                 usable = high - low - 2 * rule("Cnt.c")
                 cuts = max(1, 1 + (usable - rule("Cnt.a")) // CONTACT_PITCH)

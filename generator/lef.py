@@ -109,7 +109,9 @@ def write_lef(drawing, matrix_cell, path, definition=None):
         "  SITE CoreSite ;",
     ]
 
-    for net in sorted(drawing.pins, key=lambda net: (net in SUPPLY_NETS, net)):
+    # Signal pins in the definition's order, which is the schematic's
+    order = list(directions)
+    for net in sorted(drawing.pins, key=lambda net: (net in SUPPLY_NETS, order.index(net) if net in order else 0, net)):
         lines.append(f"  PIN {net}")
         if net in SUPPLY_NETS:
             lines += ["    DIRECTION INOUT ;",

@@ -9,6 +9,7 @@
 RULES = {
     "Act.a":  150,    # Activ width
     "Act.b":  210,    # Activ space or notch
+    "Act.c":  230,    # Activ extension past GatPoly (drain/source)
     "Gat.a":  130,    # GatPoly width
     "Gat.b":  180,    # GatPoly space or notch
     "Gat.c":  180,    # GatPoly extension over Activ (endcap)

@@ -21,11 +21,7 @@ MACRO tspc_div2_1
       ANTENNAGATEAREA 0.3744 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.745 1.155 1.175 1.365 ;
-        RECT 0.945 1.365 1.105 1.6 ;
-        RECT 2.235 1.55 2.395 1.6 ;
-        RECT 0.945 1.6 2.395 1.76 ;
-        RECT 2.235 1.76 2.395 1.81 ;
+        RECT 1.705 1.575 2.135 1.785 ;
     END
   END CLK
   PIN Q
@@ -34,14 +30,9 @@ MACRO tspc_div2_1
     ANTENNADIFFAREA 0.4896 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.15 0.65 4.31 0.97 ;
-        RECT 4.15 0.97 4.4 1.13 ;
-        RECT 4.24 1.13 4.4 1.6 ;
-        RECT 4.02 1.6 4.4 1.76 ;
-        RECT 4.02 1.76 4.18 1.995 ;
-        RECT 4.02 1.995 4.535 2.205 ;
-        RECT 4.02 2.205 4.4 2.81 ;
-        RECT 4.15 2.81 4.31 3.18 ;
+        RECT 4.15 0.65 4.31 0.735 ;
+        RECT 4.105 0.735 4.535 0.945 ;
+        RECT 4.15 0.945 4.31 3.18 ;
     END
   END Q
   PIN VDD
@@ -70,55 +61,29 @@ MACRO tspc_div2_1
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 2.935 0.65 3.29 0.945 ;
-        RECT 3.215 1.155 3.505 1.365 ;
-        RECT 3.28 1.365 3.44 1.81 ;
-        RECT 3.28 1.81 3.595 1.97 ;
-        RECT 0.155 1.955 0.365 2.39 ;
-        RECT 3.13 2.58 3.29 2.795 ;
-        RECT 3.105 2.795 3.315 3.085 ;
-        RECT 3.13 3.085 3.29 3.18 ;
+        RECT 0.335 1.89 0.625 2.205 ;
+        RECT 3.13 0.65 3.29 0.97 ;
+        RECT 3.13 0.97 3.44 1.13 ;
+        RECT 3.28 1.13 3.44 1.995 ;
+        RECT 2.935 1.995 3.44 2.02 ;
+        RECT 2.935 2.02 3.85 2.18 ;
+        RECT 2.935 2.18 3.29 2.205 ;
+        RECT 3.13 2.205 3.29 3.18 ;
         RECT 0.18 0.65 0.34 1.18 ;
-        RECT 0.18 1.18 0.56 1.34 ;
-        RECT 0.4 1.34 0.56 1.6 ;
-        RECT 0.4 1.6 0.72 1.76 ;
-        RECT 0.56 1.76 0.72 2.02 ;
-        RECT 0.56 2.02 0.85 2.18 ;
-        RECT 1.47 2.02 1.81 2.18 ;
-        RECT 1.47 2.18 1.63 2.58 ;
-        RECT 0.69 2.18 0.85 2.65 ;
-        RECT 1.2 2.58 1.63 2.65 ;
-        RECT 0.69 2.65 1.63 2.81 ;
-        RECT 1.2 2.81 1.505 3.02 ;
-        RECT 1.2 3.02 1.36 3.18 ;
-        RECT 1.6 0.65 1.76 0.97 ;
-        RECT 1.47 0.97 1.76 1.18 ;
-        RECT 1.47 1.18 3.035 1.34 ;
-        RECT 2.875 1.34 3.035 1.6 ;
-        RECT 2.8 1.6 3.035 1.76 ;
-        RECT 2.8 1.76 2.96 2.02 ;
-        RECT 2.11 2.02 3.085 2.18 ;
-        RECT 2.11 2.18 3.035 2.39 ;
+        RECT 0.18 1.18 0.975 1.34 ;
+        RECT 0.815 1.34 0.975 2.23 ;
+        RECT 1.36 1.55 1.52 2.23 ;
+        RECT 0.815 2.23 1.52 2.39 ;
+        RECT 1.2 2.39 1.36 3.18 ;
+        RECT 1.6 0.65 1.76 1.18 ;
+        RECT 1.6 1.18 2.78 1.34 ;
+        RECT 2.32 1.34 2.78 1.6 ;
+        RECT 2.32 1.6 3.085 1.76 ;
+        RECT 2.32 1.76 2.48 2.23 ;
+        RECT 2.11 2.23 2.48 2.39 ;
         RECT 2.11 2.39 2.27 3.18 ;
       LAYER Metal2 ;
-        RECT 2.935 0.74 3.46 0.94 ;
-        RECT 0.67 0.74 1.125 1.16 ;
-        RECT 3.26 0.94 3.46 1.16 ;
-        RECT 3.215 1.16 3.505 1.36 ;
-        RECT 0.285 1.16 1.125 1.58 ;
-        RECT 3.26 1.36 3.46 1.58 ;
-        RECT 2.78 1.58 3.46 1.78 ;
-        RECT 0.16 1.58 1.38 1.78 ;
-        RECT 1.18 1.78 1.38 2 ;
-        RECT 2.78 1.78 3.31 2 ;
-        RECT 1.18 2 1.65 2.2 ;
-        RECT 2.215 2 3.31 2.2 ;
-        RECT 0.16 1.78 0.36 2.245 ;
-        RECT 1.45 2.2 1.65 2.42 ;
-        RECT 2.215 2.2 2.415 2.42 ;
-        RECT 1.45 2.42 2.415 2.62 ;
-        RECT 1.82 2.62 2.29 3.04 ;
-        RECT 3.11 2.2 3.31 3.085 ;
+        RECT 0.335 2 3.225 2.2 ;
   END
 END tspc_div2_1
 

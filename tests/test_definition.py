@@ -53,9 +53,22 @@ def test_pins_follow_the_schematic(name):
     assert definition.read(name).ports == subcircuit_ports(name)
 
 
-@pytest.mark.parametrize("file", ["cells.toml", "walked.toml"])
-def test_signoff_lists_the_defined_cells(file):
-    assert configuration(file)["library"]["cells"] == definition.names()
+def walk_misses():
+    rows = (SIGNOFF / "pending").read_text().splitlines()
+    return {row.split()[0].removeprefix("scope:walk:") for row in rows if row.startswith("scope:walk:")}
+
+
+def test_signoff_lists_the_defined_cells():
+    assert configuration("cells.toml")["library"]["cells"] == definition.names()
+
+
+# A walked matrix that does not route stands as a scope:walk row instead
+def test_walked_layouts_list_every_cell_but_the_listed_misses():
+    walked = configuration("walked.toml")["library"]["cells"]
+
+    assert walk_misses() <= set(definition.names())
+    assert sorted(set(walked) | walk_misses()) == definition.names()
+    assert not set(walked) & walk_misses()
 
 
 def test_signoff_starts_match_the_definitions():

@@ -69,7 +69,7 @@ def test_missing_cell_fails(tmp_path):
     lines = ["slope_tspc_div2_1,typ_1p20V_25C temp=125,804.102,ps,layout"]
     report = write_run(tmp_path, {"spec.slope_tspc_div2_1": 804.102}, lines)
 
-    run = tool(report)
+    run = tool(report, "--cells", "tspc_div2_1", "tspc_dff_1")
 
     assert run.returncode == 1
     assert "spec.slope_tspc_dff_1" in run.stderr

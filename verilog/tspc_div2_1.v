@@ -30,10 +30,10 @@ module tspc_div2_1 (
     assign Q = IQ;
 
     specify
-        (CLK => Q) = (0.1675, 0.1797);
-        $width(posedge CLK, 0.2385);
-        $width(negedge CLK, 0.2385);
-        $period(posedge CLK, 0.2300);
+        (CLK => Q) = (0.1592, 0.1705);
+        $width(posedge CLK, 0.2210);
+        $width(negedge CLK, 0.2210);
+        $period(posedge CLK, 0.2243);
     endspecify
 
 endmodule
