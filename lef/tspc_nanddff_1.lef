@@ -18,32 +18,33 @@ MACRO tspc_nanddff_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.3042 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.3744 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.255 1.885 3.465 1.97 ;
-        RECT 2.985 1.97 3.465 2.23 ;
-        RECT 3.255 2.23 3.465 2.315 ;
+        RECT 2.6 1.97 2.76 1.995 ;
+        RECT 2.6 1.995 3.095 2.205 ;
+        RECT 2.6 2.205 2.76 2.23 ;
     END
   END CLK
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1638 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.234 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.745 1.575 1.175 1.785 ;
+        RECT 0.895 1.555 1.295 1.785 ;
+        RECT 4.695 1.885 4.905 2.315 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1638 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.234 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.375 1.885 0.585 2.315 ;
+        RECT 0.265 1.575 0.695 1.785 ;
     END
   END B
   PIN Q
@@ -67,7 +68,7 @@ MACRO tspc_nanddff_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 5.76 4 ;
-        RECT 0.69 3.02 0.85 3.78 ;
+        RECT 0.69 2.58 0.85 3.78 ;
         RECT 2.93 2.58 3.09 3.78 ;
         RECT 4.66 2.58 4.82 3.78 ;
     END
@@ -86,13 +87,9 @@ MACRO tspc_nanddff_1
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 3.28 0.55 3.92 0.92 ;
-        RECT 3.51 0.92 3.92 1.13 ;
-        RECT 3.76 1.13 3.92 1.34 ;
-        RECT 3.76 1.34 4.055 1.6 ;
-        RECT 3.76 1.6 3.92 2.58 ;
-        RECT 3.64 2.58 3.92 2.81 ;
-        RECT 3.64 2.81 3.8 3.18 ;
+        RECT 3.64 0.65 3.8 1.34 ;
+        RECT 3.64 1.34 4.055 1.6 ;
+        RECT 3.64 1.6 3.8 3.18 ;
         RECT 4.15 0.65 4.31 0.97 ;
         RECT 4.15 0.97 4.4 1.13 ;
         RECT 4.24 1.13 4.4 1.39 ;
@@ -103,27 +100,24 @@ MACRO tspc_nanddff_1
         RECT 1.2 0.66 1.36 1.18 ;
         RECT 1.2 1.18 1.74 1.34 ;
         RECT 1.58 1.34 1.74 1.6 ;
-        RECT 1.455 1.6 2.05 1.76 ;
-        RECT 1.455 1.76 1.615 2.23 ;
-        RECT 1.455 2.23 1.74 2.39 ;
-        RECT 1.58 2.39 1.74 3.02 ;
-        RECT 1.58 3.02 1.87 3.23 ;
-        RECT 1.71 3.23 1.87 3.28 ;
+        RECT 1.53 1.6 1.79 1.76 ;
+        RECT 1.58 1.76 1.74 2.23 ;
+        RECT 1.58 2.23 1.87 2.39 ;
+        RECT 1.71 2.39 1.87 3.18 ;
         RECT 1.71 0.65 1.87 0.76 ;
-        RECT 1.71 0.76 2.48 0.92 ;
-        RECT 2.32 0.92 2.48 1.39 ;
-        RECT 3.385 1.34 3.545 1.39 ;
-        RECT 2.32 1.39 3.545 1.55 ;
-        RECT 3.385 1.55 3.545 1.6 ;
-        RECT 2.6 1.55 2.76 2.23 ;
-        RECT 2.22 2.23 2.76 2.39 ;
+        RECT 1.71 0.76 2.38 0.92 ;
+        RECT 2.22 0.92 2.38 1.39 ;
+        RECT 2.09 1.39 3.44 1.55 ;
+        RECT 3.28 1.55 3.44 1.81 ;
+        RECT 2.09 1.55 2.25 2.23 ;
+        RECT 2.09 2.23 2.38 2.39 ;
         RECT 2.22 2.39 2.38 3.18 ;
-        RECT 0.305 2.65 1.36 2.81 ;
-        RECT 0.305 2.81 0.465 3.02 ;
-        RECT 0.18 3.02 0.465 3.23 ;
-        RECT 0.18 3.23 0.34 3.28 ;
-        RECT 1.2 2.81 1.36 3.28 ;
+        RECT 0.18 2.02 1.36 2.18 ;
+        RECT 0.18 2.18 0.34 3.18 ;
+        RECT 1.2 2.18 1.36 3.18 ;
       LAYER Metal2 ;
+        RECT 1.005 1.58 4.9 1.78 ;
+        RECT 4.7 1.78 4.9 2.245 ;
         RECT 5.135 0.74 5.425 0.94 ;
         RECT 5.18 0.94 5.38 2 ;
         RECT 5.135 2 5.425 2.2 ;
