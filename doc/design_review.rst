@@ -80,7 +80,9 @@ that will hold its test.
    directly ("decimator-cells: architecture", section 7).
 :Test: ``signoff run --only liberty,logic,arcs`` on presc23_1 at its first
    characterisation.
-:Status: not yet. presc23_1 is not drawn.
+:Status: shown on a branch, not yet in CI. In the whole ``signoff run signoff/cells.toml`` of the issue10 branch at commit 6dba360, on eight cores, liberty (76 of 76),
+   logic (25 of 25) and arcs (172 of 172) passed with presc23_1 in the
+   two-group form.
 
 3.2 L2, fixed-seed Monte Carlo fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -221,7 +223,9 @@ that will hold its test.
    column more, inside their 16-site budget.
 :Test: signoff's logic check of tspc_nanddff_1 and tspc_nordff_1 against their
    Verilog models, once the cells are drawn.
-:Status: not yet. Neither cell is drawn.
+:Status: tspc_nanddff_1 shown on a branch, not yet in CI. It takes Q from the
+   stage-3 node through two inverters, and its logic check passed in the whole ``signoff run signoff/cells.toml`` of the issue10 branch at commit 6dba360, on eight cores.
+   tspc_nordff_1 is not drawn.
 
 5.2 O2, MC constraints in the wrong state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -236,7 +240,11 @@ that will hold its test.
    run.
 :Test: the arcs check on presc23_1, and a characterisation unit test that
    refuses a search in the state Q = 0.
-:Status: not yet. presc23_1 is not drawn.
+:Status: shown on a branch, not yet in CI. tests/test_characterise.py
+   refuses an MC search in the state Q = 0, and the arcs check passed in
+   the whole ``signoff run signoff/cells.toml`` of the issue10 branch at commit 6dba360, on eight cores. The MC windows are nearly zero wide, because the capture into S1
+   shows at Q only one period later, so the written values have little
+   margin.
 
 5.3 O3, CLK slew index past the working range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
