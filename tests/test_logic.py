@@ -107,22 +107,25 @@ def test_mc_counts_only_where_q_is_1():
     assert counts == {(0, 0): False, (1, 0): False, (0, 1): True}
 
 
-def test_when_leaving_out_a_counting_state_refused(tmp_path):
-    folder = tmp_path / "presc23_form"
+def edited(tmp_path, name, old, new):
+    """A definition case with one line changed, read from a copy."""
+    folder = tmp_path / name
     folder.mkdir()
-    text = (CASES / "presc23_form" / "presc23_form.toml").read_text()
-    (folder / "presc23_form.toml").write_text(text.replace('when      = "Q"', 'when      = "!Q"'))
+    text = (CASES / name / f"{name}.toml").read_text()
+    (folder / f"{name}.toml").write_text(text.replace(old, new))
+    return definition.read(name, tmp_path)
+
+
+def test_when_leaving_out_a_counting_state_refused(tmp_path):
+    source = edited(tmp_path, "presc23_form", 'when      = "Q"', 'when      = "!Q"')
     with pytest.raises(LibraryError, match="when of MC leaves out IQ1=0 IQ2=1"):
-        cell_from(definition.read("presc23_form", tmp_path))
+        cell_from(source)
 
 
 def test_output_of_inputs_refused(tmp_path):
-    folder = tmp_path / "nanddff_form"
-    folder.mkdir()
-    text = (CASES / "nanddff_form" / "nanddff_form.toml").read_text()
-    (folder / "nanddff_form.toml").write_text(text.replace('function  = "IQ"', 'function  = "IQ & A"'))
+    source = edited(tmp_path, "nanddff_form", 'function  = "IQ"', 'function  = "IQ & A"')
     with pytest.raises(LibraryError, match="Q must follow the ff variables alone"):
-        cell_from(definition.read("nanddff_form", tmp_path))
+        cell_from(source)
 
 
 @pytest.mark.parametrize("initial, message", [
