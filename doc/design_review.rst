@@ -80,7 +80,9 @@ that will hold its test.
    directly ("decimator-cells: architecture", section 7).
 :Test: ``signoff run --only liberty,logic,arcs`` on presc23_1 at its first
    characterisation.
-:Status: not yet. presc23_1 is not drawn.
+:Status: shown on a branch, not yet in CI. In the whole ``signoff run signoff/cells.toml`` of the issue10 branch at commit 6dba360, on eight cores, liberty (76 of 76),
+   logic (25 of 25) and arcs (172 of 172) passed with presc23_1 in the
+   two-group form.
 
 3.2 L2, fixed-seed Monte Carlo fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -221,7 +223,9 @@ that will hold its test.
    column more, inside their 16-site budget.
 :Test: signoff's logic check of tspc_nanddff_1 and tspc_nordff_1 against their
    Verilog models, once the cells are drawn.
-:Status: not yet. Neither cell is drawn.
+:Status: tspc_nanddff_1 shown on a branch, not yet in CI. It takes Q from the
+   stage-3 node through two inverters, and its logic check passed in the whole ``signoff run signoff/cells.toml`` of the issue10 branch at commit 6dba360, on eight cores.
+   tspc_nordff_1 is not drawn.
 
 5.2 O2, MC constraints in the wrong state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -236,7 +240,11 @@ that will hold its test.
    run.
 :Test: the arcs check on presc23_1, and a characterisation unit test that
    refuses a search in the state Q = 0.
-:Status: not yet. presc23_1 is not drawn.
+:Status: shown on a branch, not yet in CI. tests/test_characterise.py
+   refuses an MC search in the state Q = 0, and the arcs check passed in
+   the whole ``signoff run signoff/cells.toml`` of the issue10 branch at commit 6dba360, on eight cores. The MC windows are nearly zero wide, because the capture into S1
+   shows at Q only one period later, so the written values have little
+   margin.
 
 5.3 O3, CLK slew index past the working range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -399,18 +407,26 @@ signoff/pending.
 :Severity: medium
 :Fix: The generator's wiring step is a grid graph solved by OR-Tools CP-SAT in
    passes. A first pass asks only for a feasible routing on Metal1 and poly.
-   Only when that pass is proven infeasible do later passes allow Metal2,
-   first on one net of the conflict at a time, then on the whole conflict and
-   then on every net. A single-net trial still undecided at its shorter limit
-   is skipped, and its status is printed. A last pass shortens the chosen
-   routing within that routing's own wires. Each pass prints its status,
-   objective and bound. A pass that must decide and ends undecided fails the
-   build, and a model proven infeasible fails it with the nets of the conflict
-   found.
+   Only when that pass is proven infeasible do later passes allow Metal2. A
+   negotiated maze routing with Metal2 open to the conflict, and then to every
+   net, names the nets that take it, and the solver then tries to take Metal2
+   off each of them while the other nets keep their wires. Where no maze
+   routing settles, Metal2 is tried on one net of the conflict at a time, then
+   on the whole conflict and then on every net. A single-net trial still
+   undecided at its shorter limit is skipped, and its status is printed. A
+   settled maze routing is the starting point of its pass. A last pass
+   shortens the chosen routing within that routing's own wires. Each pass
+   prints its status, objective and bound. A pass that must decide and ends
+   undecided fails the build, and a model proven infeasible fails it with the
+   nets of the conflict found.
 :Test: tests/test_router.py routes a crossing without Metal2, a case that
    needs Metal2 and one that does not. It fails a proven infeasible case with
-   its nets named and a case left undecided at a tiny limit, and it checks that
-   the routing does not depend on the order of the nets.
+   its nets named and a case left undecided at a tiny limit without a maze
+   routing, and it checks that the routing does not depend on the order of
+   the nets. tests/test_maze.py checks that a settled maze routing is a
+   solution of the model at once, that it is the same twice, and that a
+   routing with conflicts left, no round, an unreachable terminal or an edge
+   the model lacks is refused.
 :Status: done.
 
 7.4 R4, CI budget rows from estimates
