@@ -106,6 +106,15 @@ DIVIDERS = {
         moduli=((None, 2),),
         watch=("qb",)),
 
+    # Prescaler with MC tied in each frame, the load's MC low
+    "presc23_1": Divider(
+        cell="presc23_1",
+        netlist="XDUT_{F} CLK_{F} {tie} Q_{F} VDD_{F} 0 presc23_1\n"
+                "XLOAD_{F} Q_{F} 0 QLOAD_{F} VDD 0 presc23_1",
+        states=((("s1", "0"), ("qb", "0")), (("s1", "0"), ("qb", "vdd")), (("s1", "vdd"), ("qb", "vdd"))),
+        moduli=((0, 2), (1, 3)),
+        watch=("s1", "qb")),
+
     # The kit's own divide-by-2: Q_N to D, RESET_B high. A static cell, so
     # the operating point is its one start state.
     KIT: Divider(
