@@ -23,10 +23,10 @@ fmin_presc23_1: lowest input rate that presc23_1 divides
 * The time step is capped at 1/20 of the period, so a run costs about as
 * much at 0.1 MHz as at 100 MHz: the solver refines the edges by itself.
 *
-* A stage-3 node that stays between 30 and 70 % of VDD for about
-* 0.5 ns is lost: the watch stops the run there and it fails. Without it, runs
-* at 125 C that were losing their state ended in 'timestep too small', the
-* kit's PSP model giving NaN at the CLK pin in such a state.
+* A stage-2 or stage-3 node that stays between 30 and 70 % of VDD for
+* about 0.5 ns is lost: the watch stops the run there and it fails. Without
+* it, runs at 125 C that were losing their state ended in 'timestep too
+* small' at the CLK pin, with Y near half the supply.
 
 * ----------------------------------------------------------------------------
 * Cells
@@ -85,7 +85,7 @@ XDUT_MC0 CLK_MC0 0 Q_MC0 VDD_MC0 0 presc23_1
 XLOAD_MC0 Q_MC0 0 QLOAD_MC0 VDD 0 presc23_1
 .ic v(xdut_MC0.qb) = {origin == 0 ? 0 : origin == 1 ? vdd : vdd}
 .ic v(xdut_MC0.s1) = {origin == 0 ? 0 : origin == 1 ? 0 : vdd}
-BWATCH_MC0 LOST_MC0 0 V = (v(xdut_MC0.s1) > 0.3 * {vdd}) * (v(xdut_MC0.s1) < 0.7 * {vdd}) + (v(xdut_MC0.qb) > 0.3 * {vdd}) * (v(xdut_MC0.qb) < 0.7 * {vdd})
+BWATCH_MC0 LOST_MC0 0 V = (v(xdut_MC0.y1) > 0.3 * {vdd}) * (v(xdut_MC0.y1) < 0.7 * {vdd}) + (v(xdut_MC0.s1) > 0.3 * {vdd}) * (v(xdut_MC0.s1) < 0.7 * {vdd}) + (v(xdut_MC0.y2) > 0.3 * {vdd}) * (v(xdut_MC0.y2) < 0.7 * {vdd}) + (v(xdut_MC0.qb) > 0.3 * {vdd}) * (v(xdut_MC0.qb) < 0.7 * {vdd})
 RWATCH_MC0 LOST_MC0 WATCH_MC0 1k
 CWATCH_MC0 WATCH_MC0 0 5e-13
 
@@ -136,7 +136,7 @@ XDUT_MC1 CLK_MC1 VDD_MC1 Q_MC1 VDD_MC1 0 presc23_1
 XLOAD_MC1 Q_MC1 0 QLOAD_MC1 VDD 0 presc23_1
 .ic v(xdut_MC1.qb) = {origin == 0 ? 0 : origin == 1 ? vdd : vdd}
 .ic v(xdut_MC1.s1) = {origin == 0 ? 0 : origin == 1 ? 0 : vdd}
-BWATCH_MC1 LOST_MC1 0 V = (v(xdut_MC1.s1) > 0.3 * {vdd}) * (v(xdut_MC1.s1) < 0.7 * {vdd}) + (v(xdut_MC1.qb) > 0.3 * {vdd}) * (v(xdut_MC1.qb) < 0.7 * {vdd})
+BWATCH_MC1 LOST_MC1 0 V = (v(xdut_MC1.y1) > 0.3 * {vdd}) * (v(xdut_MC1.y1) < 0.7 * {vdd}) + (v(xdut_MC1.s1) > 0.3 * {vdd}) * (v(xdut_MC1.s1) < 0.7 * {vdd}) + (v(xdut_MC1.y2) > 0.3 * {vdd}) * (v(xdut_MC1.y2) < 0.7 * {vdd}) + (v(xdut_MC1.qb) > 0.3 * {vdd}) * (v(xdut_MC1.qb) < 0.7 * {vdd})
 RWATCH_MC1 LOST_MC1 WATCH_MC1 1k
 CWATCH_MC1 WATCH_MC1 0 5e-13
 

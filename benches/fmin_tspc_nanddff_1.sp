@@ -23,10 +23,10 @@ fmin_tspc_nanddff_1: lowest input rate that tspc_nanddff_1 divides
 * The time step is capped at 1/20 of the period, so a run costs about as
 * much at 0.1 MHz as at 100 MHz: the solver refines the edges by itself.
 *
-* A stage-3 node that stays between 30 and 70 % of VDD for about
-* 0.5 ns is lost: the watch stops the run there and it fails. Without it, runs
-* at 125 C that were losing their state ended in 'timestep too small', the
-* kit's PSP model giving NaN at the CLK pin in such a state.
+* A stage-2 or stage-3 node that stays between 30 and 70 % of VDD for
+* about 0.5 ns is lost: the watch stops the run there and it fails. Without
+* it, runs at 125 C that were losing their state ended in 'timestep too
+* small' at the CLK pin, with Y near half the supply.
 
 * ----------------------------------------------------------------------------
 * Cells
@@ -84,7 +84,7 @@ XDRIVE_DUT CLK_DUT IN_DUT VDD 0 sg13g2_inv_2
 XDUT_DUT CLK_DUT Q_DUT VDD_DUT Q_DUT VDD_DUT 0 tspc_nanddff_1
 XLOAD_DUT Q_DUT QLOAD_DUT VDD QLOAD_DUT VDD 0 tspc_nanddff_1
 .ic v(xdut_DUT.qb) = {origin == 0 ? vdd : 0}
-BWATCH_DUT LOST_DUT 0 V = (v(xdut_DUT.qb) > 0.3 * {vdd}) * (v(xdut_DUT.qb) < 0.7 * {vdd})
+BWATCH_DUT LOST_DUT 0 V = (v(xdut_DUT.y) > 0.3 * {vdd}) * (v(xdut_DUT.y) < 0.7 * {vdd}) + (v(xdut_DUT.qb) > 0.3 * {vdd}) * (v(xdut_DUT.qb) < 0.7 * {vdd})
 RWATCH_DUT LOST_DUT WATCH_DUT 1k
 CWATCH_DUT WATCH_DUT 0 5e-13
 

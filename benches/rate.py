@@ -70,7 +70,7 @@ class Divider:
     netlist: str
     states:  tuple      # start states, each a tuple of (inner node, level)
     moduli:  tuple      # (tie, N) for each frame
-    watch:   tuple = () # stage-3 nodes that the fmin runs watch
+    watch:   tuple = () # stage-2 and stage-3 nodes that the fmin runs watch
 
     @property
     def width(self):
@@ -84,7 +84,7 @@ DIVIDERS = {
                 "XLOAD_{F} Q_{F} QLOAD_{F} VDD 0 tspc_div2_1",
         states=((("qb", "vdd"),), (("qb", "0"),)),
         moduli=((None, 2),),
-        watch=("qb",)),
+        watch=("y", "qb")),
 
     # Toggle loop through a kit inverter, which counts as part of the divider
     "tspc_dff_1": Divider(
@@ -95,7 +95,7 @@ DIVIDERS = {
                 "XLOADBACK_{F} DLOAD_{F} QLOAD_{F} VDD 0 sg13g2_inv_1",
         states=((("qb", "vdd"),), (("qb", "0"),)),
         moduli=((None, 2),),
-        watch=("qb",)),
+        watch=("y", "qb")),
 
     # Toggle loop through the merged NAND: A = Q and B high give Q+ = !Q
     "tspc_nanddff_1": Divider(
@@ -104,7 +104,7 @@ DIVIDERS = {
                 "XLOAD_{F} Q_{F} QLOAD_{F} VDD QLOAD_{F} VDD 0 tspc_nanddff_1",
         states=((("qb", "vdd"),), (("qb", "0"),)),
         moduli=((None, 2),),
-        watch=("qb",)),
+        watch=("y", "qb")),
 
     # Prescaler with MC tied in each frame, the load's MC low
     "presc23_1": Divider(
@@ -113,7 +113,7 @@ DIVIDERS = {
                 "XLOAD_{F} Q_{F} 0 QLOAD_{F} VDD 0 presc23_1",
         states=((("s1", "0"), ("qb", "0")), (("s1", "0"), ("qb", "vdd")), (("s1", "vdd"), ("qb", "vdd"))),
         moduli=((0, 2), (1, 3)),
-        watch=("s1", "qb")),
+        watch=("y1", "s1", "y2", "qb")),
 
     # The kit's own divide-by-2: Q_N to D, RESET_B high. A static cell, so
     # the operating point is its one start state.
@@ -232,10 +232,10 @@ SEARCH_NOTE = {
 * The time step is capped at 1/{cap} of the period, so a run costs about as
 * much at 0.1 MHz as at 100 MHz: the solver refines the edges by itself.
 *
-* A stage-3 node that stays between {low:g} and {high:g} % of VDD for about
-* {tau:g} ns is lost: the watch stops the run there and it fails. Without it, runs
-* at 125 C that were losing their state ended in 'timestep too small', the
-* kit's PSP model giving NaN at the CLK pin in such a state.""",
+* A stage-2 or stage-3 node that stays between {low:g} and {high:g} % of VDD for
+* about {tau:g} ns is lost: the watch stops the run there and it fails. Without
+* it, runs at 125 C that were losing their state ended in 'timestep too
+* small' at the CLK pin, with Y near half the supply.""",
 }
 
 MEASURE_NOTE = """\
