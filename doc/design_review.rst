@@ -43,7 +43,7 @@ whether its test exists in the project.
 =======  ==========================================  ========  ===============
 Finding  Subject                                     Severity  Test exists
 =======  ==========================================  ========  ===============
-L1       presc23_1 Liberty warning                   low       not yet
+L1       presc23_1 Liberty warning                   low       yes
 L2       fixed-seed Monte Carlo fault                medium    not yet
 L3       dynamic cells on slow clocks                high      not yet
 L4       divide by 1 on slow CLK edges               high      yes
@@ -52,8 +52,8 @@ B1       characterisation run count                  medium    yes
 B2       area limits against the bounding box        high      yes
 B3       lowest-rate row too loose                   high      not yet
 B4       block margin on fmin                        high      not yet
-O1       merged flip-flop function                   high      not yet
-O2       MC constraints in the wrong state           medium    not yet
+O1       merged flip-flop function                   high      in part
+O2       MC constraints in the wrong state           medium    yes
 O3       CLK slew index past the working range       medium    yes
 R1       block lowest FIN from the specified fmin    high      not yet
 R2       presc23_1 fmin in the easier modulus        high      not yet
@@ -80,9 +80,9 @@ that will hold its test.
    directly ("decimator-cells: architecture", section 7).
 :Test: ``signoff run --only liberty,logic,arcs`` on presc23_1 at its first
    characterisation.
-:Status: shown on a branch, not yet in CI. In the whole ``signoff run signoff/cells.toml`` of the issue10 branch at commit 6dba360, on eight cores, liberty (76 of 76),
-   logic (25 of 25) and arcs (172 of 172) passed with presc23_1 in the
-   two-group form.
+:Status: done. In the .ci/run of commit 2214ce7 on a clean clone, on two cores, signoff's
+   liberty (76 of 76), logic (25 of 25) and arcs (172 of 172) checks passed
+   with presc23_1 in the two-group form.
 
 3.2 L2, fixed-seed Monte Carlo fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -223,9 +223,9 @@ that will hold its test.
    column more, inside their 16-site budget.
 :Test: signoff's logic check of tspc_nanddff_1 and tspc_nordff_1 against their
    Verilog models, once the cells are drawn.
-:Status: tspc_nanddff_1 shown on a branch, not yet in CI. It takes Q from the
-   stage-3 node through two inverters, and its logic check passed in the whole ``signoff run signoff/cells.toml`` of the issue10 branch at commit 6dba360, on eight cores.
-   tspc_nordff_1 is not drawn.
+:Status: done for tspc_nanddff_1, which takes Q from the stage-3 node
+   through two inverters in 12 sites. Its logic check passed in
+   the .ci/run of commit 2214ce7 on a clean clone, on two cores. tspc_nordff_1 is not drawn.
 
 5.2 O2, MC constraints in the wrong state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -240,11 +240,10 @@ that will hold its test.
    run.
 :Test: the arcs check on presc23_1, and a characterisation unit test that
    refuses a search in the state Q = 0.
-:Status: shown on a branch, not yet in CI. tests/test_characterise.py
-   refuses an MC search in the state Q = 0, and the arcs check passed in
-   the whole ``signoff run signoff/cells.toml`` of the issue10 branch at commit 6dba360, on eight cores. The MC windows are nearly zero wide, because the capture into S1
-   shows at Q only one period later, so the written values have little
-   margin.
+:Status: done. tests/test_characterise.py refuses an MC search in the
+   state Q = 0, and the arcs check passed in the .ci/run of commit 2214ce7 on a clean clone, on two cores. The MC windows are
+   nearly zero wide, because the capture into S1 shows at Q only one period
+   later, so the written values have little margin.
 
 5.3 O3, CLK slew index past the working range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -269,17 +268,19 @@ that will hold its test.
 
 The cases below came from reading the plan and the specification, without
 simulation. Case 1 was shown by the slope bench and is fixed in the widths of
-tspc_dff_1. Case 3 is done for tspc_div2_1. Cases 2 and 4 put a rule on a part
-that is not built yet, and each stands as a scope:review row of
-signoff/pending. The table gives each case with the part it concerns and its
-status.
+tspc_dff_1, and the held-Q benches of all three flip-flop cells pass. Case 3
+is done for both dividers. Case 2 holds for the slope and held-Q benches of
+presc23_1, and its rate and Monte Carlo benches are not built yet. Case 4 puts
+a rule on a part that is not built yet. Each open part stands as a
+scope:review row of signoff/pending. The table gives each case with the part
+it concerns and its status.
 
 =====  ===================================  ==================  ==============
 Case   Subject                              Part                Status
 =====  ===================================  ==================  ==============
-1      pulse on a held Q                    tspc_dff_1 sizes    fixed
-2      presc23_1 modulus in the benches     presc23_1 benches   not built yet
-3      minimum CLK period                   Liberty, Verilog    tspc_div2_1
+1      pulse on a held Q                    flip-flop sizes     fixed
+2      presc23_1 modulus in the benches     presc23_1 benches   in part
+3      minimum CLK period                   Liberty, Verilog    done
 4      reset within one CLK phase           tspc_dffr_1 bench   not built yet
 =====  ===================================  ==================  ==============
 
@@ -312,6 +313,11 @@ Case   Subject                              Part                Status
 :Rule: The fmax, slope and Monte Carlo benches of every flip-flop also capture
    0, 0, 1, 1, with MC = 1 for presc23_1, and a run fails when a held Q moves
    by more than 20 % of VDD.
+:Status: held-Q rows exist for tspc_dff_1, tspc_nanddff_1 (the same value
+   captured twice) and presc23_1 (MC = 1, Q held low from state S1,S2 = 00 to
+   10), at every corner and at -40 C and 125 C. In the .ci/run of commit 2214ce7 on a clean clone, on two cores, the worst
+   excursions were 2.21 %, 2.36 % and 11.51 % of VDD, all at the fast corner
+   and 125 C, and the slope rows of all four cells passed.
 
 6.2 Case 2, presc23_1 modulus in the benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -322,6 +328,9 @@ Case   Subject                              Part                Status
 :Rule: Every presc23_1 bench runs with MC = 0 and MC = 1 over a whole number of
    output periods, with Q loaded by at least one presc23_1 CLK pin, and prints
    the worse figure.
+:Status: in part. benches/slope_presc23_1.sp and benches/held_q_presc23_1.sp
+   follow the rule. The fmax, fmin and Monte Carlo benches of presc23_1 are
+   not built, and the row scope:review:presc23_modulus stands for them.
 
 6.3 Case 3, minimum CLK period
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -333,10 +342,13 @@ Case   Subject                              Part                Status
 :Rule: The Liberty file gives each divider and prescaler a minimum CLK period
    per corner, measured at the largest Liberty load on Q and, for presc23_1, in
    both moduli. The Verilog model carries the same limit.
-:Status: done for tspc_div2_1. The characteriser measures the shortest
-   period at which the cell still divides with the largest load of the Q
-   table, and writes it as min_period on CLK in each corner's Liberty file
-   and as a $period check in verilog/tspc_div2_1.v. presc23_1 is not drawn.
+:Status: done. The characteriser measures the shortest period at which the
+   cell still divides with the largest load of the Q table, in both moduli for
+   presc23_1, and writes the worse as min_period on CLK in each corner's
+   Liberty file and as a $period check in the cell's Verilog model. For
+   presc23_1 the periods are 0.260 ns at the typical corner, 0.418 ns at the
+   slow one and 0.171 ns at the fast one. The liberty and logic checks passed
+   with them in the .ci/run of commit 2214ce7 on a clean clone, on two cores.
 
 6.4 Case 4, reset within one CLK phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
