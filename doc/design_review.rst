@@ -456,8 +456,26 @@ signoff/pending.
    of ``make check`` prints its time, and .ci/run is repeated on two cores at
    each review.
 :Test: the two-core run of .ci/run at each review.
-:Status: in part. Every CI run prints the time of each stage. The two-core
-   measurement of this change is not recorded in this file.
+:Status: in part. Every CI run prints the time of each stage. The .ci/run of
+   commit 2214ce7 on a clean clone, on two cores with an empty HOME, took
+   2,326 s with the four central cells. The table gives its stages.
+
+   ================  ========
+   Stage             Time, s
+   ================  ========
+   venv              20
+   GDS and LEF       118
+   unit tests        57
+   walked layouts    9
+   characterisation  877
+   sign-off          1,245
+   ================  ========
+
+   Characterisation ran 5,973 transients at about 0.29 core-seconds each,
+   more than the 0.2 assumed above. In sign-off, the spec check (1,134 s)
+   and signoff's arcs check (779 s) ran side by side. The plan's section 12
+   was not compared with these figures, because the plan is not the
+   project's to edit.
 
 7.5 R5, fmax criterion against a divide by 3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
