@@ -472,10 +472,11 @@ signoff/pending.
    ================  ========
 
    Characterisation ran 5,973 transients at about 0.29 core-seconds each,
-   more than the 0.2 assumed above. In sign-off, the spec check (1,134 s)
-   and signoff's arcs check (779 s) ran side by side. The plan's section 12
-   was not compared with these figures, because the plan is not the
-   project's to edit.
+   more than the 0.2 assumed above, and took 14.6 min against the plan's
+   8 min (section 12). Sign-off took 20.8 min of its 30 min before any
+   Monte Carlo sample, with the spec check (1,134 s) and signoff's arcs check
+   (779 s) running side by side. GDS, LEF and the unit tests stayed inside
+   their 8 min together. The block stage does not exist yet.
 
 7.5 R5, fmax criterion against a divide by 3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
