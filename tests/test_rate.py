@@ -426,6 +426,25 @@ def test_command_prints_figures_and_fails_on_missing_log(tmp_path):
     assert unknown.returncode == 1 and unknown.stdout == ""
 
 
+# Design-review finding R5 on the real deck: presc23_1 starts from every
+# state that one CLK edge can leave it in, in both moduli
+def test_presc23_fmax_starts_from_every_reachable_state():
+    divider = rate.DIVIDERS["presc23_1"]
+    high = {"0": 0, "vdd": 1}
+    started = {(high[dict(state)["s1"]], 1 - high[dict(state)["qb"]]) for state in divider.states}
+
+    def following(s1, s2, mc):
+        return int(not (s1 or (mc and s2))), s1
+
+    reachable = {following(s1, s2, mc) for s1 in (0, 1) for s2 in (0, 1) for mc in (0, 1)}
+    bench = rate.benches()["fmax_presc23_1"]
+    deck = (ROOT / "benches" / "fmax_presc23_1.sp").read_text()
+
+    assert started == reachable and len(divider.states) == 3
+    assert [(frame.tie, frame.modulus) for frame in bench.frames] == [(0, 2), (1, 3)]
+    assert "let origins    = 3" in deck
+
+
 # ----------------------------------------------------------------------------
 # Decks and areas
 # ----------------------------------------------------------------------------
@@ -446,7 +465,7 @@ def test_lef_width_refuses_missing_macro(tmp_path):
 
 
 # The area rule against the drawn bounding boxes, as signoff measures area
-@pytest.mark.parametrize("cell", ["kit", "tspc_dff_1", "tspc_div2_1"])
+@pytest.mark.parametrize("cell", ["kit", "tspc_dff_1", "tspc_div2_1", "tspc_nanddff_1", "presc23_1"])
 def test_box_area_is_bounding_box(cell):
     layout = db.Layout()
     if cell == "kit":
