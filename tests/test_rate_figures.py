@@ -166,6 +166,23 @@ def test_divider_fmax_against_least_clk_widths():
     assert 0.75 <= measured / estimate <= 1.05
 
 
+# Clock-to-Q of the comparison run against the Liberty arc at the same CLK
+# slew and Q load: a next divider's CLK pin
+def test_divider_tcq_against_liberty_arc():
+    ours, kit = OUR_LIB.read_text(), KIT_LIB.read_text()
+    divider, driver = cell(ours, "tspc_div2_1"), cell(kit, "sg13g2_inv_2")
+    clk_pin = capacitance(pin(divider, "CLK"))
+    clk_slew = lookup(timing(pin(driver, "Y"), "A"), "rise_transition", INPUT_SLEW_NS, clk_pin)
+    arc = timing(pin(divider, "Q"), "CLK", "rising_edge")
+    estimate_ps = 1000 * max(lookup(arc, "cell_rise", clk_slew, clk_pin),
+                             lookup(arc, "cell_fall", clk_slew, clk_pin))
+
+    measured = printed(FIXTURES / "cmp_tspc_div2_1.typ_1p20V_25C.txt", "tcq_ps")
+
+    # Tight enough that the faster of the two Q edges falls outside
+    assert 0.9 <= measured / estimate_ps <= 1.1
+
+
 # ----------------------------------------------------------------------------
 # Energy against C V^2 f
 # ----------------------------------------------------------------------------
