@@ -196,7 +196,11 @@ that will hold its test.
    lowest FIN taken from the measured fmin.
 :Test: the fmin rows, and the C dV / I comparison from extracted capacitance
    and a DC leakage run.
-:Status: not yet. No fmin bench exists.
+:Status: not yet. benches/rate.py writes an fmin deck for each central cell,
+   run at 125 C, but the decks are not in signoff/cells.toml. On the
+   extracted tspc_div2_1 at the fast corner and 125 C, ``signoff sim`` of a
+   configuration that lists them gave 8.82 MHz, over the 2 MHz row. The
+   C dV / I comparison in tests/test_rate_figures.py is a listed miss.
 
 4.4 B4, block margin on fmin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -403,7 +407,9 @@ signoff/pending.
    bench the higher one ("decimator-cells: architecture", section 9).
 :Test: a unit test of each bench's reduction, with unequal rates given in both
    orders.
-:Status: not yet. presc23_1 and its fmax and fmin benches do not exist.
+:Status: not yet. The fmin deck of presc23_1 runs MC = 0 and MC = 1, and
+   tests/test_rate.py shows its reduction taking the higher rate with the
+   values in both orders. The deck is not in signoff/cells.toml.
 
 7.3 R3, unproven Metal2 in one CP-SAT objective
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -493,4 +499,7 @@ signoff/pending.
    ("decimator-cells: architecture", section 9).
 :Test: the fmax bench's unit test from each of the three start states of
    presc23_1.
-:Status: not yet. No fmax bench exists.
+:Status: not yet. The fmax deck of presc23_1 starts each modulus from the
+   three states that one CLK edge can leave, and tests/test_rate.py passes a
+   synthetic divide-by-3 from every start state. The deck is not in
+   signoff/cells.toml.
