@@ -37,6 +37,10 @@ AFTER_CAPTURE = 3
 LONG_PERIOD   = 2.0             # ns, clocking c, 500 MHz
 LONG_HIGH     = 1.0
 
+# Width bench
+JUDGED_RISES  = 12
+RELAXED       = 1.5             # ns, the phase not under test
+
 # One PSP copy costs about 1 to 3 s of one core per run, and the model
 # expansion grows with the copies, so a deck holds a few tens of them
 DECK_COPIES   = 24
@@ -217,6 +221,10 @@ def presc23_step(state, mc):
     return (int(not (s1 or (mc and s2))), s1)
 
 
+def div2_step(state, mc):
+    return (1 - state[0],)
+
+
 @dataclass(frozen=True)
 class Cell:
     name:   str
@@ -238,6 +246,8 @@ class Cell:
 CELLS = {
     "presc23_1":   Cell("presc23_1", "clk_{k} mc_{k} q_{k} vdd 0", (0, 0),
                         (("s1", "0"), ("qb", "{vdd}")), presc23_step, 1),
+    "tspc_div2_1": Cell("tspc_div2_1", "clk_{k} q_{k} vdd 0", (0,),
+                        (("qb", "{vdd}"),), div2_step, 0),
 }
 
 
@@ -347,6 +357,48 @@ def capture_cases(clock, tables):
     return cases
 
 
+@dataclass(frozen=True)
+class Divide:
+    cell:     str
+    clk_slew: float     # ns
+    clocking: Clocking
+    load:     int       # fF
+    mc:       object    # MC tied to 0 or 1; None without the pin
+
+    def judged(self):
+        return JUDGED_RISES
+
+    def inputs(self):
+        return [self.mc or 0] * JUDGED_RISES
+
+    def deck(self):
+        return self.clocking.period, self.clocking.high, self.clk_slew
+
+    def text(self):
+        tie = "" if self.mc is None else f", MC tied to {self.mc}"
+        return f"{self.cell}{tie}, CLK slew {self.clk_slew:g} ns, {self.clocking.text()}, Q {self.load} fF"
+
+
+def fits(clock, slew):
+    """Both written widths fit into the written min_period."""
+    return clock.high.at(slew) + clock.low.at(slew) <= clock.min_period + 1e-9
+
+
+def divide_cases(cell, clock):
+    ties = (0, 1) if cell == "presc23_1" else (None,)
+    cases = []
+    for slew in clock.slews:
+        high, low = clock.high.at(slew), clock.low.at(slew)
+        shapes = [Clocking("i", high + RELAXED, high), Clocking("ii", low + RELAXED, RELAXED)]
+        if fits(clock, slew):
+            shapes += [Clocking("iii high", clock.min_period, high),
+                       Clocking("iii low", clock.min_period, clock.min_period - low)]
+        for clocking in distinct(shapes):
+            for load in LOADS_FF:
+                cases += [Divide(cell, slew, clocking, load, mc) for mc in ties]
+    return cases
+
+
 # ----------------------------------------------------------------------------
 # Waveforms
 # ----------------------------------------------------------------------------
@@ -388,7 +440,9 @@ def clk_points(case):
 
 
 def mc_points(case):
-    return ramps([(case.mc_time(), case.final)], case.mc_slew, 1 - case.final)
+    if isinstance(case, Capture):
+        return ramps([(case.mc_time(), case.final)], case.mc_slew, 1 - case.final)
+    return [(0.0, case.mc)]
 
 
 # ----------------------------------------------------------------------------
@@ -600,15 +654,17 @@ def settings_from(env):
 
 
 def plan(bench, cell, text, where):
-    if bench != "mc" or cell != "presc23_1":
-        raise WrittenError(f"no {bench} bench of {cell}")
     clock = read_clock(text, cell, where)
-    return capture_cases(clock, read_constraints(text, cell, "MC", where)), "captured"
+    if bench == "mc":
+        if cell != "presc23_1":
+            raise WrittenError(f"{cell} has no MC pin")
+        return capture_cases(clock, read_constraints(text, cell, "MC", where)), "captured"
+    return divide_cases(cell, clock), "divides"
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=("mc",))
+    parser.add_argument("bench", choices=("mc", "width"))
     parser.add_argument("cell", choices=sorted(CELLS))
     options = parser.parse_args(arguments)
     try:

@@ -329,7 +329,7 @@ def test_decks_hold_one_clk_waveform():
 
 
 def test_no_mc_bench_without_mc():
-    with pytest.raises(WrittenError, match="no mc bench of tspc_div2_1"):
+    with pytest.raises(WrittenError, match="no MC pin"):
         written.plan("mc", "tspc_div2_1", text("written.lib"), "test")
 
 
@@ -339,3 +339,77 @@ def test_missing_settings_fail(monkeypatch, capsys):
     assert written.main(["mc", "presc23_1"]) == 1
     assert "SIGNOFF_CORNER" in capsys.readouterr().err
 
+
+# ----------------------------------------------------------------------------
+# Width cases
+# ----------------------------------------------------------------------------
+
+def divide_cases(cell):
+    return written.divide_cases(cell, written.read_clock(text("written.lib"), cell))
+
+
+def shapes(cases):
+    return {(case.clk_slew, case.clocking.name) for case in cases}
+
+
+def test_width_case_count_of_presc23_1():
+    cases = divide_cases("presc23_1")
+    # At 0.05 ns both widths fill min_period, so iii high and iii low are
+    # one waveform; at 0.1 ns they pass it by 1 fs, and iii is left out
+    assert shapes(cases) == {(0.01, "i"), (0.01, "ii"), (0.01, "iii high"), (0.01, "iii low"),
+                             (0.05, "i"), (0.05, "ii"), (0.05, "iii high and iii low"),
+                             (0.1, "i"), (0.1, "ii")}
+    assert len(cases) == 9 * 2 * 2
+    assert {(case.load, case.mc) for case in cases} == {(1, 0), (1, 1), (30, 0), (30, 1)}
+
+
+def test_width_case_count_of_tspc_div2_1():
+    cases = divide_cases("tspc_div2_1")
+    assert shapes(cases) == {(0.01, "i"), (0.01, "ii"), (0.01, "iii high"), (0.01, "iii low"),
+                             (0.05, "i"), (0.05, "ii"), (0.1, "i"), (0.1, "ii")}
+    assert len(cases) == 8 * 2
+    assert {case.mc for case in cases} == {None}
+
+
+def test_width_clockings():
+    found = {(case.clk_slew, case.clocking.name): case.clocking for case in divide_cases("tspc_div2_1")}
+    assert found[0.01, "i"] == Clocking("i", 0.07 + 1.5, 0.07)
+    assert found[0.01, "ii"] == Clocking("ii", 0.06 + 1.5, 1.5)
+    assert found[0.01, "iii high"] == Clocking("iii high", 0.25, 0.07)
+    assert found[0.01, "iii low"].high == pytest.approx(0.19)
+
+
+@pytest.mark.parametrize("min_period, fits", [(0.2, True), (0.199999, False), (0.200001, True)])
+def test_period_cases_only_where_both_widths_fit(min_period, fits):
+    assert written.fits(clock(min_period, 0.08, 0.12), 0.05) == fits
+
+
+@pytest.mark.parametrize("cell, mc, rises", [
+    ("presc23_1",   0,    [1, 3, 5, 7, 9, 11]),
+    ("presc23_1",   1,    [1, 4, 7, 10]),
+    ("tspc_div2_1", None, [0, 2, 4, 6, 8, 10]),
+])
+def test_divider_levels(cell, mc, rises):
+    case = written.Divide(cell, 0.05, Clocking("i", 1.57, 0.07), 1, mc)
+    levels = written.CELLS[cell].levels(case.inputs())
+    assert len(levels) == written.JUDGED_RISES
+    assert [k for k, level in enumerate(levels) if level and (k == 0 or not levels[k - 1])] == rises
+
+
+def test_divide_by_two_of_tspc_div2_1_passes():
+    levels = written.CELLS["tspc_div2_1"].levels([0] * 12)
+    times, q, bounds = trace(levels)
+    assert written.judge(times, q, bounds, levels, VDD) == []
+
+
+def test_width_decks():
+    for cell in ("presc23_1", "tspc_div2_1"):
+        for copies in written.batches(divide_cases(cell)):
+            assert len({case.deck() for case in copies}) == 1
+    cases = divide_cases("presc23_1") + divide_cases("tspc_div2_1")
+    div2 = [case for case in cases if case.cell == "tspc_div2_1"][:2]
+    deck = written.deck(written.CELLS["tspc_div2_1"], div2, "test", "/h.spice", "/n.spice", "run.data")
+    assert "x1 clk_1 q_1 vdd 0 tspc_div2_1" in deck and "vmc_" not in deck
+    presc = [case for case in cases if case.cell == "presc23_1" and case.mc == 1][:1]
+    deck = written.deck(written.CELLS["presc23_1"], presc, "test", "/h.spice", "/n.spice", "run.data")
+    assert "vmc_0 mc_0 0 pwl(0.000000n {vdd})" in deck
