@@ -24,6 +24,7 @@ TMAX_PS       = 10
 
 RAMP_PER_SLEW = 1 / 0.6         # full straight ramp per 20 % to 80 % slew
 LOADS_FF      = (1, 30)         # Q loads; 30 fF is the written max_capacitance
+CAPTURE_LOAD  = 1               # fF, Q load of the capture bench, the search load
 FIRST_RISE    = 1.0             # ns, first CLK rise of every copy
 LOW_SWING     = 0.1             # Q must fall below and rise above these
 HIGH_SWING    = 0.9             # shares of VDD in each of its levels
@@ -353,7 +354,7 @@ def capture_cases(clock, tables):
             for mc_slew in setup.index_1:
                 for kind, sense in ARCS:
                     written = tables[kind, sense].at(mc_slew, clk_slew)
-                    cases += [Capture(kind, sense, written, mc_slew, clk_slew, clocking, load) for load in LOADS_FF]
+                    cases.append(Capture(kind, sense, written, mc_slew, clk_slew, clocking, CAPTURE_LOAD))
     return cases
 
 

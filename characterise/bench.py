@@ -6,7 +6,7 @@
 from dataclasses import dataclass
 
 from characterise import ngspice
-from characterise.library import STEPS, WIDEN, WINDOW_PS
+from characterise.library import LOADS_PF, STEPS, WIDEN, WINDOW_PS
 from characterise.logic import MAX_RISES, LogicError, evaluate, parse, spelled
 
 # Full swing of a straight ramp whose 20 % to 80 % time is the slew
@@ -25,6 +25,10 @@ TAIL = 0.1
 
 # Q load of the searches
 SEARCH_LOAD_PF = 0.001
+
+# A divider's width and period searches run at both ends of the Liberty's
+# load index, because Q feeds back into presc23_1's first stage
+CYCLE_LOADS_PF = (SEARCH_LOAD_PF, LOADS_PF[-1])
 
 
 class BenchError(Exception):
@@ -66,27 +70,36 @@ def clock_source(changes, slew_ns):
     return source("CLK", edges("0", changes, slew_ns))
 
 
-def instance(cell):
-    nets = [port.lower() for port in cell.ports]
-    return f"xdut {' '.join(nets)} {cell.name}"
+@dataclass(frozen=True)
+class Copy:
+    """One instance of the cell in a deck, CLK and Q on nets of its own."""
+    suffix: str = ""             # of its instance and its own nets
+    load:   float = SEARCH_LOAD_PF
 
 
-def start_lines(cell):
+def instance(cell, copy=Copy()):
+    nets = [port.lower() + (copy.suffix if port in ("CLK", "Q") else "") for port in cell.ports]
+    return f"xdut{copy.suffix} {' '.join(nets)} {cell.name}"
+
+
+def start_lines(cell, copy=Copy()):
     lines = []
     for node, value in cell.start.items():
-        lines.append(f".ic v(xdut.{node.lower()})={{{value}}}")
+        lines.append(f".ic v(xdut{copy.suffix}.{node.lower()})={{{value}}}")
     return lines
 
 
-def frame(cell, corner, title, sources, extra=(), load_pf=SEARCH_LOAD_PF):
+def frame(cell, corner, title, sources, extra=(), load_pf=SEARCH_LOAD_PF, copies=None):
+    copies = copies or [Copy(load=load_pf)]
     lines = [ngspice.header(corner, title).rstrip()]
     lines.append(f'.include "{netlist(cell)}"')
-    lines.append(instance(cell))
+    lines += [instance(cell, copy) for copy in copies]
     lines.append("vvdd vdd 0 {vdd}")
     lines.append("vvss vss 0 0")
     lines += sources
-    lines.append(f"cload q 0 {load_pf:g}p")
-    lines += start_lines(cell)
+    lines += [f"cload{copy.suffix} q{copy.suffix} 0 {copy.load:g}p" for copy in copies]
+    for copy in copies:
+        lines += start_lines(cell, copy)
     lines += list(extra)
     return "\n".join(lines) + "\n"
 
@@ -253,13 +266,13 @@ class Search:
     load:     float = SEARCH_LOAD_PF
     pin:      str = ""     # setup and hold: the data pin, if the cell has several
     state:    str = ""     # setup and hold: where to search, if not the pin's when
-    period:   float = 0.0  # setup and hold: CLK period in ns up to a later rise that shows Q
+    period:   float = 0.0  # deferred capture: the cell's least CLK period in ns
+    widths:   tuple = ()   # deferred capture: least CLK high and low phase in ns at clk_slew
 
 
 # Flip-flop searches. CLK pulses load a known state, the data presets,
 # and the searched CLK edge captures. A cell whose Q shows the captured
-# value only at a later rise is clocked on at search.period, so that the
-# captured state must settle as fast as the cell runs.
+# value only at a later rise runs on the clocks of capture_clockings.
 LOAD_RISE        = 1.0
 LOAD_FALL        = 2.5
 PRESET           = 3.0
@@ -273,14 +286,26 @@ PRESET_LEAD      = CAPTURE - PRESET
 # searched pulse
 PULSE_LOW_DATA   = 1.6
 
-# Divider searches: a high pulse from the first rise that moves Q, or a
-# low pulse ending at the next rise that moves it
-DIVIDER_HIGH     = 2.0
-DIVIDER_LOW      = 4.0
+# Deferred captures also run on a 500 MHz capture cycle, long enough for a
+# stage-3 node to finish a move that a short pulse cuts off
+LONG_HIGH        = 1.0
+LONG_PERIOD      = 2.0
+
+# The other phase of a divider's width search
+WIDTH_OTHER      = 0.6
 
 # Run length after the capturing edge, longer after a high pulse
 SETTLE           = 3.0
 SETTLE_HIGH      = 4.0
+
+# CLK rises after the one that shows a deferred capture, each judged on Q
+# at the next one, where a half-moved stage-3 node shows
+LATER_RISES      = 1
+
+# Load pulses and preset of a deferred capture, whose copies all run them
+DEFERRED_SPACING = 1.0
+DEFERRED_HIGH    = 0.5
+DEFERRED_PRESET  = 0.75
 
 # Expected outcomes at which Q holds its level rather than moving
 HOLDS            = ("low", "high")
@@ -297,12 +322,12 @@ def outcome(before, after):
     return "rise" if after else "fall"
 
 
-def pulses(count, first=LOAD_RISE):
-    """CLK changes of count load pulses, one every LOAD_SPACING."""
+def pulses(count, first=LOAD_RISE, spacing=LOAD_SPACING, high=LOAD_HIGH):
+    """CLK changes of count load pulses, one every spacing."""
     changes = []
     for k in range(count):
-        rise = first + k * LOAD_SPACING
-        changes += [(ns(rise), "{vdd}"), (ns(rise + LOAD_HIGH), "0")]
+        rise = first + k * spacing
+        changes += [(ns(rise), "{vdd}"), (ns(rise + high), "0")]
     return changes
 
 
@@ -317,6 +342,7 @@ class Capture:
     captured: int
     observed: int          # CLK rises after the capturing one until Q shows the value
     expected: str          # rise or fall, or low or high where Q holds
+    shown:    tuple = ()   # Q after the capturing rise and each of MAX_RISES more
 
 
 def search_pin(cell, search):
@@ -381,18 +407,27 @@ def capture(cell, search):
             if late[:observed + 1] != shown[0][:observed + 1]:
                 raise BenchError(f"{cell.name}: Q after a {pin} capture depends on when {pin} moves on")
             before = machine.q(state) if observed == 0 else shown[0][observed - 1]
-            return Capture(loads, at_capture, captured, observed, outcome(before, shown[0][observed]))
+            return Capture(loads, at_capture, captured, observed, outcome(before, shown[0][observed]),
+                           tuple(shown[0]))
     raise BenchError(f"{cell.name}: no CLK history of up to {MAX_RISES} rises reaches a state {where} "
                      f"in which {pin} counts and Q shows it within {MAX_RISES} more")
 
 
-def observing_period(least_ps, clk_slew):
-    """CLK period in ns from a capture to the rise that shows it.
+def capture_clockings(search):
+    """High phase and period in ns of each capture cycle of a deferred
+    capture; the first is also that of the cycles after the one that shows it.
 
-    The cell's least period, or the shortest whose CLK ramps reach the rails
-    at this slew, as in the period search.
+    Timing analysis accepts any period from the least one up. The capture
+    is judged on the least period with the shortest high phase, which cuts
+    a stage-3 node's move off soonest, and on a 1 ns high phase, which lets
+    a wrong move finish, and the search keeps the worst. The split with the
+    shortest low phase is not run.
     """
-    return round(max(least_ps / 1000, period_floor(clk_slew) / 1000), 4)
+    if not search.period > 0 or len(search.widths) != 2 or not all(width > 0 for width in search.widths):
+        raise BenchError(f"a deferred {search.kind} search needs the least period and both pulse widths, "
+                         f"not {search.period!r} and {search.widths!r}")
+    high, low = search.widths
+    return [(round(high, 6), max(search.period, high + low)), (LONG_HIGH, LONG_PERIOD)]
 
 
 def show(machine, reached, vector, pin, value, later):
@@ -401,31 +436,64 @@ def show(machine, reached, vector, pin, value, later):
     return [machine.known_q(states) for states in path]
 
 
+@dataclass(frozen=True)
+class Run:
+    """What a search deck drives, and where each copy's Q is judged."""
+    sources:  list
+    copies:   list
+    observed: list          # ns, the CLK rise after which each copy's Q is judged
+    expected: str
+    end:      float         # ns, of the run and of each copy's outcome
+    stops:    list = None   # ns, each copy's own end of its outcome, where not end
+    samples:  list = ()     # ns, each copy's later samples of Q
+    later:    tuple = ()    # Q at those samples
+
+
 def constraint_waveforms(cell, search):
     s = search
     plan = capture(cell, s)
     pin = search_pin(cell, s)
-    capture_at = LOAD_RISE + plan.loads * LOAD_SPACING
-    if plan.observed and not s.period > 0:
-        raise BenchError(f"{cell.name}: Q shows a {pin} capture only at a later rise, and no CLK period is given")
-    observed_at = capture_at + plan.observed * s.period
-    clock = pulses(plan.loads)
-    for k in range(plan.observed + 1):
-        rise = capture_at + k * s.period
-        clock += [(ns(rise), "{vdd}")] + ([(ns(rise + s.period / 2), "0")] if k < plan.observed else [])
-
+    spacing, lead = (DEFERRED_SPACING, DEFERRED_PRESET) if plan.observed else (LOAD_SPACING, PRESET_LEAD)
+    capture_at = LOAD_RISE + plan.loads * spacing
     after = 1 if s.sense == "rise" else 0
     data = []
     if s.kind == "hold":
-        data.append((ns(capture_at - PRESET_LEAD), level(plan.captured)))
+        data.append((ns(capture_at - lead), level(plan.captured)))
     data.append((moved(capture_at, "-" if s.kind == "setup" else "+"), level(after)))
-    sources = [clock_source(clock, s.clk_slew)]
+    inputs = []
     for name, bit in zip(cell.data, plan.inputs):
         if name == pin:
-            sources.append(source(name, edges(level(1 - plan.captured), data, s.data_slew)))
+            inputs.append(source(name, edges(level(1 - plan.captured), data, s.data_slew)))
         else:
-            sources.append(source(name, level(bit)))
-    return sources, observed_at, plan.expected, observed_at + SETTLE
+            inputs.append(source(name, level(bit)))
+
+    if not plan.observed:
+        clock = pulses(plan.loads) + [(ns(capture_at), "{vdd}")]
+        return Run([clock_source(clock, s.clk_slew), *inputs], [Copy(load=s.load)], [capture_at], plan.expected,
+                   capture_at + SETTLE)
+
+    # Q shows the capture at a later rise: one copy for each capture cycle,
+    # all on the same load pulses, capturing rise and data
+    last = plan.observed + LATER_RISES
+    if len(plan.shown) <= last:
+        raise BenchError(f"{cell.name}: Q is not known {LATER_RISES} rises after the one that shows {pin}")
+    sources, copies, observed, stops, samples = inputs, [], [], [], []
+    clockings = capture_clockings(s)
+    for high, period in clockings:
+        # The cycles from the one that shows the capture on run at the least period
+        rises = [capture_at + k * period for k in range(plan.observed + 1)]
+        rises += [rises[-1] + k * clockings[0][1] for k in range(1, LATER_RISES + 2)]
+        clock = pulses(plan.loads, spacing=DEFERRED_SPACING, high=DEFERRED_HIGH)
+        for index, rise in enumerate(rises[:-1]):
+            clock += [(ns(rise), "{vdd}"), (ns(rise + (high if index < plan.observed else clockings[0][0])), "0")]
+        copy = Copy(f"_{len(copies) + 1}", s.load)
+        sources.append(source("CLK" + copy.suffix, edges("0", clock, s.clk_slew)))
+        copies.append(copy)
+        observed.append(rises[plan.observed])
+        stops.append(rises[plan.observed + 1])
+        samples.append(rises[plan.observed + 2:])
+    return Run(sources, copies, observed, plan.expected, max(max(times) for times in samples), stops, samples,
+               tuple(plan.shown[plan.observed + 1:last + 1]))
 
 
 # ----------------------------------------------------------------------------
@@ -441,18 +509,6 @@ def giving(cell, q):
     raise BenchError(f"{cell.name}: no data levels capture Q = {q}")
 
 
-def divider_moves(cell, held):
-    """Q at the start and after each of MAX_RISES rises with the inputs held,
-    and the rises that move it."""
-    machine = cell.machine
-    qs = [machine.known_q(machine.start)]
-    qs += [machine.known_q(states) for states in machine.run(machine.start, [held] * MAX_RISES)]
-    moves = [] if None in qs else [k for k in range(1, len(qs)) if qs[k] != qs[k - 1]]
-    if len(moves) < 2:
-        raise BenchError(f"{cell.name}: Q does not move twice in {MAX_RISES} rises from the start state")
-    return qs, moves
-
-
 def held_inputs(cell, search):
     vectors = cell.machine.vectors()
     if not 0 <= search.data < len(vectors):
@@ -465,22 +521,10 @@ def held_sources(cell, vector):
 
 
 def pulse_waveforms(cell, search):
+    """A flip-flop's searched pulse; a divider's runs in width_deck."""
     s = search
     if cell.divider:
-        held = held_inputs(cell, s)
-        qs, moves = divider_moves(cell, held)
-        first, second = moves[:2]
-        if s.kind == "pulse_high":
-            searched = DIVIDER_HIGH + (first - 1) * LOAD_SPACING
-            clock = pulses(first - 1) + [(ns(searched), "{vdd}"), (moved(searched, "+"), "0")]
-            sources = [clock_source(clock, s.clk_slew)] + held_sources(cell, held)
-            return sources, searched, outcome(qs[first - 1], qs[first]), searched + SETTLE_HIGH
-        searched = DIVIDER_LOW + (second - 2) * LOAD_SPACING
-        clock = pulses(second - 2) + [(ns(LOAD_RISE + (second - 2) * LOAD_SPACING), "{vdd}"),
-                                      (moved(searched, "-"), "0"), (ns(searched), "{vdd}")]
-        sources = [clock_source(clock, s.clk_slew)] + held_sources(cell, held)
-        return sources, searched, outcome(qs[second - 1], qs[second]), searched + SETTLE
-
+        raise BenchError(f"{cell.name}: a divider's pulse widths are searched over whole cycles")
     loaded, captured = giving(cell, 1 - s.data), giving(cell, s.data)
     expected = "rise" if s.data else "fall"
     if s.kind == "pulse_high":
@@ -492,11 +536,11 @@ def pulse_waveforms(cell, search):
     sources = [clock_source(clock, s.clk_slew)]
     for pin, first, last in zip(cell.data, loaded, captured):
         sources.append(source(pin, edges(level(first), [(ns(preset), level(last))], s.data_slew)))
-    return sources, CAPTURE, expected, end
+    return Run(sources, [Copy(load=s.load)], [CAPTURE], expected, end)
 
 
 def search_waveforms(cell, search, corner):
-    """Sources, observed CLK rise, expected Q and the end of a run, in ns."""
+    """Sources, copies, observed CLK rises, expected Q and the end of a run."""
     if search.kind in ("setup", "hold"):
         return constraint_waveforms(cell, search)
     if search.kind in ("pulse_high", "pulse_low"):
@@ -520,6 +564,15 @@ def floor_ps(cell, search):
     return None
 
 
+def floor_checks(floor):
+    """Lines that end a search whose window starts at a passing floor."""
+    if floor is None:
+        return []
+    # The cell works at the least value that the waveforms allow
+    return ["if okl eq 1", f"  if lo le {round(floor + 0.01, 3)}e-12", '    echo "char: floor $&lo"', "    quit",
+            "  end", "end"]
+
+
 def ends_high(expected):
     return expected in ("rise", "high")
 
@@ -535,31 +588,53 @@ def bounds(vdd, expected):
     return half, (far if expected in HOLDS else half), far
 
 
-def check_lines(vdd, expected, limit, end):
+def check_lines(vdd, expected, end, suffix=""):
     high = ends_high(expected)
     at_limit, after, at_end = bounds(vdd, expected)
     compare = "gt" if high else "lt"
     extreme = "min" if high else "max"
+    q = f"q{suffix}"
     return [
-        f"meas tran qlim find v(q) at=$limit",
-        f"meas tran qrest {extreme} v(q) from=$limit to={ns(end)}",
-        f"meas tran qend find v(q) at={ns(end)}",
-        f"let ok = (qlim {compare} {at_limit}) and (qrest {compare} {after}) and (qend {compare} {at_end})",
+        f"meas tran qlim{suffix} find v({q}) at=$limit{suffix}",
+        f"meas tran qrest{suffix} {extreme} v({q}) from=$limit{suffix} to={ns(end)}",
+        f"meas tran qend{suffix} find v({q}) at={ns(end)}",
+        f"let ok{suffix} = (qlim{suffix} {compare} {at_limit}) and (qrest{suffix} {compare} {after}) "
+        f"and (qend{suffix} {compare} {at_end})",
     ]
 
 
-def trial(tag, value, vdd, expected, end):
+def copy_checks(vdd, run, suffixes):
+    """Every copy's check, and ok for all of them."""
+    lines = []
+    for index, suffix in enumerate(suffixes):
+        lines += check_lines(vdd, run.expected, run.stops[index] if run.stops else run.end, suffix)
+        for number, (time, bit) in enumerate(zip(run.samples[index] if run.samples else (), run.later)):
+            lines += [f"meas tran s{suffix}_{number} find v(q{suffix}) at={ns(time)}",
+                      f"let ok{suffix} = ok{suffix} and (s{suffix}_{number} {'gt' if bit else 'lt'} {vdd / 2})"]
+    if suffixes != [""]:
+        lines.append("let ok = " + " and ".join(f"ok{suffix}" for suffix in suffixes))
+    return lines
+
+
+def printed(suffixes, later=()):
+    return " ".join(f"$&qlim{suffix} $&qrest{suffix} $&qend{suffix}"
+                    + "".join(f" $&s{suffix}_{number}" for number in range(len(later)))
+                    for suffix in suffixes)
+
+
+def trial(tag, value, vdd, run, suffixes=("",)):
     """Lines of one transient at the parameter value held in vector value.
 
     Vectors made after a transient die with its plot, so the verdict leaves
     it in a variable and comes back as a vector of the constant plot.
     """
+    suffixes = list(suffixes)
     return [
         f"alterparam pvar = $&{value}",
         "reset",
-        f"tran 1p {ns(end + TAIL)} 0 {TMAX}",
-        *check_lines(vdd, expected, None, end),
-        f'echo "char: {tag} $&{value} $&qlim $&qrest $&qend $&ok"',
+        f"tran 1p {ns(run.end + TAIL)} 0 {TMAX}",
+        *copy_checks(vdd, run, suffixes),
+        f'echo "char: {tag} $&{value} {printed(suffixes, run.later)} $&ok"',
         'set verdict = "$&ok"',
         "destroy all",
         "let ok = $verdict",
@@ -593,6 +668,7 @@ def bisection(trial, estimate_ps, floor_ps=None, checks=()):
         "if held eq 0",
         '  echo "char: widen"',
         *indented(ends(wide_low, wide_high)),
+        *indented(checks),
         "  let held = (okl eq 0) and (okh eq 1)",
         "end",
         "if held eq 0",
@@ -614,55 +690,75 @@ def bisection(trial, estimate_ps, floor_ps=None, checks=()):
     ]
 
 
+@dataclass(frozen=True)
+class Deck:
+    """A search deck, and what its log is read against."""
+    text:     str
+    expected: object        # Q's outcome, or Q after each CLK rise of a cycle search
+    copies:   int = 1
+    cycle:    bool = False
+    timed:    bool = False
+    later:    tuple = ()    # Q at each copy's later samples of a constraint search
+
+
 def search_deck(cell, corner, search, estimate_ps, reference_ps):
     """One ngspice process: reference, window ends, widening, 7 steps."""
-    sources, capture, expected, end = search_waveforms(cell, search, corner)
+    if cell.divider and search.kind.startswith("pulse"):
+        return width_deck(cell, corner, search, estimate_ps)
+    run = search_waveforms(cell, search, corner)
+    suffixes = [copy.suffix for copy in run.copies]
     vdd = corner.vdd
     floor = floor_ps(cell, search)
     control = [".control", "set noaskquit", f"let reference = {reference_ps}e-12"]
-    if expected in HOLDS:
+    if run.expected in HOLDS:
         # No edge to time: Q must hold from the observed rise on, as it does
         # in the reference run
+        for suffix, observed in zip(suffixes, run.observed):
+            control += [f"let tlim{suffix} = {observed}e-9", f'set limit{suffix} = "$&tlim{suffix}"']
         control += [
-            f"let tlim = {capture}e-9",
-            'set limit = "$&tlim"',
             "alterparam pvar = $&reference", "reset",
-            f"tran 1p {ns(end + TAIL)} 0 {TMAX}",
-            *check_lines(vdd, expected, None, end),
-            'echo "char: reference $&reference $&qlim $&qrest $&qend $&ok"',
+            f"tran 1p {ns(run.end + TAIL)} 0 {TMAX}",
+            *copy_checks(vdd, run, suffixes),
+            f'echo "char: reference $&reference {printed(suffixes, run.later)} $&ok"',
             "destroy all",
         ]
     else:
-        control += [
-            "alterparam pvar = $&reference", "reset",
-            f"tran 1p {ns(end + TAIL)} 0 {TMAX}",
-            f"meas tran tq when v(q)={vdd / 2} {expected}=1 td={ns(capture)}",
-            f"let tcq = tq - {capture}e-9",
-            'echo "char: reference $&reference $&tcq"',
-            f"let tlim = {capture}e-9 + tcq * {1 + PUSH_OUT}",
-            'set limit = "$&tlim"',
-            "destroy all",
-        ]
-    checks = []
-    if floor is not None and search_window(estimate_ps, floor_ps=floor)[0] <= floor + 0.01:
-        # The cell works at the narrowest pulse that the ramps allow
-        checks = ["if okl eq 1", '  echo "char: floor $&lo"', "  quit", "end"]
-    control += bisection(lambda tag, value: trial(tag, value, vdd, expected, end), estimate_ps, floor, checks)
+        control += ["alterparam pvar = $&reference", "reset", f"tran 1p {ns(run.end + TAIL)} 0 {TMAX}"]
+        for suffix, observed in zip(suffixes, run.observed):
+            control += [
+                f"meas tran tq{suffix} when v(q{suffix})={vdd / 2} {run.expected}=1 td={ns(observed)}",
+                f"let tcq{suffix} = tq{suffix} - {observed}e-9",
+            ]
+        control.append('echo "char: reference $&reference ' + " ".join(f"$&tcq{suffix}" for suffix in suffixes) + '"')
+        for suffix, observed in zip(suffixes, run.observed):
+            control += [f"let tlim{suffix} = {observed}e-9 + tcq{suffix} * {1 + PUSH_OUT}",
+                        f'set limit{suffix} = "$&tlim{suffix}"']
+        control.append("destroy all")
+    checks = floor_checks(floor)
+    control += bisection(lambda tag, value: trial(tag, value, vdd, run, suffixes),
+                         estimate_ps, floor, checks)
     control += ["quit", ".endc", ".end"]
     subject = f"{search_pin(cell, search)} of {cell.name}" if len(cell.data) > 1 and search.pin else cell.name
     title = f"{search.kind} {search.sense} search of {subject} at {corner.name}"
-    deck = frame(cell, corner, title, sources, [".param pvar=0"], load_pf=search.load)
-    return deck + "\n".join(control) + "\n", expected
+    text = frame(cell, corner, title, run.sources, [".param pvar=0"], copies=run.copies)
+    return Deck(text + "\n".join(control) + "\n", run.expected, len(run.copies), later=run.later)
 
 
-def judge(values, vdd, expected):
+def judge(values, vdd, expected, later=()):
     """Recompute a trial's verdict from what ngspice printed."""
-    _, qlim, qrest, qend, flag = values
+    figures, flag = values[1:-1], values[-1]
+    width = 3 + len(later)
+    if not figures or len(figures) % width:
+        raise ngspice.RunError(f"garbled trial {values}")
     at_limit, after, at_end = bounds(vdd, expected)
-    if ends_high(expected):
-        passed = qlim > at_limit and qrest > after and qend > at_end
-    else:
-        passed = qlim < at_limit and qrest < after and qend < at_end
+    passed = True
+    for start in range(0, len(figures), width):
+        qlim, qrest, qend, *samples = figures[start:start + width]
+        if ends_high(expected):
+            passed = passed and qlim > at_limit and qrest > after and qend > at_end
+        else:
+            passed = passed and qlim < at_limit and qrest < after and qend < at_end
+        passed = passed and all((q > vdd / 2) if bit else (q < vdd / 2) for q, bit in zip(samples, later))
     if flag not in (0.0, 1.0) or bool(flag) != passed:
         raise ngspice.RunError(f"verdict {flag} disagrees with the printed values {values}")
     return passed
@@ -710,45 +806,106 @@ def read_bisection(records, passes, fail, target, fields=None):
     return hi, widened
 
 
-def read_search(records, vdd, expected, folder):
+def read_floor(records, passes, fail):
+    """The floor a search stopped at, or None where it went on."""
+    keys = [key for key, _ in records]
+    if "floor" not in keys:
+        return None
+    ends = [values for key, values in records if key == "low"]
+    floor = [values for key, values in records if key == "floor"]
+    if len(ends) != 1 + keys.count("widen") or len(floor) != 1 or not passes(ends[-1]) \
+            or floor[0][0] != ends[-1][0]:
+        fail("a floor line without a passing low end")
+    return floor[0][0]
+
+
+def read_search(records, vdd, expected, folder, copies=1, later=()):
     """The least passing value in ps, after checking every step."""
     def fail(reason):
         raise ngspice.RunError(f"{folder}: {reason}")
 
+    fields = 2 + (3 + len(later)) * copies
+
+    def passes(values):
+        if len(values) != fields:
+            fail(f"garbled trial {values}")
+        return judge(values, vdd, expected, later)
+
+    floor = read_floor(records, passes, fail)
+    if floor is not None:
+        return floor * 1e12, None, 0
     keys = [key for key, _ in records]
-    if "floor" in keys:
-        ends = [values for key, values in records if key == "low"]
-        floor = [values for key, values in records if key == "floor"]
-        if len(ends) != 1 or len(floor) != 1 or not judge(ends[0], vdd, expected):
-            fail("a floor line without a passing low end")
-        return floor[0][0] * 1e12, None, 0
     if keys.count("reference") != 1:
         fail("no reference capture")
     reference = records[keys.index("reference")][1]
     if expected in HOLDS:
-        if len(reference) != 5 or not judge(reference, vdd, expected):
+        if len(reference) != fields or not judge(reference, vdd, expected, later):
             fail(f"Q does not stay {expected} in the reference run: {reference}")
         reference = None
     else:
-        if len(reference) != 2:
+        if len(reference) != 1 + copies:
             fail("no reference capture")
-        reference = reference[1]
-        if not 0 < reference < 5e-9:
-            fail(f"reference clock-to-Q {reference} s is out of range")
+        for value in reference[1:]:
+            if not 0 < value < 5e-9:
+                fail(f"reference clock-to-Q {value} s is out of range")
+        reference = max(reference[1:])
 
-    hi, widened = read_bisection(records, lambda values: judge(values, vdd, expected),
-                                 fail, "the edge", fields=5)
+    hi, widened = read_bisection(records, passes, fail, "the edge", fields=fields)
     return hi * 1e12, reference, widened
 
 
 # ----------------------------------------------------------------------------
-# Minimum period of a divider
+# Cycle searches: a divider's pulse widths and least period
 # ----------------------------------------------------------------------------
 
-PERIOD_CYCLES = 8
-
-# First CLK rise of a period search
+# Rises of a width search and of a period search, and the first one. A
+# presc23_1 at its least period has counted right for 6 rises and missed
+# from the 8th.
+WIDTH_CYCLES  = 6
+PERIOD_CYCLES = 12
 PERIOD_START  = 1.0
+
+
+@dataclass(frozen=True)
+class Clocking:
+    """A CLK of a cycle search, its phases against the searched pvar.
+
+    The period is max(pvar, floor) + extra. With neither high nor low
+    fixed, pvar is the high phase.
+    """
+    slew:  float            # ns
+    floor: float = 0.0      # ns
+    extra: float = 0.0      # ns
+    high:  float = None     # ns
+    low:   float = None     # ns
+
+
+def width_clockings(search):
+    """Every high phase at pvar, or every low phase, the other one long."""
+    if search.kind == "pulse_high":
+        return [Clocking(search.clk_slew, extra=WIDTH_OTHER)]
+    return [Clocking(search.clk_slew, extra=WIDTH_OTHER, high=WIDTH_OTHER)]
+
+
+def period_clockings(widths, below):
+    """Both extreme splits of the period at each CLK slew where one exists.
+
+    widths maps a CLK slew in ns to the least high and low phase in ns
+    there. Where the two add up to more than pvar, the copy runs at their
+    sum, the least period that timing analysis accepts at that slew. A
+    slew whose phases add up to below ns or more is left out, except the
+    sharpest, and left_out_splits tells whether the search result needs it.
+    """
+    if not widths:
+        raise BenchError("a period search needs the pulse widths of at least one CLK slew")
+    clockings = []
+    for slew, (high, low) in sorted(widths.items()):
+        if not (high > 0 and low > 0):
+            raise BenchError(f"pulse widths {high!r} and {low!r} ns at CLK slew {slew} ns are out of range")
+        if clockings and high + low >= below:
+            continue
+        clockings += [Clocking(slew, floor=high + low, high=high), Clocking(slew, floor=high + low, low=low)]
+    return clockings
 
 
 def period_floor(clk_slew):
@@ -756,10 +913,10 @@ def period_floor(clk_slew):
     return 2 * clk_slew * RAMP_PER_SLEW * 1000 + 2
 
 
-def period_samples(cell, held):
-    """Q after each CLK rise of a period search, with the inputs held."""
+def period_samples(cell, held, cycles=PERIOD_CYCLES):
+    """Q after each CLK rise of a cycle search, with the inputs held."""
     machine = cell.machine
-    qs = [machine.known_q(states) for states in machine.run(machine.start, [held] * PERIOD_CYCLES)]
+    qs = [machine.known_q(states) for states in machine.run(machine.start, [held] * cycles)]
     if None in qs:
         raise BenchError(f"{cell.name}: Q is not known after every rise from the start state")
     return qs
@@ -769,57 +926,211 @@ def held_text(cell, held):
     return " ".join(f"{pin}={bit}" for pin, bit in zip(cell.data, held))
 
 
-def period_deck(cell, corner, clk_slew, load_pf, estimate_ps, held=()):
+@dataclass(frozen=True)
+class Cycle:
+    """Q at the start of a cycle search and after each of its rises."""
+    start: int
+    after: tuple
+
+    def moves(self, k):
+        return self.after[k] != (self.after[k - 1] if k else self.start)
+
+
+def cycle_expected(cell, held, cycles):
+    start = cell.machine.known_q(cell.machine.start)
+    if start is None:
+        raise BenchError(f"{cell.name}: Q is not known in the start state")
+    return Cycle(start, tuple(period_samples(cell, held, cycles)))
+
+
+def cycle_deck(cell, corner, title, held, clockings, estimate_ps, floor, timed, cycles):
+    """Copies of a divider under every clocking, at both ends of the load index.
+
+    Each trial judges every copy on Q at the 50 % point of the rise after
+    each rise, on its side of VDD/2. A timed deck judges more. Its reference
+    run, at the top of the widened window, where the search must pass,
+    times Q's delay after each rise that moves it, and each trial then
+    wants Q past VDD/2 once that delay has grown by PUSH_OUT, or in the 10 %
+    band of its rail until the next rise where the rise holds Q. A deck
+    judged on the count wants Q to reach that band within two periods of
+    each rise that moves it.
+    """
     vdd = corner.vdd
-    expected = period_samples(cell, held)
-    changes = []
-    for k in range(PERIOD_CYCLES):
-        changes.append((f"{ns(PERIOD_START)}+{k}*pvar", "{vdd}"))
-        changes.append((f"{ns(PERIOD_START)}+{k}*pvar+pvar/2", "0"))
-    sources = [clock_source(changes, clk_slew)] + held_sources(cell, held)
-    floor = period_floor(clk_slew)
+    expected = cycle_expected(cell, held, cycles)
+    sources, copies, params, settings = held_sources(cell, held), [], [], []
+    for clocking in clockings:
+        for load in CYCLE_LOADS_PF:
+            copy = Copy(f"_{len(copies) + 1}", load)
+            period, high = f"period{copy.suffix}", f"high{copy.suffix}"
+            if clocking.high is not None:
+                phase = ns(clocking.high)
+            elif clocking.low is not None:
+                phase = f"{period}-{ns(clocking.low)}"
+            else:
+                phase = "pvar"
+            params += [f".param {period} = {{max(pvar, {ns(clocking.floor)}) + {ns(clocking.extra)}}}",
+                       f".param {high} = {{{phase}}}"]
+            changes = []
+            for k in range(cycles):
+                rise = f"{ns(PERIOD_START)}+{k}*{period}"
+                changes += [(rise, "{vdd}"), (f"{rise}+{high}", "0")]
+            sources.append(source("CLK" + copy.suffix, edges("0", changes, clocking.slew)))
+            copies.append(copy)
+            settings.append((copy.suffix, clocking))
+
+    def run_lines(value):
+        lines = [f"alterparam pvar = $&{value}", "reset", "let tstop = 0"]
+        for suffix, clocking in settings:
+            # The same period as the copy's .param, for the sample times
+            lines += [f"let period{suffix} = {value}",
+                      f"if period{suffix} lt {ns(clocking.floor)}",
+                      f"  let period{suffix} = {ns(clocking.floor)}",
+                      "end",
+                      f"let period{suffix} = period{suffix} + {ns(clocking.extra)}",
+                      f"if {ns(PERIOD_START + TAIL)} + {cycles + 1} * period{suffix} gt tstop",
+                      f"  let tstop = {ns(PERIOD_START + TAIL)} + {cycles + 1} * period{suffix}",
+                      "end"]
+        return lines + [f"tran 1p $&tstop 0 {TMAX}"]
+
+    def rise_at(suffix, k):
+        return f"let tr = {ns(PERIOD_START)} + {k} * period{suffix}"
+
+    reference_ps = search_window(estimate_ps, widened=True, floor_ps=floor)[1]
+    reference = [f"let reference = {reference_ps}e-12", *run_lines("reference")]
+    delays = []
+    for suffix, _ in settings:
+        for k in range(cycles):
+            if timed and expected.moves(k):
+                sense = "rise" if expected.after[k] else "fall"
+                reference += [rise_at(suffix, k),
+                              f"meas tran t{suffix}_{k} when v(q{suffix})={vdd / 2} {sense}=1 td=$&tr",
+                              f"let d{suffix}_{k} = t{suffix}_{k} - tr",
+                              f'set delay{suffix}_{k} = "$&d{suffix}_{k}"']
+                delays.append(f"$&d{suffix}_{k}")
+    reference += [f'echo "char: reference $&reference {" ".join(delays)}"', "destroy all"]
 
     def trial_lines(tag, value):
-        lines = [f"alterparam pvar = $&{value}", "reset",
-                 f"let tstop = {ns(PERIOD_START)} + {PERIOD_CYCLES + 1} * {value}",
-                 f"tran 1p $&tstop 0 {TMAX}",
-                 "let ok = 1"]
-        samples = []
-        for k in range(PERIOD_CYCLES):
-            # Q after k + 1 rises, sampled at the next rising edge
-            compare = "gt" if expected[k] else "lt"
-            lines += [f"let ts = {ns(PERIOD_START)} + {k + 1} * {value}",
-                      f"meas tran q{k} find v(q) at=$&ts",
-                      f"let ok = ok and (q{k} {compare} {vdd / 2})"]
-            samples.append(f"$&q{k}")
-        lines += [f'echo "char: {tag} $&{value} {" ".join(samples)} $&ok"',
+        lines = [*run_lines(value), "let ok = 1"]
+        printed = []
+        for suffix, _ in settings:
+            for k in range(cycles):
+                bit = expected.after[k]
+                compare = "gt" if bit else "lt"
+                lines += [rise_at(suffix, k), f"let ts = {ns(PERIOD_START)} + {k + 1} * period{suffix}"]
+                band = 0.9 * vdd if bit else 0.1 * vdd
+                if timed and expected.moves(k):
+                    lines += [f"let tl = tr + $delay{suffix}_{k} * {1 + PUSH_OUT}",
+                              f"meas tran e{suffix}_{k} find v(q{suffix}) at=$&tl",
+                              f"let ok = ok and (e{suffix}_{k} {compare} {vdd / 2})"]
+                elif expected.moves(k):
+                    lines += [f"let tw = tr + 2 * period{suffix}",
+                              f"meas tran e{suffix}_{k} {'max' if bit else 'min'} v(q{suffix}) from=$&tr to=$&tw",
+                              f"let ok = ok and (e{suffix}_{k} {compare} {band})"]
+                else:
+                    lines += [f"meas tran e{suffix}_{k} {'min' if bit else 'max'} v(q{suffix}) from=$&tr to=$&ts",
+                              f"let ok = ok and (e{suffix}_{k} {compare} {band})"]
+                lines += [f"meas tran q{suffix}_{k} find v(q{suffix}) at=$&ts",
+                          f"let ok = ok and (q{suffix}_{k} {compare} {vdd / 2})"]
+                printed += [f"$&e{suffix}_{k}", f"$&q{suffix}_{k}"]
+        lines += [f'echo "char: {tag} $&{value} {" ".join(printed)} $&ok"',
                   'set verdict = "$&ok"', "destroy all", "let ok = $verdict"]
         return lines
 
-    control = [".control", "set noaskquit", *bisection(trial_lines, estimate_ps, floor), "quit", ".endc", ".end"]
+    control = [".control", "set noaskquit", *(reference if timed else []),
+               *bisection(trial_lines, estimate_ps, floor, floor_checks(floor)),
+               "quit", ".endc", ".end"]
+    text = frame(cell, corner, title, sources, [".param pvar=1n", *params], copies=copies)
+    return Deck(text + "\n".join(control) + "\n", expected, len(copies), cycle=True, timed=timed)
+
+
+def width_deck(cell, corner, search, estimate_ps):
+    held = held_inputs(cell, search)
+    phase = "high" if search.kind == "pulse_high" else "low"
+    title = f"least CLK {phase} phase of {cell.name}" + (f" with {held_text(cell, held)}" if held else "")
+    title += f" at {corner.name}, CLK slew {search.clk_slew} ns"
+    return cycle_deck(cell, corner, title, held, width_clockings(search), estimate_ps, floor_ps(cell, search),
+                      timed=True, cycles=WIDTH_CYCLES)
+
+
+def period_window(widths, estimate_ps):
+    """Floor of a period search, the least legal period of the sharpest CLK
+    slew, and the top of its first window, both in ns."""
+    sharpest = period_clockings(widths, 0.0)[0]
+    floor = max(period_floor(sharpest.slew), round(sharpest.floor * 1000, 3))
+    return floor / 1000, search_window(estimate_ps, floor_ps=floor)[1] / 1000
+
+
+def period_deck(cell, corner, widths, estimate_ps, held=()):
+    """The least period at both extreme splits of the CLK slews of widths.
+
+    The period is judged on the count and Q's swing. At a slow CLK slew
+    both phases sit at the ramp floor, and Q's delay there grows past
+    PUSH_OUT at any period.
+    """
     title = f"minimum period of {cell.name}" + (f" with {held_text(cell, held)}" if held else "")
     title += f" at {corner.name}"
-    text = frame(cell, corner, title, sources, [".param pvar=1n"], load_pf=load_pf)
-    return text + "\n".join(control) + "\n"
+    floor, top = period_window(widths, estimate_ps)
+    return cycle_deck(cell, corner, title, held, period_clockings(widths, top), estimate_ps, floor * 1000,
+                      timed=False, cycles=PERIOD_CYCLES)
 
 
-def judge_period(values, vdd, expected):
-    samples, flag = values[1:-1], values[-1]
-    if len(samples) != PERIOD_CYCLES or len(expected) != PERIOD_CYCLES:
-        raise ngspice.RunError(f"{len(samples)} period samples, expected {PERIOD_CYCLES}")
-    passed = all((q > vdd / 2) if bit else (q < vdd / 2) for bit, q in zip(expected, samples))
+def left_out_splits(widths, estimate_ps, period_ps):
+    """CLK slews that a period search left out, although its result allows
+    a split there."""
+    kept = {clocking.slew for clocking in period_clockings(widths, period_window(widths, estimate_ps)[1])}
+    return [slew for slew, (high, low) in sorted(widths.items())
+            if slew not in kept and (high + low) * 1000 <= period_ps]
+
+
+def judge_period(values, vdd, expected, copies=1, timed=True):
+    """Recompute a cycle trial's verdict: for each copy and rise, the push-out,
+    swing or hold figure, and then the sample at the next rise."""
+    figures, flag = values[1:-1], values[-1]
+    cycles = len(expected.after)
+    if len(figures) != 2 * cycles * copies:
+        raise ngspice.RunError(f"{len(figures)} cycle figures, expected {2 * cycles * copies}")
+    passed = True
+    for index in range(cycles * copies):
+        k = index % cycles
+        bit = expected.after[k]
+        edge, sample = figures[2 * index], figures[2 * index + 1]
+        bound = vdd / 2 if timed and expected.moves(k) else (0.9 * vdd if bit else 0.1 * vdd)
+        passed = passed and ((edge > bound and sample > vdd / 2) if bit else (edge < bound and sample < vdd / 2))
     if flag not in (0.0, 1.0) or bool(flag) != passed:
-        raise ngspice.RunError(f"verdict {flag} disagrees with the printed samples {values}")
+        raise ngspice.RunError(f"verdict {flag} disagrees with the printed figures {values}")
     return passed
 
 
-def read_period(records, vdd, folder, expected):
+def read_period(records, vdd, folder, expected, copies=1, timed=True):
+    """The least passing value in ps of a cycle search, and its widening."""
     def fail(reason):
         raise ngspice.RunError(f"{folder}: {reason}")
 
-    hi, widened = read_bisection(records, lambda values: judge_period(values, vdd, expected),
-                                 fail, "the least period")
+    def passes(values):
+        return judge_period(values, vdd, expected, copies, timed)
+
+    moving = sum(1 for k in range(len(expected.after)) if expected.moves(k))
+    references = [values for key, values in records if key == "reference"]
+    if not timed and references:
+        fail("a reference run in a search judged on the count alone")
+    if timed and (len(references) != 1 or len(references[0]) != 1 + moving * copies):
+        fail("no reference run with a delay for every rise that moves Q")
+    for value in (references[0][1:] if timed else []):
+        if not 0 < value < 5e-9:
+            fail(f"reference delay {value} s is out of range")
+    floor = read_floor(records, passes, fail)
+    if floor is not None:
+        return floor * 1e12, 0
+    hi, widened = read_bisection(records, passes, fail, "the least period")
     return hi * 1e12, widened
+
+
+def read_deck(deck, records, vdd, folder):
+    """The least passing value in ps of any search deck, and its widening."""
+    if deck.cycle:
+        return read_period(records, vdd, folder, deck.expected, deck.copies, deck.timed)
+    value, _, widened = read_search(records, vdd, deck.expected, folder, deck.copies, deck.later)
+    return value, widened
 
 
 # ----------------------------------------------------------------------------

@@ -169,20 +169,24 @@ def shown_later(cell, kind, sense, pin):
     return bench.capture(cell, bench.Search(kind, sense, 0.0, 0.0, pin=pin)).observed > 0
 
 
-def run_chain(cell, corner, kind, sense, pin, data, clock_index, folder, least_ps=None):
-    """One search per grid point, each estimate taken from the last result."""
+def run_chain(cell, corner, kind, sense, pin, data, clock_index, folder, least=None):
+    """One search per grid point, each estimate taken from the last result.
+
+    least, for a capture that Q shows only at a later rise, is the cell's
+    least period in ns and its least CLK phases at each slew.
+    """
     estimate = ESTIMATES[(kind, sense)]
     results, runs = {}, 0
     data_slews = DATA_SLEWS_NS if kind in ("setup", "hold") else (DATA_SLEWS_NS[0],)
     for data_slew in data_slews:
         for clk_slew in clock_index:
-            period = bench.observing_period(least_ps, clk_slew) if least_ps else 0.0
+            period, widths = (least[0], least[1][clk_slew]) if least else (0.0, ())
             search = bench.Search(kind, sense, clk_slew, data_slew, data if data is not None else 1, pin=pin or "",
-                                  period=period)
+                                  period=period, widths=widths)
             where = Path(folder, f"d{data_slew:g}_c{clk_slew:g}")
-            deck, expected = bench.search_deck(cell, corner, search, estimate, REFERENCE_PS[kind])
-            log = ngspice.run(where, deck, "search")
-            value, _, widened = bench.read_search(ngspice.parse(log, where), corner.vdd, expected, where)
+            deck = bench.search_deck(cell, corner, search, estimate, REFERENCE_PS[kind])
+            log = ngspice.run(where, deck.text, "search")
+            value, widened = bench.read_deck(deck, ngspice.parse(log, where), corner.vdd, where)
             runs += count_runs(log)
             results[(data_slew, clk_slew)] = value
             estimate = value
@@ -193,12 +197,31 @@ def count_runs(log):
     return log.count("Doing analysis at TEMP") if "Doing analysis at TEMP" in log else 0
 
 
-def run_period(cell, corner, clk_slew, load, estimate, inputs, folder):
-    deck = bench.period_deck(cell, corner, clk_slew, load, estimate, inputs)
-    log = ngspice.run(folder, deck, "period")
-    expected = bench.period_samples(cell, inputs)
-    value, widened = bench.read_period(ngspice.parse(log, folder), corner.vdd, folder, expected)
+def run_period(cell, corner, widths, estimate, inputs, folder):
+    deck = bench.period_deck(cell, corner, widths, estimate, inputs)
+    log = ngspice.run(folder, deck.text, "period")
+    value, widened = bench.read_deck(deck, ngspice.parse(log, folder), corner.vdd, folder)
+    missed = bench.left_out_splits(widths, estimate, value)
+    if missed:
+        raise PlanError(f"{folder}: a least period of {value:g} ps allows a split at CLK slews "
+                        f"{', '.join(f'{slew:g}' for slew in missed)} ns, which the search left out")
     return value, count_runs(log)
+
+
+def least_widths(cell, corner, done, clock_index):
+    """Least CLK high and low phase in ns at each slew, worst over held inputs."""
+    widths = {}
+    for clk_slew in clock_index:
+        phases = []
+        for kind, sense in (("pulse_high", "rise"), ("pulse_low", "fall")):
+            keys = [(cell.name, corner.name, "chain", kind, sense, None, data)
+                    for chain_kind, chain_sense, _, data in chains(cell) if (chain_kind, chain_sense) == (kind, sense)]
+            values = [done[key][0].get((DATA_SLEWS_NS[0], clk_slew)) for key in keys if key in done]
+            if not keys or len(values) != len(keys) or None in values:
+                raise PlanError(f"{cell.name}: a {kind} width at CLK slew {clk_slew} ns is missing")
+            phases.append(max(values) / 1000)
+        widths[clk_slew] = tuple(phases)
+    return widths
 
 
 def worst_period(cell, periods):
@@ -275,17 +298,21 @@ def characterise(cell_names, jobs, out_lib, out_verilog, log=print, cells_dir=No
                         run_chain, cell, corner, kind, sense, pin, data, constraint_index, where / tag)
         done = {key: future.result() for key, future in first.items()}
 
-        # Least period at the last load for every held input, from the sharpest CLK edge
-        second = {}
+        # Least period for every held input, at both extreme splits of the
+        # pulse widths just measured
+        second, widths = {}, {}
         for corner in corners:
             for cell in cells:
+                if not cell.divider:
+                    continue
+                widths[(cell.name, corner.name)] = least_widths(cell, corner, done, constraint_index)
                 points = done[(cell.name, corner.name, "delay", delay_index[0])][0]
                 slowest = max(points[-1].delay_rise, points[-1].delay_fall)
                 estimate = round(1.2 * slowest * 1e12 + 0.3 * max(points[-1].slew_rise, points[-1].slew_fall) * 1e12)
                 for index, inputs in enumerate(held(cell)):
                     folder = base / cell.name / corner.name / ("period" if index == 0 else f"period_{index}")
                     second[(cell.name, corner.name, index)] = pool.submit(
-                        run_period, cell, corner, delay_index[0], LOADS_PF[-1], estimate, inputs, folder)
+                        run_period, cell, corner, widths[(cell.name, corner.name)], estimate, inputs, folder)
         periods = {key: future.result() for key, future in second.items()}
         least = {}
         for corner in corners:
@@ -294,14 +321,16 @@ def characterise(cell_names, jobs, out_lib, out_verilog, log=print, cells_dir=No
                     measured = {index: periods[(cell.name, corner.name, index)][0] for index in range(len(held(cell)))}
                     least[(cell.name, corner.name)] = worst_period(cell, measured)
 
-        # Searches whose Q shows the capture one or more rises later, clocked at the least period
+        # Searches whose Q shows the capture one or more rises later, on the
+        # least period and pulse widths
         third = {}
         for key, cell, corner, folder in deferred:
             _, _, _, kind, sense, pin, data = key
             if (cell.name, corner.name) not in least:
                 raise PlanError(f"{cell.name}: {pin} shows at Q only at a later rise, and the cell has no period")
+            limits = (least[(cell.name, corner.name)] / 1000, widths[(cell.name, corner.name)])
             third[key] = pool.submit(run_chain, cell, corner, kind, sense, pin, data, constraint_index, folder,
-                                     least[(cell.name, corner.name)])
+                                     limits)
         done.update({key: future.result() for key, future in third.items()})
 
     runs = 0

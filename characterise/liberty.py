@@ -244,7 +244,7 @@ def cell_group(result, corner, clk_delay_index, clk_constraint_index, max_transi
         f"      max_transition : {max_transition:g};",
     ]
     if "min_period" in result:
-        # Largest Liberty load on Q, sharpest CLK edge of the index
+        # Both ends of the load index, at both extreme splits of each CLK slew
         out.append(f"      min_period : {printed(result['min_period'] / 1000):.6g};")
     out += ["      timing () {", f'        related_pin : "{source.clock}";', "        timing_type : min_pulse_width;"]
     for kind, key in (("rise_constraint", "pulse_high"), ("fall_constraint", "pulse_low")):

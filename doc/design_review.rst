@@ -20,7 +20,8 @@ failing case. No fix relaxes a requirement. Each finding below gives its case,
 its severity, the change made, the test or run that must show the change holds,
 and its status in the project. Sections 3 to 5 hold the first round and
 section 7 the second. Section 6 holds four further cases, found by reading the
-plan and the specification, with the rules they put on the cells.
+plan and the specification, with the rules they put on the cells. Section 8
+holds faults that runs at the Liberty files' own figures found.
 
 Severity follows the scale below.
 
@@ -245,9 +246,9 @@ that will hold its test.
 :Test: the arcs check on presc23_1, and a characterisation unit test that
    refuses a search in the state Q = 0.
 :Status: done. tests/test_characterise.py refuses an MC search in the
-   state Q = 0, and the arcs check passed in the .ci/run of commit 2214ce7 on a clean clone, on two cores. The MC windows are
-   nearly zero wide, because the capture into S1 shows at Q only one period
-   later, so the written values have little margin.
+   state Q = 0, and the arcs check passed in the .ci/run of commit 2214ce7
+   on a clean clone, on two cores. signoff's arcs check does not simulate
+   the MC arcs, so the row written_mc_presc23_1 holds them (section 8).
 
 5.3 O3, CLK slew index past the working range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -347,12 +348,19 @@ Case   Subject                              Part                Status
    per corner, measured at the largest Liberty load on Q and, for presc23_1, in
    both moduli. The Verilog model carries the same limit.
 :Status: done. The characteriser measures the shortest period at which the
-   cell still divides with the largest load of the Q table, in both moduli for
-   presc23_1, and writes the worse as min_period on CLK in each corner's
-   Liberty file and as a $period check in the cell's Verilog model. For
-   presc23_1 the periods are 0.260 ns at the typical corner, 0.418 ns at the
-   slow one and 0.171 ns at the fast one. The liberty and logic checks passed
-   with them in the .ci/run of commit 2214ce7 on a clean clone, on two cores.
+   cell counts right over 12 rises, with Q reaching 10 % and 90 % of VDD, at
+   both ends of the Q load index, at both extreme splits of its own pulse
+   widths and in both moduli for presc23_1. It writes the worse as
+   min_period on CLK in each corner's Liberty file and as a $period check
+   in the cell's Verilog model. The table gives the periods of the
+   characterisation committed with section 8.
+
+   ===========  ========  ========  ========
+   Cell         typ, ns   slow, ns  fast, ns
+   ===========  ========  ========  ========
+   presc23_1    0.269     0.473     0.170
+   tspc_div2_1  0.337     0.551     0.219
+   ===========  ========  ========  ========
 
 6.4 Case 4, reset within one CLK phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -503,3 +511,23 @@ signoff/pending.
    three states that one CLK edge can leave, and tests/test_rate.py passes a
    synthetic divide-by-3 from every start state. The deck is not in
    signoff/cells.toml.
+
+8. Faults in the written views
+------------------------------
+
+Runs of the extracted cells at the figures of their own Liberty files found
+the faults below. Each row gives the change and the row of
+signoff/cells.toml that now holds the figures to the cells.
+
+=====  ================================================================
+Fault  Change and test
+=====  ================================================================
+MC     presc23_1's MC setup and hold were searched on one short capture
+       pulse. The searches now judge a least-period and a 1 ns capture,
+       and a later rise. Test: written_mc_presc23_1, 11 of 252 cases a
+       listed miss.
+Width  Divider widths narrowed one pulse at 1 fF and the period ran at
+       50 % duty. Now every pulse is narrowed at 1 and 30 fF within 2 %
+       delay push-out, the period at both extreme splits. Test:
+       written_width_NAME.
+=====  ================================================================

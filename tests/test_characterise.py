@@ -159,20 +159,68 @@ def test_search_result_line_missing():
         bench.read_search(records, 1.2, "rise", "case")
 
 
-def test_period_result_line_disagrees():
-    samples = [1.2 if (k + 1) % 2 else 0.0 for k in range(bench.PERIOD_CYCLES)]
-    failed = [0.0] * bench.PERIOD_CYCLES
-    records = [("low", [0.0, *failed, 0.0]), ("high", [128e-12, *samples, 1.0])]
+# Divide by 2 from Q = 0: Q rises at every odd rise and falls at every even one
+TOGGLE  = bench.Cycle(0, tuple((k + 1) % 2 for k in range(bench.PERIOD_CYCLES)))
+COUNTED = [value for k in range(bench.PERIOD_CYCLES) for value in ([1.2, 1.2] if (k + 1) % 2 else [0.0, 0.0])]
+
+
+def period_records(result_offset=0.0, reference=True):
+    failed = [0.0] * (2 * bench.PERIOD_CYCLES)
+    records = [("reference", [2e-9] + [1e-10] * bench.PERIOD_CYCLES)] if reference else []
+    records += [("low", [0.0, *failed, 0.0]), ("high", [128e-12, *COUNTED, 1.0])]
     low, high = 0.0, 128e-12
     for _ in range(STEPS):
         middle = (low + high) / 2
         passed = middle >= 37e-12
-        records.append(("step", [middle, *(samples if passed else failed), float(passed)]))
+        records.append(("step", [middle, *(COUNTED if passed else failed), float(passed)]))
         low, high = (low, middle) if passed else (middle, high)
-    records.append(("result", [low, high + 1e-12]))
-    expected = [(k + 1) % 2 for k in range(bench.PERIOD_CYCLES)]
+    return records + [("result", [low, high + result_offset])]
+
+
+def test_period_search_of_seven_steps():
+    value, widened = bench.read_period(period_records(), 1.2, "case", TOGGLE)
+    assert value == pytest.approx(37.0) and widened == 0
+
+
+def test_period_result_line_disagrees():
     with pytest.raises(ngspice.RunError, match="result line"):
-        bench.read_period(records, 1.2, "case", expected)
+        bench.read_period(period_records(1e-12), 1.2, "case", TOGGLE)
+
+
+def test_period_search_at_its_floor_after_widening():
+    # Both ends of the first window pass, and so does the floor of the widened one
+    counted = [1e-10, *COUNTED, 1.0]
+    records = [("low", [226e-12, *counted[1:]]), ("high", [354e-12, *counted[1:]]), ("widen", []),
+               ("low", [205e-12, *counted[1:]]), ("high", [546e-12, *counted[1:]]), ("floor", [205e-12])]
+    assert bench.read_period(records, 1.2, "case", TOGGLE, timed=False) == (pytest.approx(205.0), 0)
+    with pytest.raises(ngspice.RunError, match="floor line"):
+        bench.read_period(records[:2] + records[3:], 1.2, "case", TOGGLE, timed=False)
+
+
+def test_period_deck_floor_is_the_least_legal_period(fixture_netlist):
+    deck = bench.period_deck(read_cells()["tspc_div2_1"], read_corners()[0], {0.02: (0.14, 0.065)}, 290)
+    assert "if lo le 205.01e-12" in deck.text and "let lo = 205.0e-12" in deck.text
+
+
+def test_period_search_without_reference_refused():
+    with pytest.raises(ngspice.RunError, match="no reference run"):
+        bench.read_period(period_records(reference=False), 1.2, "case", TOGGLE)
+
+
+@pytest.mark.parametrize("edge, passed", [(0.61, True), (0.59, False)])
+def test_period_edge_just_past_its_push_out(edge, passed):
+    figures = list(COUNTED)
+    figures[0] = edge
+    assert bench.judge_period([1e-10, *figures, float(passed)], 1.2, TOGGLE) is passed
+
+
+@pytest.mark.parametrize("rest, passed", [(0.119, True), (0.121, False)])
+def test_period_held_q_within_its_rail_band(rest, passed):
+    # Divide by 3 from S1,S2 = 0,0: Q holds low at the first rise
+    cycle = bench.Cycle(0, (0, 1, 0, 0, 1, 0))
+    figures = [value for bit in cycle.after for value in ([1.2, 1.2] if bit else [0.0, 0.0])]
+    figures[0] = rest
+    assert bench.judge_period([1e-10, *figures, float(passed)], 1.2, cycle) is passed
 
 
 # ----------------------------------------------------------------------------
@@ -231,12 +279,13 @@ def test_bisection_just_past_widened_window_fails(tmp_path, threshold_ps):
 def test_period_deck_load_and_bisection(fixture_netlist):
     corner = read_corners()[0]
     search = bench.Search("hold", "fall", 0.02, 0.02)
-    deck, _ = bench.search_deck(read_cells()["tspc_dff_1"], corner, search, ESTIMATE_PS, 1000)
-    period = bench.period_deck(read_cells()["tspc_div2_1"], corner, 0.02, 0.03, ESTIMATE_PS)
-    for text in (deck, period):
+    deck = bench.search_deck(read_cells()["tspc_dff_1"], corner, search, ESTIMATE_PS, 1000)
+    period = bench.period_deck(read_cells()["tspc_div2_1"], corner, {0.02: (0.05, 0.06)}, ESTIMATE_PS)
+    for text in (deck.text, period.text):
         assert text.count('echo "char: widen"') == 1
         assert text.count(f"while step lt {STEPS}") == 1
-    assert "cload q 0 0.03p" in period
+    assert "cload_1 q_1 0 0.001p" in period.text and "cload_4 q_4 0 0.03p" in period.text
+    assert (period.copies, period.cycle, deck.copies, deck.cycle) == (4, True, 1, False)
 
 
 @pytest.fixture
@@ -248,12 +297,12 @@ def test_window_never_holds_the_edge(tmp_path, fixture_netlist):
     corner = read_corners()[0]
     search = bench.Search("setup", "rise", 0.02, 0.02)
     # Both ends of the window and of its widening capture: no edge inside
-    deck, expected = bench.search_deck(read_cells()["tspc_dff_1"], corner, search, 3000, 1000)
-    log = ngspice.run(tmp_path, deck, "search")
+    deck = bench.search_deck(read_cells()["tspc_dff_1"], corner, search, 3000, 1000)
+    log = ngspice.run(tmp_path, deck.text, "search")
     records = ngspice.parse(log, tmp_path)
     assert [key for key, _ in records].count("widen") == 1
     with pytest.raises(ngspice.RunError, match="widened"):
-        bench.read_search(records, corner.vdd, expected, tmp_path)
+        bench.read_deck(deck, records, corner.vdd, tmp_path)
 
 
 # ----------------------------------------------------------------------------
@@ -394,22 +443,158 @@ def test_mc_search_where_q_is_1(kind, sense, expected):
     assert (plan.loads, plan.observed, plan.expected) == (2, 1, expected)
 
 
-def test_mc_search_observes_the_next_rise_one_period_on():
-    sources, observed, expected, end = bench.search_waveforms(
-        form("presc23_form"), bench.Search("setup", "fall", 0.02, 0.02, period=0.3), read_corners()[0])
-    assert (observed, expected, end) == (8.3, "rise", 11.3)
-    assert "{8e-9-pvar" in sources[1] and "{8.15e-9-" in sources[0] and "{8.3e-9-" in sources[0]
+def test_mc_search_on_a_short_and_a_long_capture():
+    # Phases of 0.1 and 0.15 ns at a least period of 0.3 ns, loads at 1 and 2 ns
+    run = bench.search_waveforms(form("presc23_form"),
+                                 bench.Search("setup", "fall", 0.02, 0.02, period=0.3, widths=(0.1, 0.15)),
+                                 read_corners()[0])
+    assert [copy.suffix for copy in run.copies] == ["_1", "_2"]
+    assert run.observed == pytest.approx([3.3, 5.0]) and run.expected == "rise"
+    assert run.stops == pytest.approx([3.6, 5.3])
+    assert run.samples[0] == pytest.approx([3.9]) and run.samples[1] == pytest.approx([5.6])
+    assert run.end == pytest.approx(5.6)
+
+    # MC = 0 captured in S1,S2 = 01: 10, 01, 10 from the capture on
+    assert run.later == (0,)
+    clocks = [line for line in run.sources if line.startswith("vclk")]
+    data = [line for line in run.sources if line.startswith("vmc")]
+    assert len(data) == 1 and "{3e-9-pvar" in data[0]
+    assert "{2.5e-9-" in clocks[0] and "{3.1e-9-" in clocks[0] and "{4e-9-" in clocks[1]
+    assert "{5.3e-9-" in clocks[1] and "{5.6e-9-" not in clocks[1]
 
 
-def test_mc_search_without_a_period_refused():
-    with pytest.raises(bench.BenchError, match="no CLK period is given"):
-        bench.search_waveforms(form("presc23_form"), bench.Search("setup", "fall", 0.02, 0.02), read_corners()[0])
+@pytest.mark.parametrize("bad", [0, 1])
+def test_later_sample_fails_a_trial(bad):
+    good = [1.2, 1.2, 1.2, 0.0, 1.2]
+    wrong = list(good)
+    wrong[3 + bad] = 0.6 if bad else 0.61
+    assert bench.judge([1e-10, *good, 1.0], 1.2, "rise", later=(0, 1)) is True
+    assert bench.judge([1e-10, *wrong, 0.0], 1.2, "rise", later=(0, 1)) is False
 
 
-@pytest.mark.parametrize("least_ps, slew, period", [(270.0, 0.0228, 0.27), (70.0, 0.0228, 0.078)])
-def test_observing_period_least_or_ramp_floor(least_ps, slew, period):
-    # The ramps of a 0.0228 ns slew need 78 ps
-    assert bench.observing_period(least_ps, slew) == pytest.approx(period)
+@pytest.mark.parametrize("widths, period", [((0.15, 0.15), 0.3), ((0.15, 0.151), 0.301)])
+def test_capture_clockings_just_past_the_least_period(widths, period):
+    # Phases adding up to more than 0.3 ns set the least legal period
+    clockings = bench.capture_clockings(bench.Search("setup", "fall", 0.02, 0.02, period=0.3, widths=widths))
+    assert clockings == [(0.15, pytest.approx(period)), (1.0, 2.0)]
+
+
+def test_capture_clockings_run_at_the_sum_of_long_phases():
+    clockings = bench.capture_clockings(bench.Search("setup", "fall", 0.02, 0.02, period=0.3, widths=(0.2, 0.25)))
+    assert clockings[0] == (0.2, 0.45)
+
+
+@pytest.mark.parametrize("period, widths", [(0.0, (0.1, 0.15)), (0.3, ()), (0.3, (0.1, 0.0))])
+def test_mc_search_without_period_or_widths_refused(period, widths):
+    with pytest.raises(bench.BenchError, match="needs the least period and both pulse widths"):
+        bench.search_waveforms(form("presc23_form"),
+                               bench.Search("setup", "fall", 0.02, 0.02, period=period, widths=widths),
+                               read_corners()[0])
+
+
+def test_mc_hold_search_presets_the_captured_level():
+    run = bench.search_waveforms(form("presc23_form"),
+                                 bench.Search("hold", "fall", 0.02, 0.02, period=0.3, widths=(0.1, 0.15)),
+                                 read_corners()[0])
+    data = [line for line in run.sources if line.startswith("vmc")]
+    assert len(data) == 1 and "pwl(0 0 {2.25e-9-" in data[0] and "{3e-9+pvar" in data[0]
+
+
+# ----------------------------------------------------------------------------
+# Cycle searches of a divider
+# ----------------------------------------------------------------------------
+
+WIDTHS = {0.02: (0.09, 0.15), 0.1: (0.17, 0.17), 0.2: (0.34, 0.34)}
+
+
+def test_period_clockings_where_a_split_exists():
+    # The widened window ends at 0.5 ns: 0.34 + 0.34 ns lies past it
+    clockings = bench.period_clockings(WIDTHS, 0.5)
+    assert [(c.slew, c.floor, c.high, c.low) for c in clockings] == [
+        (0.02, pytest.approx(0.24), 0.09, None), (0.02, pytest.approx(0.24), None, 0.15),
+        (0.1, pytest.approx(0.34), 0.17, None), (0.1, pytest.approx(0.34), None, 0.17)]
+
+
+@pytest.mark.parametrize("top, count", [(0.68, 4), (0.681, 6)])
+def test_period_clockings_just_past_the_window(top, count):
+    assert len(bench.period_clockings(WIDTHS, top)) == count
+
+
+def test_period_clockings_keep_the_sharpest_slew():
+    assert [c.slew for c in bench.period_clockings(WIDTHS, 0.1)] == [0.02, 0.02]
+
+
+@pytest.mark.parametrize("widths", [{}, {0.02: (0.09, 0.0)}, {0.02: (float("nan"), 0.1)}])
+def test_period_clockings_without_widths_refused(widths):
+    with pytest.raises(bench.BenchError):
+        bench.period_clockings(widths, 0.5)
+
+
+def test_width_deck_narrows_every_pulse(fixture_netlist):
+    corner = read_corners()[0]
+    deck = bench.search_deck(read_cells()["tspc_div2_1"], corner,
+                             bench.Search("pulse_low", "fall", 0.02, 0.02, data=0), 90, 2000)
+    assert deck.cycle and deck.copies == 2 and deck.expected == bench.Cycle(0, (1, 0) * 3)
+    assert ".param period_1 = {max(pvar, 0e-9) + 0.6e-9}" in deck.text
+    assert ".param high_2 = {0.6e-9}" in deck.text
+    assert "cload_2 q_2 0 0.03p" in deck.text
+
+
+@pytest.mark.parametrize("swing, passed", [(0.119, True), (0.121, False)])
+def test_period_swing_without_push_out(swing, passed):
+    # Q falls at the second rise and must reach 10 % of 1.2 V within two periods
+    figures = list(COUNTED)
+    figures[2] = swing
+    assert bench.judge_period([1e-10, *figures, float(passed)], 1.2, TOGGLE, timed=False) is passed
+
+
+def test_period_search_on_the_count_with_a_reference_refused():
+    records = [("reference", [2e-9] + [1e-10] * bench.PERIOD_CYCLES)]
+    with pytest.raises(ngspice.RunError, match="count alone"):
+        bench.read_period(records, 1.2, "case", TOGGLE, timed=False)
+
+
+@pytest.mark.parametrize("bad", [0, 1])
+def test_period_trial_fails_on_either_copy(bad):
+    wrong = COUNTED[:-1] + [1.2]
+    values = [1e-10, *(wrong if bad == 0 else COUNTED), *(COUNTED if bad == 0 else wrong), 0.0]
+    assert bench.judge_period(values, 1.2, TOGGLE, copies=2) is False
+
+
+def test_period_trial_of_the_wrong_copy_count_refused():
+    with pytest.raises(ngspice.RunError, match="cycle figures"):
+        bench.judge_period([1e-10, *(COUNTED * 3), 1.0], 1.2, TOGGLE, copies=2)
+
+
+@pytest.mark.parametrize("bad", [0, 1])
+def test_search_trial_fails_on_either_copy(bad):
+    good, wrong = [1.2, 1.2, 1.2], [1.2, 0.5, 1.2]
+    values = [1e-10, *(wrong if bad == 0 else good), *(good if bad == 0 else wrong), 0.0]
+    assert bench.judge(values, 1.2, "rise") is False
+
+
+def test_search_trial_garbled_refused():
+    with pytest.raises(ngspice.RunError, match="garbled"):
+        bench.judge([1e-10, 1.2, 1.2, 1.0], 1.2, "rise")
+
+
+def test_search_of_three_copies():
+    records = [("reference", [1e-9, 1e-10, 1.2e-10, 1.1e-10])]
+    for tag, value, passed in [("low", 0.0, False), ("high", 128e-12, True)]:
+        q = 1.2 if passed else 0.0
+        records.append((tag, [value, *([q] * 9), float(passed)]))
+    low, high = 0.0, 128e-12
+    for _ in range(STEPS):
+        middle = (low + high) / 2
+        passed = middle >= 37e-12
+        q = 1.2 if passed else 0.0
+        records.append(("step", [middle, *([q] * 9), float(passed)]))
+        low, high = (low, middle) if passed else (middle, high)
+    records.append(("result", [low, high]))
+    value, reference, _ = bench.read_search(records, 1.2, "rise", "case", copies=3)
+    assert value == pytest.approx(37.0) and reference == pytest.approx(1.2e-10)
+    with pytest.raises(ngspice.RunError, match="no reference capture"):
+        bench.read_search(records, 1.2, "rise", "case", copies=2)
 
 
 def test_capture_whose_q_depends_on_a_late_pin_refused():
@@ -425,9 +610,9 @@ def test_capture_whose_q_depends_on_a_late_pin_refused():
 
 @pytest.mark.parametrize("pin, other", [("A", "vb b 0 {vdd}"), ("B", "va a 0 {vdd}")])
 def test_nand_search_holds_the_other_pin_at_1(pin, other):
-    sources, *_ = bench.search_waveforms(form("nanddff_form"), bench.Search("setup", "rise", 0.02, 0.02, pin=pin),
-                                         read_corners()[0])
-    assert other in sources
+    run = bench.search_waveforms(form("nanddff_form"), bench.Search("setup", "rise", 0.02, 0.02, pin=pin),
+                                 read_corners()[0])
+    assert other in run.sources
 
 
 def test_search_of_two_data_pins_names_one():
@@ -463,8 +648,8 @@ def test_delay_edges_of_the_prescaler_divide_by_2():
 
 def test_period_samples_of_both_moduli():
     prescaler = form("presc23_form")
-    assert bench.period_samples(prescaler, (0,)) == [0, 1] * 4
-    assert bench.period_samples(prescaler, (1,)) == [0, 1, 0, 0, 1, 0, 0, 1]
+    assert bench.period_samples(prescaler, (0,), 6) == [0, 1] * 3
+    assert bench.period_samples(prescaler, (1,), 6) == [0, 1, 0, 0, 1, 0]
 
 
 def test_nand_leakage_states():
@@ -491,6 +676,33 @@ def test_worst_period_missing_modulus_refused():
 def test_worst_period_garbled_refused():
     with pytest.raises(build.PlanError, match="out of range"):
         build.worst_period(form("presc23_form"), {0: 310.0, 1: float("nan")})
+
+
+# ----------------------------------------------------------------------------
+# Least pulse widths over both moduli
+# ----------------------------------------------------------------------------
+
+def width_results(high, low):
+    """Chain results of presc23_1's width searches, each held input's own."""
+    done = {}
+    for kind, sense, values in (("pulse_high", "rise", high), ("pulse_low", "fall", low)):
+        for data, value in enumerate(values):
+            done[("presc23_form", "typ", "chain", kind, sense, None, data)] = ({(0.02, 0.1): value}, 10)
+    return done
+
+
+@pytest.mark.parametrize("high, low", [((91.0, 88.0), (150.0, 160.0)), ((88.0, 91.0), (160.0, 150.0))])
+def test_least_widths_take_the_worse_modulus(high, low):
+    corner = read_corners()[0]
+    done = {(key[0], corner.name, *key[2:]): value for key, value in width_results(high, low).items()}
+    assert build.least_widths(form("presc23_form"), corner, done, (0.1,)) == {0.1: (0.091, 0.16)}
+
+
+def test_least_widths_missing_modulus_refused():
+    corner = read_corners()[0]
+    done = {(key[0], corner.name, *key[2:]): value for key, value in width_results((91.0,), (150.0,)).items()}
+    with pytest.raises(build.PlanError, match="pulse_high width at CLK slew 0.1 ns is missing"):
+        build.least_widths(form("presc23_form"), corner, done, (0.1,))
 
 
 # ----------------------------------------------------------------------------
@@ -545,3 +757,14 @@ def test_held_q_within_its_rail_band(rest, passed):
 @pytest.mark.parametrize("rest, passed", [(1.081, True), (1.079, False)])
 def test_held_high_q_within_its_rail_band(rest, passed):
     assert bench.judge([0.0, 1.2, rest, 1.2, float(passed)], 1.2, "high") is passed
+
+
+# ----------------------------------------------------------------------------
+# Slews a period search leaves out
+# ----------------------------------------------------------------------------
+
+# An estimate of 290 ps opens a window up to 354 ps, so 0.34 ns at 0.1 ns is
+# in it and 0.68 ns at 0.2 ns is not
+@pytest.mark.parametrize("period_ps, missed", [(679.0, []), (680.0, [0.2])])
+def test_left_out_split_just_past_the_result(period_ps, missed):
+    assert bench.left_out_splits(WIDTHS, 290, period_ps) == missed

@@ -273,7 +273,7 @@ def capture_cases():
 def test_capture_case_count():
     cases = capture_cases()
     # Slew 0.01 keeps a, b and c; at 0.05 and 0.1 a and b are one waveform
-    assert len(cases) == (3 + 2 + 2) * 3 * 4 * 2
+    assert len(cases) == (3 + 2 + 2) * 3 * 4
     names = {(case.clk_slew, case.clocking.name) for case in cases}
     assert names == {(0.01, "a"), (0.01, "b"), (0.01, "c"), (0.05, "a and b"), (0.05, "c"),
                      (0.1, "a and b"), (0.1, "c")}

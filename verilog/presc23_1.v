@@ -36,10 +36,10 @@ module presc23_1 (
 
     specify
         (CLK => Q) = (0.1400, 0.1617);
-        $setuphold(posedge CLK &&& Q, MC, 0.1290, 0.0410);
+        $setuphold(posedge CLK &&& Q, MC, 0.1270, 0.0400);
         $width(posedge CLK, 0.2210);
-        $width(negedge CLK, 0.2210);
-        $period(posedge CLK, 0.2600);
+        $width(negedge CLK, 0.2220);
+        $period(posedge CLK, 0.2693);
     endspecify
 
 endmodule

@@ -33,7 +33,7 @@ module tspc_div2_1 (
         (CLK => Q) = (0.1592, 0.1705);
         $width(posedge CLK, 0.2210);
         $width(negedge CLK, 0.2210);
-        $period(posedge CLK, 0.2243);
+        $period(posedge CLK, 0.3370);
     endspecify
 
 endmodule
