@@ -530,4 +530,6 @@ Width  Divider widths narrowed one pulse at 1 fF and the period ran at
        50 % duty. Now every pulse is narrowed at 1 and 30 fF within 2 %
        delay push-out, the period at both extreme splits. Test:
        written_width_NAME.
+Power  Each cell's internal_power covers only CLK rises that move Q. The
+       Liberty header and the README now say so.
 =====  ================================================================

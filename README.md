@@ -59,6 +59,8 @@ export ADDITIONAL_SLOW_LIBS += $(DECIMATOR)/lib/decimator_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS += $(DECIMATOR)/lib/decimator_fast_1p32V_m40C.lib
 ```
 
+The internal_power tables hold only the energy of a CLK rise that moves Q. CLK carries no internal_power, so a power estimate from these files leaves out the falling CLK edge and the rises that leave Q unchanged.
+
 Every cell carries `dont_use : true`, because a dynamic cell fails below its fmin and must never stand in for an ordinary register. Synthesis and resizing therefore never choose one, and a design instantiates the cells by name in its RTL. Synthesis takes them from the Liberty as black boxes, so the models in verilog/ are for simulation and stay out of VERILOG_FILES.
 
 The unit test tests/test_tools_read_views.py reads each Liberty file beside the kit's of the same corner in OpenSTA, times a small netlist of both cells and kit cells, and checks that Yosys dfflibmap maps a plain RTL register onto a kit flip-flop.
