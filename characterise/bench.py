@@ -995,19 +995,21 @@ def cycle_deck(cell, corner, title, held, clockings, estimate_ps, floor, timed, 
     def rise_at(suffix, k):
         return f"let tr = {ns(PERIOD_START)} + {k} * period{suffix}"
 
-    reference_ps = search_window(estimate_ps, widened=True, floor_ps=floor)[1]
-    reference = [f"let reference = {reference_ps}e-12", *run_lines("reference")]
-    delays = []
-    for suffix, _ in settings:
-        for k in range(cycles):
-            if timed and expected.moves(k):
-                sense = "rise" if expected.after[k] else "fall"
-                reference += [rise_at(suffix, k),
-                              f"meas tran t{suffix}_{k} when v(q{suffix})={vdd / 2} {sense}=1 td=$&tr",
-                              f"let d{suffix}_{k} = t{suffix}_{k} - tr",
-                              f'set delay{suffix}_{k} = "$&d{suffix}_{k}"']
-                delays.append(f"$&d{suffix}_{k}")
-    reference += [f'echo "char: reference $&reference {" ".join(delays)}"', "destroy all"]
+    reference = []
+    if timed:
+        reference_ps = search_window(estimate_ps, widened=True, floor_ps=floor)[1]
+        reference = [f"let reference = {reference_ps}e-12", *run_lines("reference")]
+        delays = []
+        for suffix, _ in settings:
+            for k in range(cycles):
+                if expected.moves(k):
+                    sense = "rise" if expected.after[k] else "fall"
+                    reference += [rise_at(suffix, k),
+                                  f"meas tran t{suffix}_{k} when v(q{suffix})={vdd / 2} {sense}=1 td=$&tr",
+                                  f"let d{suffix}_{k} = t{suffix}_{k} - tr",
+                                  f'set delay{suffix}_{k} = "$&d{suffix}_{k}"']
+                    delays.append(f"$&d{suffix}_{k}")
+        reference += [f'echo "char: reference $&reference {" ".join(delays)}"', "destroy all"]
 
     def trial_lines(tag, value):
         lines = [*run_lines(value), "let ok = 1"]
@@ -1036,7 +1038,7 @@ def cycle_deck(cell, corner, title, held, clockings, estimate_ps, floor, timed, 
                   'set verdict = "$&ok"', "destroy all", "let ok = $verdict"]
         return lines
 
-    control = [".control", "set noaskquit", *(reference if timed else []),
+    control = [".control", "set noaskquit", *reference,
                *bisection(trial_lines, estimate_ps, floor, floor_checks(floor)),
                "quit", ".endc", ".end"]
     text = frame(cell, corner, title, sources, [".param pvar=1n", *params], copies=copies)

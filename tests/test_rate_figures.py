@@ -152,9 +152,8 @@ def test_dff_fmax_against_loop_of_liberty_delays():
 
 
 # The divider has no data pin: its own loop shows only as the least CLK
-# widths, so the high and low widths together bound its period from below.
-# The widths now allow Q's delay 2 % of push-out, which the divider's count
-# does not need, so they no longer bound its period from below.
+# widths. These now hold Q's delay within 2 % of push-out, which the count
+# does not need, so their sum no longer bounds the period from below.
 @pytest.mark.xfail(strict=True, reason="the CLK widths of tspc_div2_1 hold Q's delay within 2 % of push-out, "
                                        "so 1 / (high + low) is no longer near the counting fmax")
 def test_divider_fmax_against_least_clk_widths():
