@@ -75,10 +75,12 @@ class Copy:
     """One instance of the cell in a deck, CLK and Q on nets of its own."""
     suffix: str = ""             # of its instance and its own nets
     load:   float = SEARCH_LOAD_PF
+    data:   bool = False         # its data pins on nets of its own too
 
 
 def instance(cell, copy=Copy()):
-    nets = [port.lower() + (copy.suffix if port in ("CLK", "Q") else "") for port in cell.ports]
+    own = ("CLK", "Q", *(cell.data if copy.data else ()))
+    nets = [port.lower() + (copy.suffix if port in own else "") for port in cell.ports]
     return f"xdut{copy.suffix} {' '.join(nets)} {cell.name}"
 
 
@@ -272,7 +274,8 @@ class Search:
 
 # Flip-flop searches. CLK pulses load a known state, the data presets,
 # and the searched CLK edge captures. A cell whose Q shows the captured
-# value only at a later rise runs on the clocks of capture_clockings.
+# value only at a later rise runs its whole CLK on each clocking of
+# capture_clockings.
 LOAD_RISE        = 1.0
 LOAD_FALL        = 2.5
 PRESET           = 3.0
@@ -286,8 +289,8 @@ PRESET_LEAD      = CAPTURE - PRESET
 # searched pulse
 PULSE_LOW_DATA   = 1.6
 
-# Deferred captures also run on a 500 MHz capture cycle, long enough for a
-# stage-3 node to finish a move that a short pulse cuts off
+# Deferred captures also run on a 500 MHz clock, long enough for a stage-3
+# node to finish a move that a short pulse cuts off
 LONG_HIGH        = 1.0
 LONG_PERIOD      = 2.0
 
@@ -300,12 +303,7 @@ SETTLE_HIGH      = 4.0
 
 # CLK rises after the one that shows a deferred capture, each judged on Q
 # at the next one, where a half-moved stage-3 node shows
-LATER_RISES      = 1
-
-# Load pulses and preset of a deferred capture, whose copies all run them
-DEFERRED_SPACING = 1.0
-DEFERRED_HIGH    = 0.5
-DEFERRED_PRESET  = 0.75
+LATER_RISES      = 2
 
 # Expected outcomes at which Q holds its level rather than moving
 HOLDS            = ("low", "high")
@@ -414,20 +412,23 @@ def capture(cell, search):
 
 
 def capture_clockings(search):
-    """High phase and period in ns of each capture cycle of a deferred
-    capture; the first is also that of the cycles after the one that shows it.
+    """High phase and period in ns of each clock of a deferred capture.
 
-    Timing analysis accepts any period from the least one up. The capture
-    is judged on the least period with the shortest high phase, which cuts
-    a stage-3 node's move off soonest, and on a 1 ns high phase, which lets
-    a wrong move finish, and the search keeps the worst. The split with the
-    shortest low phase is not run.
+    Timing analysis accepts any period from the least one up, split in any
+    way that leaves both phases their least widths. A deferred capture runs
+    at the least period with the shortest high phase, which cuts a stage-3
+    node's move off soonest, with the shortest low phase, and on a 1 ns
+    high phase, which lets a wrong move finish. The search keeps the worst.
     """
     if not search.period > 0 or len(search.widths) != 2 or not all(width > 0 for width in search.widths):
         raise BenchError(f"a deferred {search.kind} search needs the least period and both pulse widths, "
                          f"not {search.period!r} and {search.widths!r}")
     high, low = search.widths
-    return [(round(high, 6), max(search.period, high + low)), (LONG_HIGH, LONG_PERIOD)]
+    period = round(max(search.period, high + low), 6)
+    clockings = [(round(high, 6), period), (round(period - low, 6), period), (LONG_HIGH, LONG_PERIOD)]
+    return [clocking for k, clocking in enumerate(clockings)
+            if not any(abs(clocking[0] - other[0]) < 1e-9 and abs(clocking[1] - other[1]) < 1e-9
+                       for other in clockings[:k])]
 
 
 def show(machine, reached, vector, pin, value, later):
@@ -447,18 +448,20 @@ class Run:
     stops:    list = None   # ns, each copy's own end of its outcome, where not end
     samples:  list = ()     # ns, each copy's later samples of Q
     later:    tuple = ()    # Q at those samples
+    deferred: bool = False
 
 
 def constraint_waveforms(cell, search):
     s = search
     plan = capture(cell, s)
     pin = search_pin(cell, s)
-    spacing, lead = (DEFERRED_SPACING, DEFERRED_PRESET) if plan.observed else (LOAD_SPACING, PRESET_LEAD)
-    capture_at = LOAD_RISE + plan.loads * spacing
+    if plan.observed:
+        return deferred_waveforms(cell, s, plan, pin)
+    capture_at = LOAD_RISE + plan.loads * LOAD_SPACING
     after = 1 if s.sense == "rise" else 0
     data = []
     if s.kind == "hold":
-        data.append((ns(capture_at - lead), level(plan.captured)))
+        data.append((ns(capture_at - PRESET_LEAD), level(plan.captured)))
     data.append((moved(capture_at, "-" if s.kind == "setup" else "+"), level(after)))
     inputs = []
     for name, bit in zip(cell.data, plan.inputs):
@@ -466,34 +469,56 @@ def constraint_waveforms(cell, search):
             inputs.append(source(name, edges(level(1 - plan.captured), data, s.data_slew)))
         else:
             inputs.append(source(name, level(bit)))
+    clock = pulses(plan.loads) + [(ns(capture_at), "{vdd}")]
+    return Run([clock_source(clock, s.clk_slew), *inputs], [Copy(load=s.load)], [capture_at], plan.expected,
+               capture_at + SETTLE)
 
-    if not plan.observed:
-        clock = pulses(plan.loads) + [(ns(capture_at), "{vdd}")]
-        return Run([clock_source(clock, s.clk_slew), *inputs], [Copy(load=s.load)], [capture_at], plan.expected,
-                   capture_at + SETTLE)
 
-    # Q shows the capture at a later rise: one copy for each capture cycle,
-    # all on the same load pulses, capturing rise and data
+def deferred_waveforms(cell, search, plan, pin):
+    """A capture that Q shows only at a later rise, one copy on each clock
+    of capture_clockings, with data of its own.
+
+    Each copy's CLK rises from LOAD_RISE on at its clocking, as in a block.
+    The searched pin moves only at the capturing rise, and so holds its
+    first level over the load rises.
+    """
+    s = search
     last = plan.observed + LATER_RISES
     if len(plan.shown) <= last:
         raise BenchError(f"{cell.name}: Q is not known {LATER_RISES} rises after the one that shows {pin}")
-    sources, copies, observed, stops, samples = inputs, [], [], [], []
-    clockings = capture_clockings(s)
-    for high, period in clockings:
-        # The cycles from the one that shows the capture on run at the least period
-        rises = [capture_at + k * period for k in range(plan.observed + 1)]
-        rises += [rises[-1] + k * clockings[0][1] for k in range(1, LATER_RISES + 2)]
-        clock = pulses(plan.loads, spacing=DEFERRED_SPACING, high=DEFERRED_HIGH)
-        for index, rise in enumerate(rises[:-1]):
-            clock += [(ns(rise), "{vdd}"), (ns(rise + (high if index < plan.observed else clockings[0][0])), "0")]
-        copy = Copy(f"_{len(copies) + 1}", s.load)
+    machine = cell.machine
+    first = 1 - plan.captured if s.kind == "setup" else plan.captured
+    loaded = [machine.run(machine.start, [machine.with_pin(plan.inputs, pin, bit)] * plan.loads)[-1]
+              for bit in (1 - plan.captured, first)]
+    if loaded[0] != loaded[1]:
+        raise BenchError(f"{cell.name}: {plan.loads} load rises with {pin} = {first} reach another state "
+                         f"than with {pin} = {1 - plan.captured}")
+
+    after = 1 if s.sense == "rise" else 0
+    sources, copies, observed, stops, samples = [], [], [], [], []
+    for high, period in capture_clockings(s):
+        copy = Copy(f"_{len(copies) + 1}", s.load, data=True)
+        rises = [LOAD_RISE + k * period for k in range(plan.loads + last + 2)]
+        clock = []
+        for rise in rises[:-1]:
+            clock += [(ns(rise), "{vdd}"), (ns(rise + high), "0")]
         sources.append(source("CLK" + copy.suffix, edges("0", clock, s.clk_slew)))
+
+        capture_at = rises[plan.loads]
+        for name, bit in zip(cell.data, plan.inputs):
+            if name == pin:
+                edge = [(moved(capture_at, "-" if s.kind == "setup" else "+"), level(after))]
+                sources.append(source(name + copy.suffix, edges(level(first), edge, s.data_slew)))
+            else:
+                sources.append(source(name + copy.suffix, level(bit)))
+
         copies.append(copy)
-        observed.append(rises[plan.observed])
-        stops.append(rises[plan.observed + 1])
-        samples.append(rises[plan.observed + 2:])
+        shown = plan.loads + plan.observed
+        observed.append(rises[shown])
+        stops.append(rises[shown + 1])
+        samples.append(rises[shown + 2:])
     return Run(sources, copies, observed, plan.expected, max(max(times) for times in samples), stops, samples,
-               tuple(plan.shown[plan.observed + 1:last + 1]))
+               tuple(plan.shown[plan.observed + 1:last + 1]), deferred=True)
 
 
 # ----------------------------------------------------------------------------
@@ -603,6 +628,13 @@ def check_lines(vdd, expected, end, suffix=""):
     ]
 
 
+def sample_bound(vdd, bit):
+    """Q at a later sample lies in the 10 % band of its rail. A capture on
+    the edge of its window leaves Q near VDD/2 rises later (seen at 0.47 V
+    of 1.08 V), which a written setup or hold must not allow."""
+    return 0.9 * vdd if bit else 0.1 * vdd
+
+
 def copy_checks(vdd, run, suffixes):
     """Every copy's check, and ok for all of them."""
     lines = []
@@ -610,7 +642,8 @@ def copy_checks(vdd, run, suffixes):
         lines += check_lines(vdd, run.expected, run.stops[index] if run.stops else run.end, suffix)
         for number, (time, bit) in enumerate(zip(run.samples[index] if run.samples else (), run.later)):
             lines += [f"meas tran s{suffix}_{number} find v(q{suffix}) at={ns(time)}",
-                      f"let ok{suffix} = ok{suffix} and (s{suffix}_{number} {'gt' if bit else 'lt'} {vdd / 2})"]
+                      f"let ok{suffix} = ok{suffix} and (s{suffix}_{number} {'gt' if bit else 'lt'} "
+                      f"{sample_bound(vdd, bit)})"]
     if suffixes != [""]:
         lines.append("let ok = " + " and ".join(f"ok{suffix}" for suffix in suffixes))
     return lines
@@ -699,6 +732,7 @@ class Deck:
     cycle:    bool = False
     timed:    bool = False
     later:    tuple = ()    # Q at each copy's later samples of a constraint search
+    spans:    tuple = ()    # ns, from each copy's observed rise to the next one
 
 
 def search_deck(cell, corner, search, estimate_ps, reference_ps):
@@ -709,6 +743,10 @@ def search_deck(cell, corner, search, estimate_ps, reference_ps):
     suffixes = [copy.suffix for copy in run.copies]
     vdd = corner.vdd
     floor = floor_ps(cell, search)
+    if run.deferred:
+        # Keep the data edge in the cycles next to the capture, where a
+        # least-period clock has its other rises
+        reference_ps = search_window(estimate_ps, widened=True, floor_ps=floor)[1]
     control = [".control", "set noaskquit", f"let reference = {reference_ps}e-12"]
     if run.expected in HOLDS:
         # No edge to time: Q must hold from the observed rise on, as it does
@@ -741,7 +779,8 @@ def search_deck(cell, corner, search, estimate_ps, reference_ps):
     subject = f"{search_pin(cell, search)} of {cell.name}" if len(cell.data) > 1 and search.pin else cell.name
     title = f"{search.kind} {search.sense} search of {subject} at {corner.name}"
     text = frame(cell, corner, title, run.sources, [".param pvar=0"], copies=run.copies)
-    return Deck(text + "\n".join(control) + "\n", run.expected, len(run.copies), later=run.later)
+    spans = tuple(stop - rise for stop, rise in zip(run.stops, run.observed)) if run.deferred else ()
+    return Deck(text + "\n".join(control) + "\n", run.expected, len(run.copies), later=run.later, spans=spans)
 
 
 def judge(values, vdd, expected, later=()):
@@ -758,7 +797,8 @@ def judge(values, vdd, expected, later=()):
             passed = passed and qlim > at_limit and qrest > after and qend > at_end
         else:
             passed = passed and qlim < at_limit and qrest < after and qend < at_end
-        passed = passed and all((q > vdd / 2) if bit else (q < vdd / 2) for q, bit in zip(samples, later))
+        passed = passed and all((q > sample_bound(vdd, bit)) if bit else (q < sample_bound(vdd, bit))
+                                for q, bit in zip(samples, later))
     if flag not in (0.0, 1.0) or bool(flag) != passed:
         raise ngspice.RunError(f"verdict {flag} disagrees with the printed values {values}")
     return passed
@@ -819,7 +859,7 @@ def read_floor(records, passes, fail):
     return floor[0][0]
 
 
-def read_search(records, vdd, expected, folder, copies=1, later=()):
+def read_search(records, vdd, expected, folder, copies=1, later=(), spans=()):
     """The least passing value in ps, after checking every step."""
     def fail(reason):
         raise ngspice.RunError(f"{folder}: {reason}")
@@ -848,6 +888,11 @@ def read_search(records, vdd, expected, folder, copies=1, later=()):
         for value in reference[1:]:
             if not 0 < value < 5e-9:
                 fail(f"reference clock-to-Q {value} s is out of range")
+
+        # A delay past the next rise times a miscount
+        for value, span in zip(reference[1:], spans):
+            if value * (1 + PUSH_OUT) >= span * 1e-9:
+                fail(f"reference clock-to-Q {value} s with its push-out reaches the next rise, {span:g} ns on")
         reference = max(reference[1:])
 
     hi, widened = read_bisection(records, passes, fail, "the edge", fields=fields)
@@ -1131,7 +1176,7 @@ def read_deck(deck, records, vdd, folder):
     """The least passing value in ps of any search deck, and its widening."""
     if deck.cycle:
         return read_period(records, vdd, folder, deck.expected, deck.copies, deck.timed)
-    value, _, widened = read_search(records, vdd, deck.expected, folder, deck.copies, deck.later)
+    value, _, widened = read_search(records, vdd, deck.expected, folder, deck.copies, deck.later, deck.spans)
     return value, widened
 
 

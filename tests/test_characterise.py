@@ -443,33 +443,38 @@ def test_mc_search_where_q_is_1(kind, sense, expected):
     assert (plan.loads, plan.observed, plan.expected) == (2, 1, expected)
 
 
-def test_mc_search_on_a_short_and_a_long_capture():
-    # Phases of 0.1 and 0.15 ns at a least period of 0.3 ns, loads at 1 and 2 ns
+def test_mc_search_on_the_whole_clock():
+    # Phases of 0.1 and 0.15 ns at a least period of 0.3 ns: copies at 0.1
+    # and 0.15 ns high, and at 1 ns high in 2 ns, each from 1 ns on
     run = bench.search_waveforms(form("presc23_form"),
                                  bench.Search("setup", "fall", 0.02, 0.02, period=0.3, widths=(0.1, 0.15)),
                                  read_corners()[0])
-    assert [copy.suffix for copy in run.copies] == ["_1", "_2"]
-    assert run.observed == pytest.approx([3.3, 5.0]) and run.expected == "rise"
-    assert run.stops == pytest.approx([3.6, 5.3])
-    assert run.samples[0] == pytest.approx([3.9]) and run.samples[1] == pytest.approx([5.6])
-    assert run.end == pytest.approx(5.6)
+    assert [copy.suffix for copy in run.copies] == ["_1", "_2", "_3"] and all(copy.data for copy in run.copies)
+    assert run.observed == pytest.approx([1.9, 1.9, 7.0]) and run.expected == "rise"
+    assert run.stops == pytest.approx([2.2, 2.2, 9.0])
+    assert run.samples[0] == pytest.approx([2.5, 2.8]) and run.samples[2] == pytest.approx([11.0, 13.0])
+    assert run.end == pytest.approx(13.0)
 
-    # MC = 0 captured in S1,S2 = 01: 10, 01, 10 from the capture on
-    assert run.later == (0,)
+    # MC = 0 captured in S1,S2 = 01: 10, 01, 10, 01 from the capture on
+    assert run.later == (0, 1)
     clocks = [line for line in run.sources if line.startswith("vclk")]
     data = [line for line in run.sources if line.startswith("vmc")]
-    assert len(data) == 1 and "{3e-9-pvar" in data[0]
-    assert "{2.5e-9-" in clocks[0] and "{3.1e-9-" in clocks[0] and "{4e-9-" in clocks[1]
-    assert "{5.3e-9-" in clocks[1] and "{5.6e-9-" not in clocks[1]
+    assert [line.split()[1] for line in data] == ["mc_1", "mc_2", "mc_3"]
+    assert "{1.6e-9-pvar" in data[0] and "{1.6e-9-pvar" in data[1] and "{5e-9-pvar" in data[2]
+    assert "pwl(0 0 {1e-9-" in clocks[0] and "{1.1e-9-" in clocks[0] and "{1.15e-9-" in clocks[1]
+    assert "pwl(0 0 {1e-9-" in clocks[2] and "{2e-9-" in clocks[2] and "{11e-9-" in clocks[2]
+
+    # The last rise of each copy only ends its last sample
+    assert "{2.5e-9-" in clocks[0] and "{2.8e-9-" not in clocks[0] and "{13e-9-" not in clocks[2]
 
 
-@pytest.mark.parametrize("bad", [0, 1])
-def test_later_sample_fails_a_trial(bad):
-    good = [1.2, 1.2, 1.2, 0.0, 1.2]
-    wrong = list(good)
-    wrong[3 + bad] = 0.6 if bad else 0.61
-    assert bench.judge([1e-10, *good, 1.0], 1.2, "rise", later=(0, 1)) is True
-    assert bench.judge([1e-10, *wrong, 0.0], 1.2, "rise", later=(0, 1)) is False
+@pytest.mark.parametrize("bad, value, passed", [(0, 0.119, True), (0, 0.121, False),
+                                                 (1, 1.081, True), (1, 1.079, False)])
+def test_later_sample_in_the_band_of_its_rail(bad, value, passed):
+    # Later samples of 0 and then 1 at VDD 1.2 V, bands at 0.12 and 1.08 V
+    figures = [1.2, 1.2, 1.2, 0.0, 1.2]
+    figures[3 + bad] = value
+    assert bench.judge([1e-10, *figures, float(passed)], 1.2, "rise", later=(0, 1)) is passed
 
 
 @pytest.mark.parametrize("widths, period", [((0.15, 0.15), 0.3), ((0.15, 0.151), 0.301)])
@@ -479,9 +484,14 @@ def test_capture_clockings_just_past_the_least_period(widths, period):
     assert clockings == [(0.15, pytest.approx(period)), (1.0, 2.0)]
 
 
+def test_capture_clockings_at_both_extreme_splits():
+    clockings = bench.capture_clockings(bench.Search("setup", "fall", 0.02, 0.02, period=0.3, widths=(0.1, 0.15)))
+    assert clockings == [(0.1, 0.3), (0.15, 0.3), (1.0, 2.0)]
+
+
 def test_capture_clockings_run_at_the_sum_of_long_phases():
     clockings = bench.capture_clockings(bench.Search("setup", "fall", 0.02, 0.02, period=0.3, widths=(0.2, 0.25)))
-    assert clockings[0] == (0.2, 0.45)
+    assert clockings == [(0.2, 0.45), (1.0, 2.0)]
 
 
 @pytest.mark.parametrize("period, widths", [(0.0, (0.1, 0.15)), (0.3, ()), (0.3, (0.1, 0.0))])
@@ -492,12 +502,22 @@ def test_mc_search_without_period_or_widths_refused(period, widths):
                                read_corners()[0])
 
 
-def test_mc_hold_search_presets_the_captured_level():
+def test_mc_hold_search_starts_at_the_captured_level():
     run = bench.search_waveforms(form("presc23_form"),
                                  bench.Search("hold", "fall", 0.02, 0.02, period=0.3, widths=(0.1, 0.15)),
                                  read_corners()[0])
     data = [line for line in run.sources if line.startswith("vmc")]
-    assert len(data) == 1 and "pwl(0 0 {2.25e-9-" in data[0] and "{3e-9+pvar" in data[0]
+    assert data[0].startswith("vmc_1 mc_1 0 pwl(0 {vdd} {1.6e-9+pvar")
+    assert data[0].endswith("{vdd} {1.6e-9+pvar+0.0333333e-9/2} 0)")
+
+
+def test_deferred_search_whose_loads_need_the_other_level_refused():
+    # D counts at every rise of a shift register, so a hold search's load
+    # rises can't run at the captured level
+    with pytest.raises(bench.BenchError, match="reach another state"):
+        bench.search_waveforms(shift_register(2),
+                               bench.Search("hold", "fall", 0.02, 0.02, period=0.3, widths=(0.1, 0.15)),
+                               read_corners()[0])
 
 
 # ----------------------------------------------------------------------------
@@ -578,7 +598,7 @@ def test_search_trial_garbled_refused():
         bench.judge([1e-10, 1.2, 1.2, 1.0], 1.2, "rise")
 
 
-def test_search_of_three_copies():
+def three_copy_records():
     records = [("reference", [1e-9, 1e-10, 1.2e-10, 1.1e-10])]
     for tag, value, passed in [("low", 0.0, False), ("high", 128e-12, True)]:
         q = 1.2 if passed else 0.0
@@ -590,11 +610,33 @@ def test_search_of_three_copies():
         q = 1.2 if passed else 0.0
         records.append(("step", [middle, *([q] * 9), float(passed)]))
         low, high = (low, middle) if passed else (middle, high)
-    records.append(("result", [low, high]))
+    return records + [("result", [low, high])]
+
+
+def test_search_of_three_copies():
+    records = three_copy_records()
     value, reference, _ = bench.read_search(records, 1.2, "rise", "case", copies=3)
     assert value == pytest.approx(37.0) and reference == pytest.approx(1.2e-10)
     with pytest.raises(ngspice.RunError, match="no reference capture"):
         bench.read_search(records, 1.2, "rise", "case", copies=2)
+
+
+@pytest.mark.parametrize("span, passed", [(0.1225, True), (0.1224, False)])
+def test_deferred_reference_just_short_of_the_next_rise(span, passed):
+    # The second copy's 120 ps grows by 2 % to 122.4 ps
+    spans = (0.3, span, 0.3)
+    if passed:
+        bench.read_search(three_copy_records(), 1.2, "rise", "case", copies=3, spans=spans)
+    else:
+        with pytest.raises(ngspice.RunError, match="reaches the next rise"):
+            bench.read_search(three_copy_records(), 1.2, "rise", "case", copies=3, spans=spans)
+
+
+def test_deferred_deck_reference_in_its_widened_window(fixture_netlist):
+    search = bench.Search("hold", "fall", 0.02, 0.3, period=0.3, widths=(0.1, 0.15), pin="MC")
+    deck = bench.search_deck(read_cells()["presc23_1"], read_corners()[0], search, -100, 1000)
+    assert "let reference = 156.0e-12" in deck.text and deck.spans == pytest.approx((0.3, 0.3, 2.0))
+    assert "xdut_3 clk_3 mc_3 q_3 vdd vss presc23_1" in deck.text
 
 
 def test_capture_whose_q_depends_on_a_late_pin_refused():
