@@ -81,7 +81,7 @@ VIN_CELL IN_CELL 0 PWL(0 {vdd}
 XDRIVE_CELL CLK_CELL IN_CELL VDD 0 sg13g2_inv_2
 XDUT_CELL CLK_CELL Q_CELL VDD_CELL 0 tspc_div2_1
 XLOAD_CELL Q_CELL QLOAD_CELL VDD 0 tspc_div2_1
-.ic v(xdut_CELL.qb) = {origin == 0 ? vdd : 0}
+.ic v(xdut_CELL.s) = {origin == 0 ? 0 : vdd}
 
 * Frame kit: sg13g2_dfrbp_1, divides by 2
 .param period_kit = 1n

@@ -76,7 +76,7 @@ VIN_DUT IN_DUT 0 PWL(0 {vdd}
 XDRIVE_DUT CLK_DUT IN_DUT VDD 0 sg13g2_inv_2
 XDUT_DUT CLK_DUT Q_DUT VDD_DUT 0 tspc_div2_1
 XLOAD_DUT Q_DUT QLOAD_DUT VDD 0 tspc_div2_1
-.ic v(xdut_DUT.qb) = {origin == 0 ? vdd : 0}
+.ic v(xdut_DUT.s) = {origin == 0 ? 0 : vdd}
 
 * ----------------------------------------------------------------------------
 * Search

@@ -83,8 +83,8 @@ VIN_DUT IN_DUT 0 PWL(0 {vdd}
 XDRIVE_DUT CLK_DUT IN_DUT VDD 0 sg13g2_inv_2
 XDUT_DUT CLK_DUT Q_DUT VDD_DUT 0 tspc_div2_1
 XLOAD_DUT Q_DUT QLOAD_DUT VDD 0 tspc_div2_1
-.ic v(xdut_DUT.qb) = {origin == 0 ? vdd : 0}
-BWATCH_DUT LOST_DUT 0 V = (v(xdut_DUT.y) > 0.3 * {vdd}) * (v(xdut_DUT.y) < 0.7 * {vdd}) + (v(xdut_DUT.qb) > 0.3 * {vdd}) * (v(xdut_DUT.qb) < 0.7 * {vdd})
+.ic v(xdut_DUT.s) = {origin == 0 ? 0 : vdd}
+BWATCH_DUT LOST_DUT 0 V = (v(xdut_DUT.y) > 0.3 * {vdd}) * (v(xdut_DUT.y) < 0.7 * {vdd}) + (v(xdut_DUT.s) > 0.3 * {vdd}) * (v(xdut_DUT.s) < 0.7 * {vdd})
 RWATCH_DUT LOST_DUT WATCH_DUT 1k
 CWATCH_DUT WATCH_DUT 0 5e-13
 

@@ -82,9 +82,9 @@ DIVIDERS = {
         cell="tspc_div2_1",
         netlist="XDUT_{F} CLK_{F} Q_{F} VDD_{F} 0 tspc_div2_1\n"
                 "XLOAD_{F} Q_{F} QLOAD_{F} VDD 0 tspc_div2_1",
-        states=((("qb", "vdd"),), (("qb", "0"),)),
+        states=((("s", "0"),), (("s", "vdd"),)),
         moduli=((None, 2),),
-        watch=("y", "qb")),
+        watch=("y", "s")),
 
     # Toggle loop through a kit inverter, which counts as part of the divider
     "tspc_dff_1": Divider(

@@ -248,7 +248,7 @@ CELLS = {
     "presc23_1":   Cell("presc23_1", "clk_{k} mc_{k} q_{k} vdd 0", (0, 0),
                         (("s1", "0"), ("qb", "{vdd}")), presc23_step, 1),
     "tspc_div2_1": Cell("tspc_div2_1", "clk_{k} q_{k} vdd 0", (0,),
-                        (("qb", "{vdd}"),), div2_step, 0),
+                        (("s", "0"),), div2_step, 0),
 }
 
 

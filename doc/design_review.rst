@@ -262,11 +262,12 @@ that will hold its test.
    which stays below the slope bench's worst-corner figure.
 :Test: the slope rows at -40 C and 125 C, and a characterisation unit test that
    refuses a CLK index point above max_transition.
-:Status: done for the central cells. CLK carries a max_transition of
-   0.264 ns, 0.9 of the least slope figure, 293.75 ps for tspc_div2_1 at the
-   fast corner and 125 C in ``signoff run signoff/cells.toml --only spec``,
-   and the CLK slew index ends there. tests/test_characterise.py refuses a
-   CLK index point above max_transition.
+:Status: done for the central cells. CLK carries a max_transition of 0.9
+   of the least slope figure, and the CLK slew index ends there. The least
+   figure is 286.133 ps, tspc_div2_1's at the fast corner and 125 C in a
+   ``signoff run --only spec`` of the four slope benches, so the
+   characteriser writes 0.258 ns. tests/test_characterise.py refuses a CLK
+   index point above max_transition.
 
 6. Second review
 ----------------

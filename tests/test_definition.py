@@ -83,7 +83,7 @@ def test_hand_reading_of_the_divider():
 
     assert (div2.clock, div2.data, div2.budget) == ("CLK", (), 14)
     assert div2.ffs[0].next_state == "IQN"
-    assert div2.start == {"QB": "vdd"} and div2.initial == {"IQ": 0}
+    assert div2.start == {"S": "0"} and div2.initial == {"IQ": 0}
 
 
 def test_characteriser_reads_the_same_cells():

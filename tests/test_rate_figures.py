@@ -194,8 +194,8 @@ def test_divider_tcq_against_liberty_arc():
 # cycle, two CLK cycles, with a state the node capacitances are taken in
 SWITCHED = {
     "tspc_div2_1": dict(
-        state={"CLK": 0, "Q": 0, "qb": 1, "x": 0, "y": 1, "sa": 1, "sc": 0, "sd": 0},
-        charged=("Q", "qb", "x", "y", "sa"),
+        state={"CLK": 0, "Q": 1, "s": 1, "sb": 0, "x": 0, "y": 1, "sa": 1, "sc": 0, "sd": 0},
+        charged=("Q", "s", "sb", "x", "y", "sa"),
         load="XLOAD Q QLOAD VDD 0 tspc_div2_1"),
     "tspc_dff_1": dict(
         state={"CLK": 0, "Q": 0, "D": 1, "qb": 1, "x": 0, "y": 1, "sa": 1, "sc": 0, "sd": 0},
