@@ -199,7 +199,8 @@ that will hold its test.
    and a DC leakage run.
 :Status: not yet. benches/rate.py writes an fmin deck for each central cell,
    run at 125 C, but the decks are not in signoff/cells.toml. On the
-   extracted tspc_div2_1 at the fast corner and 125 C, ``signoff sim`` of a
+   extracted tspc_div2_1 of commit 0b8b0eb, before its output inverter was
+   buffered, at the fast corner and 125 C, ``signoff sim`` of a
    configuration that lists them gave 8.82 MHz, over the 2 MHz row. The
    C dV / I comparison in tests/test_rate_figures.py is a listed miss.
 
@@ -359,8 +360,8 @@ Case   Subject                              Part                Status
    ===========  ========  ========  ========
    Cell         typ, ns   slow, ns  fast, ns
    ===========  ========  ========  ========
-   presc23_1    0.269     0.473     0.170
-   tspc_div2_1  0.337     0.551     0.219
+   presc23_1    0.271     0.472     0.171
+   tspc_div2_1  0.335     0.524     0.216
    ===========  ========  ========  ========
 
 6.4 Case 4, reset within one CLK phase
@@ -524,13 +525,12 @@ signoff/cells.toml that now holds the figures to the cells.
 Fault  Change and test
 =====  ================================================================
 MC     presc23_1's MC setup and hold were searched on one short capture
-       pulse. The searches now judge a least-period and a 1 ns capture,
-       and a later rise. Test: written_mc_presc23_1, 11 of 252 cases a
-       listed miss.
-Width  Divider widths narrowed one pulse at 1 fF and the period ran at
-       50 % duty. Now every pulse is narrowed at 1 and 30 fF within 2 %
-       delay push-out, the period at both extreme splits. Test:
-       written_width_NAME.
+       pulse. Each search now runs the whole CLK at the least period, at
+       both extreme splits and at 500 MHz. Test: written_mc_presc23_1.
+Width  Widths narrowed one pulse at 1 fF, the period ran at 50 % duty.
+       Every pulse is narrowed at 1 and 30 fF, the period at both splits,
+       and an inverter buffers tspc_div2_1's stage-3 node. Test:
+       written_width_NAME, one miss listed.
 Power  Each cell's internal_power covers only CLK rises that move Q. The
        Liberty header and the README now say so.
 =====  ================================================================

@@ -152,10 +152,7 @@ def test_dff_fmax_against_loop_of_liberty_delays():
 
 
 # The divider has no data pin: its own loop shows only as the least CLK
-# widths. These now hold Q's delay within 2 % of push-out, which the count
-# does not need, so their sum no longer bounds the period from below.
-@pytest.mark.xfail(strict=True, reason="the CLK widths of tspc_div2_1 hold Q's delay within 2 % of push-out, "
-                                       "so 1 / (high + low) is no longer near the counting fmax")
+# widths, whose sum bounds the counting period from below
 def test_divider_fmax_against_least_clk_widths():
     ours, kit = OUR_LIB.read_text(), KIT_LIB.read_text()
     divider, driver = cell(ours, "tspc_div2_1"), cell(kit, "sg13g2_inv_2")

@@ -35,11 +35,11 @@ module presc23_1 (
     assign Q = IQ2;
 
     specify
-        (CLK => Q) = (0.1400, 0.1617);
-        $setuphold(posedge CLK &&& Q, MC, 0.1270, 0.0400);
-        $width(posedge CLK, 0.2210);
-        $width(negedge CLK, 0.2220);
-        $period(posedge CLK, 0.2693);
+        (CLK => Q) = (0.1391, 0.1608);
+        $setuphold(posedge CLK &&& Q, MC, 0.1140, 0.0390);
+        $width(posedge CLK, 0.2160);
+        $width(negedge CLK, 0.2200);
+        $period(posedge CLK, 0.2707);
     endspecify
 
 endmodule

@@ -28,10 +28,10 @@ module tspc_dff_1 (
     assign Q = IQ;
 
     specify
-        (CLK => Q) = (0.1648, 0.1454);
-        $setuphold(posedge CLK, D, 0.1190, 0.0660);
-        $width(posedge CLK, 0.2210);
-        $width(negedge CLK, 0.2210);
+        (CLK => Q) = (0.1638, 0.1446);
+        $setuphold(posedge CLK, D, 0.1180, 0.0660);
+        $width(posedge CLK, 0.2160);
+        $width(negedge CLK, 0.2160);
     endspecify
 
 endmodule

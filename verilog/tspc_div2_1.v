@@ -30,10 +30,10 @@ module tspc_div2_1 (
     assign Q = IQ;
 
     specify
-        (CLK => Q) = (0.1592, 0.1705);
-        $width(posedge CLK, 0.2210);
-        $width(negedge CLK, 0.2210);
-        $period(posedge CLK, 0.3370);
+        (CLK => Q) = (0.2114, 0.1981);
+        $width(posedge CLK, 0.2160);
+        $width(negedge CLK, 0.2160);
+        $period(posedge CLK, 0.3350);
     endspecify
 
 endmodule

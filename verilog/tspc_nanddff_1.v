@@ -29,11 +29,11 @@ module tspc_nanddff_1 (
     assign Q = IQ;
 
     specify
-        (CLK => Q) = (0.1907, 0.1571);
-        $setuphold(posedge CLK, A, 0.1420, 0.0750);
-        $setuphold(posedge CLK, B, 0.1620, 0.0680);
-        $width(posedge CLK, 0.2210);
-        $width(negedge CLK, 0.2210);
+        (CLK => Q) = (0.1898, 0.1563);
+        $setuphold(posedge CLK, A, 0.1410, 0.0740);
+        $setuphold(posedge CLK, B, 0.1610, 0.0670);
+        $width(posedge CLK, 0.2160);
+        $width(negedge CLK, 0.2160);
     endspecify
 
 endmodule
