@@ -425,10 +425,9 @@ def capture_clockings(search):
                          f"not {search.period!r} and {search.widths!r}")
     high, low = search.widths
     period = round(max(search.period, high + low), 6)
-    clockings = [(round(high, 6), period), (round(period - low, 6), period), (LONG_HIGH, LONG_PERIOD)]
-    return [clocking for k, clocking in enumerate(clockings)
-            if not any(abs(clocking[0] - other[0]) < 1e-9 and abs(clocking[1] - other[1]) < 1e-9
-                       for other in clockings[:k])]
+    # Where both phases outlast the least period, both splits are one clock
+    return list(dict.fromkeys([(round(high, 6), period), (round(period - low, 6), period),
+                               (LONG_HIGH, LONG_PERIOD)]))
 
 
 def show(machine, reached, vector, pin, value, later):
