@@ -30,6 +30,13 @@ SEARCH_LOAD_PF = 0.001
 # load index, because Q feeds back into presc23_1's first stage
 CYCLE_LOADS_PF = (SEARCH_LOAD_PF, LOADS_PF[-1])
 
+# Q's rail bands, as shares of VDD. A period search, judged on Q's swing
+# alone, wants Q this much further inside them. Without it the least period
+# sits on the band, and a second simulation of the same clock missed it by
+# under 1 mV.
+RAIL_BAND     = 0.1
+PERIOD_MARGIN = 0.01
+
 
 class BenchError(Exception):
     pass
@@ -601,6 +608,11 @@ def ends_high(expected):
     return expected in ("rise", "high")
 
 
+def rail_bound(vdd, bit, margin=0.0):
+    """Where Q's band of the rail of bit begins, margin further inside."""
+    return (1 - RAIL_BAND + margin) * vdd if bit else (RAIL_BAND - margin) * vdd
+
+
 def bounds(vdd, expected):
     """Bounds on Q at the limit, after it and at the end of a run.
 
@@ -608,7 +620,7 @@ def bounds(vdd, expected):
     the counterpart of the push-out allowed to an edge.
     """
     high = ends_high(expected)
-    half, far = vdd / 2, (0.9 * vdd if high else 0.1 * vdd)
+    half, far = vdd / 2, rail_bound(vdd, high)
     return half, (far if expected in HOLDS else half), far
 
 
@@ -631,7 +643,7 @@ def sample_bound(vdd, bit):
     """Q at a later sample lies in the 10 % band of its rail. A capture on
     the edge of its window leaves Q near VDD/2 rises later (seen at 0.47 V
     of 1.08 V), which a written setup or hold must not allow."""
-    return 0.9 * vdd if bit else 0.1 * vdd
+    return rail_bound(vdd, bit)
 
 
 def copy_checks(vdd, run, suffixes):
@@ -996,8 +1008,9 @@ def cycle_deck(cell, corner, title, held, clockings, estimate_ps, floor, timed, 
     times Q's delay after each rise that moves it, and each trial then
     wants Q past VDD/2 once that delay has grown by PUSH_OUT, or in the 10 %
     band of its rail until the next rise where the rise holds Q. A deck
-    judged on the count wants Q to reach that band within two periods of
-    each rise that moves it.
+    judged on the count wants Q PERIOD_MARGIN inside that band, until the
+    next rise where the rise holds Q and within two periods of each rise
+    that moves it.
     """
     vdd = corner.vdd
     expected = cycle_expected(cell, held, cycles)
@@ -1063,7 +1076,7 @@ def cycle_deck(cell, corner, title, held, clockings, estimate_ps, floor, timed, 
                 bit = expected.after[k]
                 compare = "gt" if bit else "lt"
                 lines += [rise_at(suffix, k), f"let ts = {ns(PERIOD_START)} + {k + 1} * period{suffix}"]
-                band = 0.9 * vdd if bit else 0.1 * vdd
+                band = f"{rail_bound(vdd, bit, 0.0 if timed else PERIOD_MARGIN):.6g}"
                 if timed and expected.moves(k):
                     lines += [f"let tl = tr + $delay{suffix}_{k} * {1 + PUSH_OUT}",
                               f"meas tran e{suffix}_{k} find v(q{suffix}) at=$&tl",
@@ -1140,7 +1153,10 @@ def judge_period(values, vdd, expected, copies=1, timed=True):
         k = index % cycles
         bit = expected.after[k]
         edge, sample = figures[2 * index], figures[2 * index + 1]
-        bound = vdd / 2 if timed and expected.moves(k) else (0.9 * vdd if bit else 0.1 * vdd)
+        if timed and expected.moves(k):
+            bound = vdd / 2
+        else:
+            bound = rail_bound(vdd, bit, 0.0 if timed else PERIOD_MARGIN)
         passed = passed and ((edge > bound and sample > vdd / 2) if bit else (edge < bound and sample < vdd / 2))
     if flag not in (0.0, 1.0) or bool(flag) != passed:
         raise ngspice.RunError(f"verdict {flag} disagrees with the printed figures {values}")

@@ -560,12 +560,40 @@ def test_width_deck_narrows_every_pulse(fixture_netlist):
     assert "cload_2 q_2 0 0.03p" in deck.text
 
 
-@pytest.mark.parametrize("swing, passed", [(0.119, True), (0.121, False)])
+@pytest.mark.parametrize("swing, passed", [(0.107, True), (0.109, False)])
 def test_period_swing_without_push_out(swing, passed):
-    # Q falls at the second rise and must reach 10 % of 1.2 V within two periods
+    # Q falls at the second rise and must reach 9 % of 1.2 V within two periods
     figures = list(COUNTED)
     figures[2] = swing
     assert bench.judge_period([1e-10, *figures, float(passed)], 1.2, TOGGLE, timed=False) is passed
+
+
+@pytest.mark.parametrize("swing, passed", [(1.093, True), (1.091, False)])
+def test_period_rise_inside_its_margin(swing, passed):
+    # Q rises at the first rise and must reach 91 % of 1.2 V
+    figures = list(COUNTED)
+    figures[0] = swing
+    assert bench.judge_period([1e-10, *figures, float(passed)], 1.2, TOGGLE, timed=False) is passed
+
+
+@pytest.mark.parametrize("rest, passed", [(0.107, True), (0.109, False)])
+def test_period_held_q_inside_its_margin(rest, passed):
+    cycle = bench.Cycle(0, (0, 1, 0, 0, 1, 0))
+    figures = [value for bit in cycle.after for value in ([1.2, 1.2] if bit else [0.0, 0.0])]
+    figures[0] = rest
+    assert bench.judge_period([1e-10, *figures, float(passed)], 1.2, cycle, timed=False) is passed
+
+
+def test_period_deck_bands_inside_the_width_deck_bands(fixture_netlist):
+    corner = read_corners()[0]
+    cell = read_cells()["tspc_div2_1"]
+    assert corner.vdd == 1.2
+    period = bench.period_deck(cell, corner, {0.02: (0.05, 0.06)}, ESTIMATE_PS)
+    assert "gt 1.092)" in period.text and "lt 0.108)" in period.text
+
+    # Every rise moves Q in a width search, which judges it on its push-out
+    width = bench.search_deck(cell, corner, bench.Search("pulse_low", "fall", 0.02, 0.02, data=0), 90, 2000)
+    assert not any(band in width.text for band in ("1.092", "0.108", "1.08)", "0.12)"))
 
 
 def test_period_search_on_the_count_with_a_reference_refused():
