@@ -350,7 +350,7 @@ Case   Subject                              Part                Status
    per corner, measured at the largest Liberty load on Q and, for presc23_1, in
    both moduli. The Verilog model carries the same limit.
 :Status: done. The characteriser measures the shortest period at which the
-   cell counts right over 12 rises, with Q reaching 10 % and 90 % of VDD, at
+   cell counts right over 12 rises, with Q reaching 9 % and 91 % of VDD, at
    both ends of the Q load index, at both extreme splits of its own pulse
    widths and in both moduli for presc23_1. It writes the worse as
    min_period on CLK in each corner's Liberty file and as a $period check
@@ -361,7 +361,7 @@ Case   Subject                              Part                Status
    Cell         typ, ns   slow, ns  fast, ns
    ===========  ========  ========  ========
    presc23_1    0.271     0.472     0.171
-   tspc_div2_1  0.335     0.524     0.216
+   tspc_div2_1  0.342     0.535     0.221
    ===========  ========  ========  ========
 
 6.4 Case 4, reset within one CLK phase
@@ -527,10 +527,10 @@ Fault  Change and test
 MC     presc23_1's MC setup and hold were searched on one short capture
        pulse. Each search now runs the whole CLK at the least period, at
        both extreme splits and at 500 MHz. Test: written_mc_presc23_1.
-Width  Widths narrowed one pulse at 1 fF, the period ran at 50 % duty.
-       Every pulse is narrowed at 1 and 30 fF, the period at both splits,
-       and an inverter buffers tspc_div2_1's stage-3 node. Test:
-       written_width_NAME, one miss listed.
+Width  One pulse was narrowed at 1 fF, the period at 50 % duty. Every
+       pulse is now narrowed at 1 and 30 fF, the period at both splits 1 %
+       inside Q's bands, and tspc_div2_1 buffers stage 3. Test:
+       written_width_NAME.
 Power  Each cell's internal_power covers only CLK rises that move Q. The
        Liberty header and the README now say so.
 =====  ================================================================

@@ -33,7 +33,7 @@ module tspc_div2_1 (
         (CLK => Q) = (0.2114, 0.1981);
         $width(posedge CLK, 0.2160);
         $width(negedge CLK, 0.2160);
-        $period(posedge CLK, 0.3350);
+        $period(posedge CLK, 0.3420);
     endspecify
 
 endmodule
