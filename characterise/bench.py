@@ -613,6 +613,12 @@ def rail_bound(vdd, bit, margin=0.0):
     return (1 - RAIL_BAND + margin) * vdd if bit else (RAIL_BAND - margin) * vdd
 
 
+def cycle_band(vdd, bit, timed):
+    """Q's rail bound in a cycle search, PERIOD_MARGIN inside in one judged
+    on the count alone."""
+    return rail_bound(vdd, bit, 0.0 if timed else PERIOD_MARGIN)
+
+
 def bounds(vdd, expected):
     """Bounds on Q at the limit, after it and at the end of a run.
 
@@ -1076,7 +1082,7 @@ def cycle_deck(cell, corner, title, held, clockings, estimate_ps, floor, timed, 
                 bit = expected.after[k]
                 compare = "gt" if bit else "lt"
                 lines += [rise_at(suffix, k), f"let ts = {ns(PERIOD_START)} + {k + 1} * period{suffix}"]
-                band = f"{rail_bound(vdd, bit, 0.0 if timed else PERIOD_MARGIN):.6g}"
+                band = f"{cycle_band(vdd, bit, timed):.6g}"
                 if timed and expected.moves(k):
                     lines += [f"let tl = tr + $delay{suffix}_{k} * {1 + PUSH_OUT}",
                               f"meas tran e{suffix}_{k} find v(q{suffix}) at=$&tl",
@@ -1153,10 +1159,7 @@ def judge_period(values, vdd, expected, copies=1, timed=True):
         k = index % cycles
         bit = expected.after[k]
         edge, sample = figures[2 * index], figures[2 * index + 1]
-        if timed and expected.moves(k):
-            bound = vdd / 2
-        else:
-            bound = rail_bound(vdd, bit, 0.0 if timed else PERIOD_MARGIN)
+        bound = vdd / 2 if timed and expected.moves(k) else cycle_band(vdd, bit, timed)
         passed = passed and ((edge > bound and sample > vdd / 2) if bit else (edge < bound and sample < vdd / 2))
     if flag not in (0.0, 1.0) or bool(flag) != passed:
         raise ngspice.RunError(f"verdict {flag} disagrees with the printed figures {values}")
