@@ -24,7 +24,6 @@ TMAX_PS       = 10
 
 RAMP_PER_SLEW = 1 / 0.6         # full straight ramp per 20 % to 80 % slew
 LOADS_FF      = (1, 30)         # Q loads; 30 fF is the written max_capacitance
-CAPTURE_LOAD  = 1               # fF, Q load of the capture bench, the search load
 FIRST_RISE    = 1.0             # ns, first CLK rise of every copy
 LOW_SWING     = 0.1             # Q must fall below and rise above these
 HIGH_SWING    = 0.9             # shares of VDD in each of its levels
@@ -35,8 +34,9 @@ TAIL          = 0.1             # ns
 # Capture bench: two rises to S1,S2 = 0,1, the capture, three judged after it
 LOAD_RISES    = 2
 AFTER_CAPTURE = 3
-LONG_PERIOD   = 2.0             # ns, clocking c, 500 MHz
+LONG_PERIOD   = 2.0             # ns, clockings c and e, 500 MHz
 LONG_HIGH     = 1.0
+SLOWED        = 2               # clocking d, times the least period
 
 # Width bench
 JUDGED_RISES  = 12
@@ -335,11 +335,13 @@ class Capture:
 
 def clockings(clock, slew):
     # Where both widths outlast min_period, a and b are one waveform
-    period = least_period(clock, slew)
+    period, high = least_period(clock, slew), clock.high.at(slew)
     return distinct([
-        Clocking("a", period, clock.high.at(slew)),
+        Clocking("a", period, high),
         Clocking("b", period, period - clock.low.at(slew)),
         Clocking("c", LONG_PERIOD, LONG_HIGH),
+        Clocking("d", SLOWED * period, high),
+        Clocking("e", LONG_PERIOD, high),
     ])
 
 
@@ -352,9 +354,10 @@ def capture_cases(clock, tables):
     for clk_slew in clock.slews:
         for clocking in clockings(clock, clk_slew):
             for mc_slew in setup.index_1:
-                for kind, sense in ARCS:
-                    written = tables[kind, sense].at(mc_slew, clk_slew)
-                    cases.append(Capture(kind, sense, written, mc_slew, clk_slew, clocking, CAPTURE_LOAD))
+                for load in LOADS_FF:
+                    for kind, sense in ARCS:
+                        written = tables[kind, sense].at(mc_slew, clk_slew)
+                        cases.append(Capture(kind, sense, written, mc_slew, clk_slew, clocking, load))
     return cases
 
 

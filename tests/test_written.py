@@ -272,11 +272,12 @@ def capture_cases():
 
 def test_capture_case_count():
     cases = capture_cases()
-    # Slew 0.01 keeps a, b and c; at 0.05 and 0.1 a and b are one waveform
-    assert len(cases) == (3 + 2 + 2) * 3 * 4
+    # Slew 0.01 keeps all five clockings; at 0.05 and 0.1 a and b are one waveform
+    assert len(cases) == (5 + 4 + 4) * 3 * 2 * 4
     names = {(case.clk_slew, case.clocking.name) for case in cases}
-    assert names == {(0.01, "a"), (0.01, "b"), (0.01, "c"), (0.05, "a and b"), (0.05, "c"),
-                     (0.1, "a and b"), (0.1, "c")}
+    assert names == {(0.01, "a"), (0.01, "b"), (0.01, "c"), (0.01, "d"), (0.01, "e"),
+                     (0.05, "a and b"), (0.05, "c"), (0.05, "d"), (0.05, "e"),
+                     (0.1, "a and b"), (0.1, "c"), (0.1, "d"), (0.1, "e")}
 
 
 def test_capture_clockings():
@@ -286,6 +287,24 @@ def test_capture_clockings():
     assert found[0.01, "b"].high == pytest.approx(0.18)
     assert found[0.1, "a and b"].period == pytest.approx(0.300001)
     assert found[0.1, "c"] == Clocking("c", 2.0, 1.0)
+
+
+def test_shortest_high_phase_at_longer_periods():
+    cases = capture_cases()
+    found = {(case.clk_slew, case.clocking.name): case.clocking for case in cases}
+    assert found[0.01, "d"] == Clocking("d", pytest.approx(0.6), 0.08)
+    assert found[0.01, "e"] == Clocking("e", 2.0, 0.08)
+    assert found[0.1, "d"].period == pytest.approx(0.600002)
+    assert found[0.1, "d"].high == found[0.1, "e"].high == found[0.1, "a and b"].high
+
+
+def test_capture_cases_run_both_ends_of_the_load_index():
+    cases = capture_cases()
+    for load in (1, 30):
+        assert sum(case.load == load for case in cases) == len(cases) // 2
+    keys = {(case.kind, case.sense, case.mc_slew, case.clk_slew, case.clocking.name, case.load)
+            for case in cases}
+    assert len(keys) == len(cases)
 
 
 def test_mc_moves_at_the_written_value():
