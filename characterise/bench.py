@@ -26,8 +26,8 @@ TAIL = 0.1
 # Q load of the searches
 SEARCH_LOAD_PF = 0.001
 
-# A divider's width and period searches run at both ends of the Liberty's
-# load index, because Q feeds back into presc23_1's first stage
+# A divider's width and period searches, and a deferred capture on a long
+# clock, run at both ends of the Liberty's load index
 CYCLE_LOADS_PF = (SEARCH_LOAD_PF, LOADS_PF[-1])
 
 # Q's rail bands, as shares of VDD. A period search, judged on Q's swing
@@ -424,17 +424,36 @@ def capture_clockings(search):
     Timing analysis accepts any period from the least one up, split in any
     way that leaves both phases their least widths. A deferred capture runs
     at the least period with the shortest high phase, which cuts a stage-3
-    node's move off soonest, with the shortest low phase, and on a 1 ns
-    high phase, which lets a wrong move finish. The search keeps the worst.
+    node's move off soonest, and with the shortest low phase. It runs the
+    shortest high phase again at 500 MHz, because presc23_1's MC window
+    grows with the low phase that follows it, and a 1 ns high phase at
+    500 MHz, which lets a wrong move finish. The search keeps the worst.
+
+    Runs made for this choice at typ, on the extracted presc23_1 of commit
+    4469b50 and on a schematic with the present S2 inverter and p4a, found
+    the window at twice the least period between those at the least period
+    and at 500 MHz, so that clock is left to the row written_mc_presc23_1.
     """
     if not search.period > 0 or len(search.widths) != 2 or not all(width > 0 for width in search.widths):
         raise BenchError(f"a deferred {search.kind} search needs the least period and both pulse widths, "
                          f"not {search.period!r} and {search.widths!r}")
     high, low = search.widths
     period = round(max(search.period, high + low), 6)
+    high = round(high, 6)
     # Where both phases outlast the least period, both splits are one clock
-    return list(dict.fromkeys([(round(high, 6), period), (round(period - low, 6), period),
-                               (LONG_HIGH, LONG_PERIOD)]))
+    return list(dict.fromkeys([(high, period), (round(period - low, 6), period), (LONG_HIGH, LONG_PERIOD),
+                               (high, LONG_PERIOD)]))
+
+
+def capture_loads(period, least):
+    """Q loads of a deferred capture's copies on a clock of this period.
+
+    Q at 30 fF is still short of its band at the later rises of the least
+    period, which a deferred capture samples, so that clock runs the search
+    load alone. On the 500 MHz clocks presc23_1's setup window with the
+    slowest edges was longer at 30 fF than at 1 fF.
+    """
+    return (SEARCH_LOAD_PF,) if period <= least + 1e-9 else CYCLE_LOADS_PF
 
 
 def show(machine, reached, vector, pin, value, later):
@@ -482,7 +501,7 @@ def constraint_waveforms(cell, search):
 
 def deferred_waveforms(cell, search, plan, pin):
     """A capture that Q shows only at a later rise, one copy on each clock
-    of capture_clockings, with data of its own.
+    of capture_clockings at each of its capture_loads, with data of its own.
 
     Each copy's CLK rises from LOAD_RISE on at its clocking, as in a block.
     The searched pin moves only at the capturing rise, and so holds its
@@ -502,8 +521,11 @@ def deferred_waveforms(cell, search, plan, pin):
 
     after = 1 if s.sense == "rise" else 0
     sources, copies, observed, stops, samples = [], [], [], [], []
-    for high, period in capture_clockings(s):
-        copy = Copy(f"_{len(copies) + 1}", s.load, data=True)
+    clockings = capture_clockings(s)
+    least = clockings[0][1]
+    for (high, period), load in [(clocking, load) for clocking in clockings
+                                 for load in capture_loads(clocking[1], least)]:
+        copy = Copy(f"_{len(copies) + 1}", load, data=True)
         rises = [LOAD_RISE + k * period for k in range(plan.loads + last + 2)]
         clock = []
         for rise in rises[:-1]:

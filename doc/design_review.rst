@@ -360,7 +360,7 @@ Case   Subject                              Part                Status
    ===========  ========  ========  ========
    Cell         typ, ns   slow, ns  fast, ns
    ===========  ========  ========  ========
-   presc23_1    0.271     0.472     0.171
+   presc23_1    0.267     0.424     0.173
    tspc_div2_1  0.342     0.535     0.221
    ===========  ========  ========  ========
 
@@ -524,9 +524,10 @@ signoff/cells.toml that now holds the figures to the cells.
 =====  ================================================================
 Fault  Change and test
 =====  ================================================================
-MC     presc23_1's MC setup and hold were searched on one short capture
-       pulse. Each search now runs the whole CLK at the least period, at
-       both extreme splits and at 500 MHz. Test: written_mc_presc23_1.
+MC     presc23_1's MC window moved with the Q load and the period after
+       a short high phase. An inner inverter feeds the AOI's S2, S1's
+       pull-up is doubled, and searches add 500 MHz at that phase and
+       30 fF. Test: written_mc_presc23_1.
 Width  One pulse was narrowed at 1 fF, the period at 50 % duty. Every
        pulse is now narrowed at 1 and 30 fF, the period at both splits 1 %
        inside Q's bands, and tspc_div2_1 buffers stage 3. Test:

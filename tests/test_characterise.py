@@ -445,24 +445,30 @@ def test_mc_search_where_q_is_1(kind, sense, expected):
 
 def test_mc_search_on_the_whole_clock():
     # Phases of 0.1 and 0.15 ns at a least period of 0.3 ns: copies at 0.1
-    # and 0.15 ns high, and at 1 ns high in 2 ns, each from 1 ns on
+    # and 0.15 ns high, then at 1 ns and 0.1 ns high in 2 ns at 1 and 30 fF,
+    # each from 1 ns on
     run = bench.search_waveforms(form("presc23_form"),
                                  bench.Search("setup", "fall", 0.02, 0.02, period=0.3, widths=(0.1, 0.15)),
                                  read_corners()[0])
-    assert [copy.suffix for copy in run.copies] == ["_1", "_2", "_3"] and all(copy.data for copy in run.copies)
-    assert run.observed == pytest.approx([1.9, 1.9, 7.0]) and run.expected == "rise"
-    assert run.stops == pytest.approx([2.2, 2.2, 9.0])
-    assert run.samples[0] == pytest.approx([2.5, 2.8]) and run.samples[2] == pytest.approx([11.0, 13.0])
+    assert [copy.suffix for copy in run.copies] == [f"_{k}" for k in range(1, 7)]
+    assert all(copy.data for copy in run.copies)
+    assert [copy.load for copy in run.copies] == pytest.approx([0.001, 0.001, 0.001, 0.03, 0.001, 0.03])
+    assert run.observed == pytest.approx([1.9, 1.9, 7.0, 7.0, 7.0, 7.0]) and run.expected == "rise"
+    assert run.stops == pytest.approx([2.2, 2.2, 9.0, 9.0, 9.0, 9.0])
+    assert run.samples[0] == pytest.approx([2.5, 2.8]) and run.samples[5] == pytest.approx([11.0, 13.0])
     assert run.end == pytest.approx(13.0)
 
     # MC = 0 captured in S1,S2 = 01: 10, 01, 10, 01 from the capture on
     assert run.later == (0, 1)
     clocks = [line for line in run.sources if line.startswith("vclk")]
     data = [line for line in run.sources if line.startswith("vmc")]
-    assert [line.split()[1] for line in data] == ["mc_1", "mc_2", "mc_3"]
+    assert [line.split()[1] for line in data] == [f"mc_{k}" for k in range(1, 7)]
     assert "{1.6e-9-pvar" in data[0] and "{1.6e-9-pvar" in data[1] and "{5e-9-pvar" in data[2]
+    assert "{5e-9-pvar" in data[5]
     assert "pwl(0 0 {1e-9-" in clocks[0] and "{1.1e-9-" in clocks[0] and "{1.15e-9-" in clocks[1]
     assert "pwl(0 0 {1e-9-" in clocks[2] and "{2e-9-" in clocks[2] and "{11e-9-" in clocks[2]
+    assert "{1.1e-9-" in clocks[4] and "{3e-9-" in clocks[4] and "{3.1e-9-" in clocks[4]
+    assert clocks[2].split()[3:] == clocks[3].split()[3:] and clocks[4].split()[3:] == clocks[5].split()[3:]
 
     # The last rise of each copy only ends its last sample
     assert "{2.5e-9-" in clocks[0] and "{2.8e-9-" not in clocks[0] and "{13e-9-" not in clocks[2]
@@ -481,17 +487,27 @@ def test_later_sample_in_the_band_of_its_rail(bad, value, passed):
 def test_capture_clockings_just_past_the_least_period(widths, period):
     # Phases adding up to more than 0.3 ns set the least legal period
     clockings = bench.capture_clockings(bench.Search("setup", "fall", 0.02, 0.02, period=0.3, widths=widths))
-    assert clockings == [(0.15, pytest.approx(period)), (1.0, 2.0)]
+    assert clockings == [(0.15, pytest.approx(period)), (1.0, 2.0), (0.15, 2.0)]
 
 
 def test_capture_clockings_at_both_extreme_splits():
     clockings = bench.capture_clockings(bench.Search("setup", "fall", 0.02, 0.02, period=0.3, widths=(0.1, 0.15)))
-    assert clockings == [(0.1, 0.3), (0.15, 0.3), (1.0, 2.0)]
+    assert clockings == [(0.1, 0.3), (0.15, 0.3), (1.0, 2.0), (0.1, 2.0)]
 
 
 def test_capture_clockings_run_at_the_sum_of_long_phases():
     clockings = bench.capture_clockings(bench.Search("setup", "fall", 0.02, 0.02, period=0.3, widths=(0.2, 0.25)))
-    assert clockings == [(0.2, 0.45), (1.0, 2.0)]
+    assert clockings == [(0.2, 0.45), (1.0, 2.0), (0.2, 2.0)]
+
+
+@pytest.mark.parametrize("period, loads", [(0.3, (0.001,)), (0.300001, (0.001, 0.03)), (2.0, (0.001, 0.03))])
+def test_capture_loads_at_both_ends_past_the_least_period(period, loads):
+    assert bench.capture_loads(period, 0.3) == pytest.approx(loads)
+
+
+def test_capture_clockings_merge_the_shortest_high_phase_at_500_mhz():
+    clockings = bench.capture_clockings(bench.Search("setup", "fall", 0.02, 0.02, period=2.0, widths=(0.3, 0.4)))
+    assert clockings == [(0.3, 2.0), (1.6, 2.0), (1.0, 2.0)]
 
 
 @pytest.mark.parametrize("period, widths", [(0.0, (0.1, 0.15)), (0.3, ()), (0.3, (0.1, 0.0))])
@@ -663,8 +679,10 @@ def test_deferred_reference_just_short_of_the_next_rise(span, passed):
 def test_deferred_deck_reference_in_its_widened_window(fixture_netlist):
     search = bench.Search("hold", "fall", 0.02, 0.3, period=0.3, widths=(0.1, 0.15), pin="MC")
     deck = bench.search_deck(read_cells()["presc23_1"], read_corners()[0], search, -100, 1000)
-    assert "let reference = 156.0e-12" in deck.text and deck.spans == pytest.approx((0.3, 0.3, 2.0))
-    assert "xdut_3 clk_3 mc_3 q_3 vdd vss presc23_1" in deck.text
+    assert "let reference = 156.0e-12" in deck.text
+    assert deck.spans == pytest.approx((0.3, 0.3, 2.0, 2.0, 2.0, 2.0))
+    assert "xdut_6 clk_6 mc_6 q_6 vdd vss presc23_1" in deck.text
+    assert "cload_3 q_3 0 0.001p" in deck.text and "cload_4 q_4 0 0.03p" in deck.text
 
 
 def test_capture_whose_q_depends_on_a_late_pin_refused():

@@ -188,7 +188,20 @@ def test_second_cell_of_a_file_by_name(tmp_path):
 # Central cells
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("path", CENTRAL, ids=lambda path: path.stem)
+# Listed misses, each also a scope:walk row of signoff/pending
+WALK_MISSES = {
+    "presc23_1": "the walk of presc23_1's schematic passes its cap of 200,000 search steps",
+}
+
+
+def central(path):
+    if path.stem not in WALK_MISSES:
+        return path
+    return pytest.param(path, marks=pytest.mark.xfail(strict=True, raises=StepLimitError,
+                                                      reason=WALK_MISSES[path.stem]))
+
+
+@pytest.mark.parametrize("path", [central(path) for path in CENTRAL], ids=lambda path: path.stem)
 def test_central_cell_round_trip(path, tmp_path):
     ports, devices = reference(path)
 

@@ -35,11 +35,11 @@ module presc23_1 (
     assign Q = IQ2;
 
     specify
-        (CLK => Q) = (0.1391, 0.1608);
-        $setuphold(posedge CLK &&& Q, MC, 0.1140, 0.0390);
+        (CLK => Q) = (0.1219, 0.1582);
+        $setuphold(posedge CLK &&& Q, MC, 0.1250, 0.0450);
         $width(posedge CLK, 0.2160);
-        $width(negedge CLK, 0.2200);
-        $period(posedge CLK, 0.2707);
+        $width(negedge CLK, 0.2310);
+        $period(posedge CLK, 0.2667);
     endspecify
 
 endmodule

@@ -17,7 +17,7 @@ Each cell is defined once, in cells/NAME/NAME.toml: its pins in schematic order,
 | tspc_dff_1 | 10 sites, 4.80 um | 18.144 um2 |
 | tspc_div2_1 | 11 sites, 5.28 um | 19.958 um2 |
 | tspc_nanddff_1 | 12 sites, 5.76 um | 21.773 um2 |
-| presc23_1 | 19 sites, 9.12 um | 34.474 um2 |
+| presc23_1 | 20 sites, 9.60 um | 36.288 um2 |
 
 The area figures are those of signoff's lvs check in `signoff run signoff/cells.toml --only drc,lvs,abutment,lef,pex,original`.
 
